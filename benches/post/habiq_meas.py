@@ -1,0 +1,262 @@
+"""Measurements that Habiq's benches make from their transient records.
+
+Product code: each function has a test in tests/test_meas.py with a signal of
+known answer. Every function raises MeasureError where the record cannot
+give the figure (missing or garbled data, an amplitude that never settles,
+a loop gain that never crosses unity): a figure is then not printed, and the
+bench fails.
+
+Amplitude is the peak of v(tp) - v(tn) in each cycle (architecture.md,
+section 5). Settling follows the plan's rule: the final value is the mean of
+the cycle peaks over the last 1 us of the run; the settle time is the last
+exit from the +-2% band; no settle figure is given unless the band then holds
+for at least 2 us.
+"""
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(RuntimeError):
+    """The record does not give the figure."""
+
+
+# ---------------------------------------------------------------- records
+
+def load_wrdata(path: Path | str, names: list[str]) -> dict[str, np.ndarray]:
+    """Read an ngspice `wrdata` file written with wr_singlescale and
+    wr_vecnames: a header line of names, then rows of numbers. Returns the
+    named columns (and 'time'). Missing file, missing column, non-numeric
+    entries, too few rows or non-increasing time all raise MeasureError."""
+    p = Path(path)
+    if not p.is_file():
+        raise MeasureError(f"{p.name}: no such record")
+    lines = p.read_text().splitlines()
+    if len(lines) < 3:
+        raise MeasureError(f"{p.name}: record is empty or truncated")
+    header = lines[0].split()
+    want = ["time"] + list(names)
+    col = {}
+    for n in want:
+        if n not in header:
+            raise MeasureError(f"{p.name}: column {n!r} missing (have {header})")
+        col[n] = header.index(n)
+    try:
+        data = np.array([[float(x) for x in ln.split()] for ln in lines[1:] if ln.strip()])
+    except ValueError as e:
+        raise MeasureError(f"{p.name}: unparsed line ({e})") from None
+    if data.ndim != 2 or data.shape[1] != len(header) or data.shape[0] < 3:
+        raise MeasureError(f"{p.name}: ragged or short record")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{p.name}: non-finite values")
+    out = {n: data[:, col[n]] for n in want}
+    if np.any(np.diff(out["time"]) <= 0):
+        raise MeasureError(f"{p.name}: time does not increase")
+    return out
+
+
+# ---------------------------------------------------------------- cycles
+
+def rising_crossings(t: np.ndarray, v: np.ndarray) -> np.ndarray:
+    """Times where v rises through zero, linearly interpolated."""
+    i = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+    return t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+
+
+def cycle_peaks(t: np.ndarray, v: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+    """The positive peak of v in each cycle between rising zero crossings.
+
+    Around the highest sample, three samples are fitted with a*cos(w t) +
+    b*sin(w t) + c at the cycle's own frequency w, which is exact for a sine
+    on uneven steps; the peak is c + sqrt(a^2 + b^2)."""
+    tc = rising_crossings(t, v)
+    if len(tc) < 3:
+        raise MeasureError("fewer than three cycles: no oscillation")
+    idx = np.searchsorted(t, tc)
+    tp, vp = [], []
+    for j, (a, b) in enumerate(zip(idx[:-1], idx[1:])):
+        if b - a < 4:
+            continue
+        k = a + int(np.argmax(v[a:b]))
+        w = 2 * np.pi / (tc[j + 1] - tc[j])
+        lo, hi = max(k - 2, 0), min(k + 3, len(t))
+        x = t[lo:hi] - t[k]
+        m = np.column_stack([np.cos(w * x), np.sin(w * x), np.ones_like(x)])
+        (ca, cb, cc), *_ = np.linalg.lstsq(m, v[lo:hi], rcond=None)
+        amp = math.hypot(ca, cb)
+        tp.append(t[k] + math.atan2(cb, ca) / w)
+        vp.append(cc + amp)
+    if len(tp) < 2:
+        raise MeasureError("cycles too short to find peaks")
+    return np.array(tp), np.array(vp)
+
+
+def frequency(t: np.ndarray, v: np.ndarray, t_from: float, t_to: float) -> float:
+    """Mean frequency from rising zero crossings within [t_from, t_to]."""
+    tc = rising_crossings(t, v)
+    tc = tc[(tc >= t_from) & (tc <= t_to)]
+    if len(tc) < 3:
+        raise MeasureError("too few cycles in the window to give a frequency")
+    return (len(tc) - 1) / (tc[-1] - tc[0])
+
+
+# ---------------------------------------------------------------- settling
+
+@dataclass
+class Settling:
+    final: float        # mean of the cycle peaks over the last final_window
+    settle: float       # from t0 to the last exit from the band (s)
+    overshoot_pct: float  # highest peak after t0 above final, % of final (0 if none)
+
+
+def settling(tp: np.ndarray, vp: np.ndarray, t0: float, t_end: float,
+             band: float = 0.02, final_window: float = 1e-6, hold: float = 2e-6) -> Settling:
+    """Settling of a peak envelope after t0 (a step or the enable).
+
+    The settle time is taken at the first peak inside the band after the
+    last peak outside it. It is given only if the band then holds for at
+    least `hold` up to t_end; otherwise MeasureError (not settled)."""
+    if t_end - t0 < final_window + hold:
+        raise MeasureError("run too short past the event to judge settling")
+    last = tp >= t_end - final_window
+    if np.count_nonzero(last) < 5:
+        raise MeasureError("too few cycle peaks in the final window")
+    final = float(np.mean(vp[last]))
+    if final <= 0:
+        raise MeasureError("final amplitude is not positive")
+    after = tp >= t0
+    tpa, vpa = tp[after], vp[after]
+    if len(tpa) == 0:
+        raise MeasureError("no cycle peaks after the event")
+    out = np.nonzero(np.abs(vpa - final) > band * final)[0]
+    if len(out) == 0:
+        t_in = t0
+    elif out[-1] + 1 < len(tpa):
+        t_in = tpa[out[-1] + 1]
+    else:
+        raise MeasureError("amplitude is outside the band at the end of the run")
+    if t_end - t_in < hold:
+        raise MeasureError(f"band holds only {1e6*(t_end - t_in):.2f} us after settling, "
+                           f"{1e6*hold:.1f} us needed")
+    ov = max(0.0, (float(np.max(vpa)) - final) / final * 100.0)
+    return Settling(final=final, settle=t_in - t0, overshoot_pct=ov)
+
+
+def first_above(tp: np.ndarray, vp: np.ndarray, t0: float, level: float) -> float:
+    """Time from t0 to the first cycle peak above level."""
+    k = np.nonzero((tp >= t0) & (vp > level))[0]
+    if len(k) == 0:
+        raise MeasureError(f"amplitude never exceeds {level*1e3:.0f} mV")
+    return float(tp[k[0]] - t0)
+
+
+def crossing_time(t: np.ndarray, v: np.ndarray, level: float) -> float:
+    """First time v rises through level (the enable edge)."""
+    i = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
+    if len(i) == 0:
+        raise MeasureError("the edge never crosses its level")
+    i = i[0]
+    return float(t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]))
+
+
+# ---------------------------------------------------------------- segments
+
+def window_mean(t: np.ndarray, x: np.ndarray, t_from: float, t_to: float) -> float:
+    """Time average of x over [t_from, t_to] (trapezoids on the raw steps)."""
+    tt, xx = _window(t, x, t_from, t_to)
+    return float(np.trapezoid(xx, tt) / (t_to - t_from))
+
+
+def settled_amplitude(tp: np.ndarray, vp: np.ndarray, t_from: float, t_to: float,
+                      tol: float = 0.005) -> float:
+    """Mean cycle peak over [t_from, t_to]; MeasureError unless every peak
+    there lies within +-tol of that mean (the segment must be settled)."""
+    m = (tp >= t_from) & (tp <= t_to)
+    if np.count_nonzero(m) < 5:
+        raise MeasureError("too few cycle peaks in the segment window")
+    a = float(np.mean(vp[m]))
+    dev = float(np.max(np.abs(vp[m] - a)) / a)
+    if dev > tol:
+        raise MeasureError(f"segment not settled: peaks spread {100*dev:.2f}% (limit {100*tol:.1f}%)")
+    return a
+
+
+# ---------------------------------------------------------------- readout
+
+def inl_pct_span(g: list[float], i: list[float]) -> float:
+    """Largest distance of the inner points from the straight line through the
+    points of lowest and highest conductance, in % of span (I at highest G
+    minus I at lowest G). Points may come in any order."""
+    if len(g) != len(i) or len(g) < 3:
+        raise MeasureError("need at least three (G, I) points")
+    order = np.argsort(g)
+    gs, is_ = np.asarray(g, float)[order], np.asarray(i, float)[order]
+    span = is_[-1] - is_[0]
+    if span == 0 or not np.all(np.isfinite(is_)):
+        raise MeasureError("readout has no span")
+    line = is_[0] + (gs - gs[0]) * span / (gs[-1] - gs[0])
+    return float(np.max(np.abs(is_[1:-1] - line[1:-1])) / abs(span) * 100.0)
+
+
+def ordered(g: list[float], i: list[float]) -> int:
+    """1 when the readout rises strictly with conductance, else 0."""
+    order = np.argsort(g)
+    return int(bool(np.all(np.diff(np.asarray(i, float)[order]) > 0)))
+
+
+# ---------------------------------------------------------------- tones
+
+def _window(t: np.ndarray, x: np.ndarray, t_from: float, t_to: float):
+    """Samples within [t_from, t_to], with the ends interpolated in."""
+    if t_from < t[0] or t_to > t[-1] or t_to <= t_from:
+        raise MeasureError("window lies outside the record")
+    m = (t > t_from) & (t < t_to)
+    if np.count_nonzero(m) < 8:
+        raise MeasureError("too few points in the window")
+    tt = np.concatenate([[t_from], t[m], [t_to]])
+    xx = np.concatenate([[np.interp(t_from, t, x)], x[m], [np.interp(t_to, t, x)]])
+    return tt, xx
+
+
+def tone(t: np.ndarray, x: np.ndarray, f: float, t_from: float, t_to: float) -> complex:
+    """Single-bin Fourier coefficient (peak amplitude, complex) of x at f over
+    [t_from, t_to], integrated on the raw time steps. The window should hold
+    a whole number of periods of f."""
+    tt, xx = _window(t, x, t_from, t_to)
+    return complex(2.0 / (t_to - t_from) * np.trapezoid(xx * np.exp(-2j * np.pi * f * tt), tt))
+
+
+def combine_tian(tv: np.ndarray, ti: np.ndarray) -> np.ndarray:
+    """Loop gain from the voltage ratio Tv and the current ratio Ti of
+    injections at one break point: T = (Tv*Ti - 1)/(Tv + Ti + 2)."""
+    tv = np.asarray(tv, complex)
+    ti = np.asarray(ti, complex)
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def phase_margin(f: np.ndarray, T: np.ndarray) -> tuple[float, float]:
+    """Phase margin (deg) and unity-gain frequency (Hz) of a negative-feedback
+    loop gain T sampled at ascending f (T > 0 at low frequency). Magnitude and
+    phase are interpolated in log f at the first fall through |T| = 1."""
+    f = np.asarray(f, float)
+    T = np.asarray(T, complex)
+    if len(f) < 2 or np.any(np.diff(f) <= 0) or not np.all(np.isfinite(T)):
+        raise MeasureError("loop gain samples are garbled")
+    mag = np.log(np.abs(T))
+    ph = np.unwrap(np.angle(T))
+    # bring the low-frequency phase near 0 (negative feedback, T positive)
+    ph -= 2 * np.pi * np.round(ph[0] / (2 * np.pi))
+    k = np.nonzero((mag[:-1] >= 0) & (mag[1:] < 0))[0]
+    if len(k) == 0:
+        raise MeasureError("loop gain does not cross unity within the tones")
+    k = k[0]
+    lf = np.log(f)
+    a = mag[k] / (mag[k] - mag[k + 1])
+    lfc = lf[k] + a * (lf[k + 1] - lf[k])
+    phc = ph[k] + a * (ph[k + 1] - ph[k])
+    return float(180.0 + math.degrees(phc)), float(math.exp(lfc))

@@ -1,0 +1,174 @@
+"""Post scripts of Habiq's transient benches: `python3 benches/post/meas.py BENCH`.
+
+Reads the records that the bench's deck wrote with wrdata into $SIGNOFF_DIR
+(or --dir), prints the figures as "name = number", and exits non-zero when a
+record is missing or garbled or a figure cannot be given (MeasureError).
+
+The bench timing below is the decks' own; tests/test_meas.py checks that each
+deck still matches it.
+"""
+
+from __future__ import annotations
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from habiq_meas import (MeasureError, crossing_time, cycle_peaks, first_above,  # noqa: E402
+                        frequency, inl_pct_span, load_wrdata, ordered,
+                        phase_margin, combine_tian, settled_amplitude, settling,
+                        tone, window_mean)
+
+US = 1e-6
+
+# readout: shunt sequence and segment length (benches/readout.sp)
+READOUT_SHUNTS = [600, 400, 300, 200]
+READOUT_SEGMENT = 1.5 * US
+READOUT_WINDOW = 0.5 * US
+
+# step: 600 -> 200 ohm at STEP_AT, run to STEP_END (benches/step.sp)
+STEP_AT = 1.0 * US
+STEP_END = 7.0 * US
+
+# startup: enable edge level is half the supply
+START_LEVEL = 0.030  # 10% of the 300 mV target (limits file, startup_time)
+
+# stab: injected tones (Hz) and the DFT window (benches/stab.sp). All tones
+# are whole multiples of 0.5 MHz so the 2 us window holds whole periods.
+STAB_TONES = [1.0e6, 1.5e6, 2.0e6, 3.0e6, 4.0e6, 5.5e6, 7.5e6, 10.0e6, 14.0e6, 20.0e6]
+STAB_FROM = 0.5 * US
+STAB_TO = 2.5 * US
+
+# offset: amplitude judged over the last 0.5 us of a 2 us run (benches/offset.sp)
+OFFSET_FROM = 1.5 * US
+OFFSET_TO = 2.0 * US
+
+
+def emit(name: str, value: float) -> None:
+    if not np.isfinite(value):
+        raise MeasureError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}")
+
+
+def bench_startup(d: Path, vdd: float) -> None:
+    r = load_wrdata(d / "startup.txt", ["ven", "vd"])
+    t = r["time"]
+    t_en = crossing_time(t, r["ven"], vdd / 2)
+    tp, vp = cycle_peaks(t, r["vd"])
+    emit("t_start_us", first_above(tp, vp, t_en, START_LEVEL) / US)
+    s = settling(tp, vp, t_en, t[-1])
+    emit("t_settle_us", s.settle / US)
+    emit("vamp_final_mv", s.final * 1e3)
+
+
+def bench_readout(d: Path, vdd: float) -> None:
+    r = load_wrdata(d / "readout.txt", ["vd", "vcm", "iout", "idd"])
+    t = r["time"]
+    if t[-1] < len(READOUT_SHUNTS) * READOUT_SEGMENT * 0.999:
+        raise MeasureError("readout run shorter than its four segments")
+    tp, vp = cycle_peaks(t, r["vd"])
+    amps, iouts = [], []
+    for k, rsh in enumerate(READOUT_SHUNTS):
+        b = (k + 1) * READOUT_SEGMENT
+        a = b - READOUT_WINDOW
+        amp = settled_amplitude(tp, vp, a, b)
+        i = window_mean(t, r["iout"], a, b)
+        amps.append(amp)
+        iouts.append(i)
+        emit(f"vamp_{rsh}_mv", amp * 1e3)
+        emit(f"iout_{rsh}_ua", i * 1e6)
+        if rsh == 200:
+            emit("idd_200_ma", window_mean(t, r["idd"], a, b) * 1e3)
+            f0 = frequency(t, r["vd"], a, b)
+            emit("f_osc_ghz", f0 / 1e9)
+    g = [1.0 / x for x in READOUT_SHUNTS]
+    emit("vamp_min_mv", min(amps) * 1e3)
+    emit("vamp_max_mv", max(amps) * 1e3)
+    i200, i600 = iouts[READOUT_SHUNTS.index(200)], iouts[READOUT_SHUNTS.index(600)]
+    emit("gain_ua_per_ms", (i200 - i600) / (1 / 200 - 1 / 600) * 1e6 / 1e3)
+    emit("inl_pct_span", inl_pct_span(g, iouts))
+    emit("ordered", ordered(g, iouts))
+    # common mode at twice the oscillation, largest over the segments
+    vcm2 = []
+    for k in range(len(READOUT_SHUNTS)):
+        b = (k + 1) * READOUT_SEGMENT
+        a = b - READOUT_WINDOW
+        f0 = frequency(t, r["vd"], a, b)
+        # whole periods of 2 f0 in the window
+        n = int((b - a) * 2 * f0)
+        vcm2.append(abs(tone(t, r["vcm"], 2 * f0, b - n / (2 * f0), b)))
+    emit("vcm_2f_mv", max(vcm2) * 1e3)
+
+
+def bench_step(d: Path, vdd: float) -> None:
+    r = load_wrdata(d / "step.txt", ["vd"])
+    t = r["time"]
+    if t[-1] < STEP_END * 0.999:
+        raise MeasureError("step run shorter than planned")
+    tp, vp = cycle_peaks(t, r["vd"])
+    s = settling(tp, vp, STEP_AT, t[-1])
+    emit("overshoot_pct", s.overshoot_pct)
+    emit("settle_us", s.settle / US)
+    emit("vamp_final_mv", s.final * 1e3)
+
+
+def stab_loop(d: Path) -> tuple[np.ndarray, np.ndarray]:
+    """Loop gain at the tones from the two injection runs."""
+    rv = load_wrdata(d / "stab_v.txt", ["vx", "vy"])
+    ri = load_wrdata(d / "stab_i.txt", ["ix", "iy"])
+    for r in (rv, ri):
+        if r["time"][-1] < STAB_TO * 0.999:
+            raise MeasureError("stab run shorter than its DFT window")
+    f = np.array(STAB_TONES)
+    tv = np.array([-tone(rv["time"], rv["vx"], fk, STAB_FROM, STAB_TO)
+                   / tone(rv["time"], rv["vy"], fk, STAB_FROM, STAB_TO) for fk in f])
+    ti = np.array([tone(ri["time"], ri["ix"], fk, STAB_FROM, STAB_TO)
+                   / tone(ri["time"], ri["iy"], fk, STAB_FROM, STAB_TO) for fk in f])
+    return f, combine_tian(tv, ti)
+
+
+def bench_stab(d: Path, vdd: float) -> None:
+    f, T = stab_loop(d)
+    for fk, tk in zip(f, T):
+        print(f"# tone {fk/1e6:6.2f} MHz |T| = {abs(tk):8.4f} phase = {np.degrees(np.angle(tk)):8.2f} deg")
+    pm, ugf = phase_margin(f, T)
+    emit("pm_deg", pm)
+    emit("ugf_mhz", ugf / 1e6)
+
+
+def bench_offset(d: Path, vdd: float) -> None:
+    r = load_wrdata(d / "offset.txt", ["vd"])
+    tp, vp = cycle_peaks(r["time"], r["vd"])
+    emit("vamp_mv", settled_amplitude(tp, vp, OFFSET_FROM, OFFSET_TO) * 1e3)
+
+
+BENCHES = {"startup": bench_startup, "readout": bench_readout, "step": bench_step,
+           "stab": bench_stab, "offset": bench_offset}
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(description="Habiq bench post scripts")
+    ap.add_argument("bench", choices=sorted(BENCHES))
+    ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    ap.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    a = ap.parse_args(argv)
+    if not a.dir:
+        print("meas.py: no run folder (set SIGNOFF_DIR or --dir)", file=sys.stderr)
+        return 2
+    if not np.isfinite(a.vdd) or a.vdd <= 0:
+        print("meas.py: no supply voltage (set SIGNOFF_VDD or --vdd)", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[a.bench](Path(a.dir), a.vdd)
+    except MeasureError as e:
+        print(f"meas.py {a.bench}: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,30 @@
+Habiq readout: the whole circuit, shunt 600 -> 400 -> 300 -> 200 ohm, 1.5 us each
+* Figures (benches/post/meas.py readout): vamp_min_mv, vamp_max_mv, iout_R_ua,
+* gain_ua_per_ms, inl_pct_span, idd_200_ma, ordered, f_osc_ghz, vcm_2f_mv.
+* Each segment is judged over its last 0.5 us and must be settled to +-0.5%.
+.include $ROOT/cells/habiq_bias.sp
+.include $ROOT/cells/habiq_core.sp
+.include $ROOT/cells/habiq_ea.sp
+.include $ROOT/cells/habiq_mirror.sp
+.include $ROOT/cells/habiq.sp
+.include $ROOT/coil/coil_ladder.sp
+.include $ROOT/benches/fixture.sp
+Ven en_src 0 {vdd}
+* shunt conductance steps with 10 ns ramps at 1.5, 3.0 and 4.5 us
+Vgsh gsh 0 PWL(0 {1/600} 1.5u {1/600} 1.51u {1/400} 3u {1/400} 3.01u {1/300} 4.5u {1/300} 4.51u {1/200})
+xdut vdd 0 en tp tn iout habiq
+.include $ROOT/benches/settled.sp
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(tp) v(tn) i(vsup) i(vload)
+tran 10p 6u 0 20p
+let vd = v(tp) - v(tn)
+let vcm = (v(tp) + v(tn))/2
+let iout = -i(vload)
+let idd = -i(vsup)
+set wr_singlescale
+set wr_vecnames
+wrdata readout.txt vd vcm iout idd
+.endc
+.end

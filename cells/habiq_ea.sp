@@ -1,0 +1,89 @@
+* habiq_ea: two-stage Miller error amplifier of the amplitude loop.
+* INP (non-inverting) takes the main detector's hold node PKM, INN the
+* replica's hold node PKR; OUT drives the tail gate VT (about 1.5 pF of gate,
+* designed for 2 pF). NB is the gate voltage of the bias block's diode unit
+* (sg13_lv_nmos W=5u L=2u at 5 uA, source at VSS); the tail and the output
+* sink are built from fingers of that unit (W=5u per finger, L=2u); the
+* sink's upper (cascode) part XM7C is not a unit multiple.
+* ENB high (VDD) holds OUT at VSS and turns the output device off;
+* ENB low is normal operation.
+*
+* Bias: tail 9 units (about 45 uA), so 22.5 uA per input device; second
+* stage about 78 uA. Supply current about 120 to 125 uA at typical.
+* Load on NB: about 2.8 pF of gate (XMT, XM7, XM7C).
+* First stage: NMOS pair XM1/XM2, PMOS mirror XM3 (diode, INN side) and XM4;
+* its output d1 (INP side) drives XM6, so OUT rises when INP rises.
+* Compensation: Miller cap from d1 to OUT through the nulling resistor XRZ.
+*
+.subckt habiq_ea VDD VSS INP INN OUT NB ENB
+*
+* ---- first stage ----
+* input pair: W*L = 315 um^2 each for the offset share (sigma about 0.3 mV
+* input-referred for the pair alone); W/L = 3.9 puts them in moderate
+* inversion (gm/Id about 10 at 22.5 uA), which keeps slew/UGF = I_tail/gm1
+* high enough for 2 V/us at 2.5 MHz; 7 fingers of 5 um keep each finger
+* inside the model's width range
+XM1 d1 INP tail VSS sg13_lv_nmos w=35u l=9u ng=7
+XM2 dm INN tail VSS sg13_lv_nmos w=35u l=9u ng=7
+* mirror load: W/L = 60 keeps |Vgs| low (about 0.45 V at typical), which
+* leaves the input pair in saturation up to about 0.8 V common mode at
+* VDD 1.08 V and 85 C; W*L = 240 um^2 keeps its input-referred offset share
+* near 0.3 mV although gm_load/gm_in is about 1.6; L = 2 um keeps the mirror
+* pole near 18 MHz, which the nulling resistor's zero offsets
+XM3 dm dm VDD VDD sg13_lv_pmos w=120u l=2u ng=24
+XM4 d1 dm VDD VDD sg13_lv_pmos w=120u l=2u ng=24
+* tail: 9 fingers of the bias unit (ratio 9 to the 5 uA diode), 45 uA;
+* slew = 45 uA / 14.9 pF = 3 V/us
+XMT tail NB VSS VSS sg13_lv_nmos w=45u l=2u ng=9
+*
+* ---- second stage ----
+* output device: W/L = 210 = 60 x 3.5, the load's W/L times the current
+* ratio (78 uA / 22.5 uA), so that its |Vgs| equals the mirror's and the
+* first stage sits balanced (no systematic offset); gm about 1.3 mS for a
+* second pole well above 20 MHz on 2 pF; L = 1 um for output resistance
+XM6 OUT d1 VDD VDD sg13_lv_pmos w=210u l=1u ng=42
+* output current sink, self-cascoded: the lower device XM7 is 22 fingers of
+* the bias unit; the upper device XM7C (same gate, W/L 4x the lower's, L = 1 um
+* to keep the gate load on NB small) holds the lower one near the edge of
+* saturation and raises the output resistance about 3x (the kit's NMOS has an
+* Early voltage of only 2 to 4 V at any L). The pair sinks about 0.7 unit
+* currents per lower finger: about 78 uA, 3.5x the input device current, the
+* ratio XM6 is sized for. Slew down = 78 uA / 2 pF, far above the first
+* stage's limit
+XM7C OUT NB m7 VSS sg13_lv_nmos w=220u l=1u ng=44
+XM7 m7 NB VSS VSS sg13_lv_nmos w=110u l=2u ng=22
+*
+* ---- compensation ----
+* nulling resistor about 1.6 kOhm (1/gm6 is 0.7 to 0.9 kOhm): the left-half-
+* plane zero it leaves near 11 to 15 MHz offsets the mirror pole doublet
+XRZ d1 x VSS rppd w=1u l=5.9u
+* Miller cap 2 x 7.47 pF = 14.9 pF (each under the 8 pF instance limit):
+* UGF = gm1/(2 pi Cc) about 2.4 MHz at typical; bottom plate (MINUS) at OUT
+XCC1 x OUT cap_cmim w=70.5u l=70.5u
+XCC2 x OUT cap_cmim w=70.5u l=70.5u
+* estimated bottom-plate parasitic of the Miller caps (2 % of 14.9 pF), at
+* OUT where the load already dominates
+CBP OUT VSS 0.3p
+*
+* ---- enable ----
+* pull-down holding OUT at VSS while ENB is high, sized to discharge 2 pF
+* and the Miller cap: OUT is below 50 mV about 40 ns after ENB rises;
+* L = 0.5 um keeps its leakage negligible when off
+XMEN OUT ENB VSS VSS sg13_lv_nmos w=5u l=0.5u ng=1
+* local inverter of ENB (minimum-size logic devices, no static current)
+XINP enl ENB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XINN enl ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* pull-up on the output device's gate while disabled, so XM6 does not fight
+* the pull-down even if NB is still alive (it overpowers the 45 uA tail: d1
+* stays within about 0.1 V of VDD); it also recharges the Miller cap on disable;
+* L = 0.5 um keeps its off leakage negligible on the high-impedance node d1
+XMPU d1 enl VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1
+*
+* ---- estimated wire loads ----
+* estimated wire load, OUT to the core's tail gates
+CWO OUT VSS 50f
+* estimated wire load, first-stage output d1 (to XM6 gates and XRZ)
+CWD1 d1 VSS 10f
+* estimated wire load, mirror node dm (XM3/XM4 gates)
+CWDM dm VSS 10f
+.ends habiq_ea

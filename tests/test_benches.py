@@ -1,0 +1,103 @@
+"""The decks and cells keep to the house rules and to the timing that the
+post scripts assume (benches/post/meas.py)."""
+import re
+
+import pytest
+
+import meas
+from conftest import ROOT
+
+DECKS = sorted((ROOT / "benches").glob("*.sp"))
+CELLS = sorted((ROOT / "cells").glob("habiq*.sp"))
+KIT_DEVICE = re.compile(r"\b(sg13_lv_nmos|sg13_lv_pmos|cap_cmim|rppd|rhigh|rsil)\b")
+
+
+def spice_value(tok: str) -> float:
+    m = re.fullmatch(r"([-+0-9.eE]+)(meg|[munpfk])?", tok.strip().lower())
+    assert m, f"not a SPICE number: {tok}"
+    scale = {"meg": 1e6, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "k": 1e3, None: 1}
+    return float(m.group(1)) * scale[m.group(2)]
+
+
+def tran_stop(text: str) -> list[float]:
+    return [spice_value(m.group(1)) for m in re.finditer(r"^tran\s+\S+\s+(\S+)", text, re.M)]
+
+
+def deck(name):
+    return (ROOT / "benches" / f"{name}.sp").read_text()
+
+
+@pytest.mark.parametrize("path", DECKS, ids=lambda p: p.name)
+def test_deck_rules(path):
+    text = path.read_text()
+    if path.name == "fixture.sp" or path.name.startswith("settled"):
+        return
+    assert re.search(r"^set num_threads=1", text, re.M), "one thread per ngspice run"
+    assert not re.search(r"^\s*\.lib\b", text, re.M | re.I), "signoff supplies the models"
+
+
+@pytest.mark.parametrize("path", CELLS, ids=lambda p: p.name)
+def test_cell_rules(path):
+    own = set(re.findall(r"^\.subckt\s+(\S+)", "\n".join(p.read_text() for p in CELLS), re.M))
+    last_comment = False  # a comment line heads the group of devices below it
+    for ln in path.read_text().splitlines():
+        s = ln.strip()
+        if not s:
+            last_comment = False
+            continue
+        if s.startswith("*"):
+            last_comment = True
+            continue
+        if not s[0].lower() == "x":
+            last_comment = False
+            continue
+        toks = s.split("$")[0].split()
+        model = next((t for t in toks[1:] if "=" not in t and (t in own or KIT_DEVICE.fullmatch(t))), None)
+        if model in own:
+            assert not re.search(r"\bm\s*=", s.split("$")[0]), f"m= on an own subcircuit: {s}"
+        if model and KIT_DEVICE.fullmatch(model):
+            assert last_comment or ("$" in s and len(s.split("$", 1)[1].strip()) > 5), \
+                f"{path.name}: device without its reason beside it: {s}"
+
+
+def test_readout_deck_matches_post_script():
+    text = deck("readout")
+    pwl = re.search(r"^Vgsh\s+gsh\s+0\s+PWL\((.*)\)", text, re.M).group(1).split()
+    pts = [(spice_value(t), v) for t, v in zip(pwl[0::2], pwl[1::2])]
+    shunts = [int(re.fullmatch(r"\{1/(\d+)\}", v).group(1)) for _, v in pts]
+    changes = [shunts[0]] + [b for a, b in zip(shunts, shunts[1:]) if a != b]
+    assert changes == meas.READOUT_SHUNTS
+    steps = sorted({t for (t, v), (t2, v2) in zip(pts, pts[1:]) if v != v2})
+    assert steps == pytest.approx([k * meas.READOUT_SEGMENT for k in (1, 2, 3)])
+    assert tran_stop(text) == pytest.approx([len(meas.READOUT_SHUNTS) * meas.READOUT_SEGMENT])
+
+
+def test_step_deck_matches_post_script():
+    text = deck("step")
+    pwl = re.search(r"^Vgsh\s+gsh\s+0\s+PWL\((.*)\)", text, re.M).group(1).split()
+    assert spice_value(pwl[2]) == pytest.approx(meas.STEP_AT)
+    assert pwl[1] == "{1/600}" and pwl[-1] == "{1/200}"
+    assert tran_stop(text) == pytest.approx([meas.STEP_END])
+
+
+def test_stab_deck_matches_post_script():
+    text = deck("stab")
+    fv = [spice_value(f.replace("Meg", "meg")) for f in
+          re.findall(r"^Vinj\d+\s+\S+\s+\S+\s+SIN\(0\s+\S+\s+(\S+)", text, re.M)]
+    fi = [spice_value(f.replace("Meg", "meg")) for f in
+          re.findall(r"^Iinj\d+\s+\S+\s+\S+\s+SIN\(0\s+\S+\s+(\S+)", text, re.M)]
+    assert fv == pytest.approx(meas.STAB_TONES) and fi == pytest.approx(meas.STAB_TONES)
+    window = meas.STAB_TO - meas.STAB_FROM
+    for f in meas.STAB_TONES:
+        assert f * window == pytest.approx(round(f * window)), "whole periods in the DFT window"
+    assert tran_stop(text) == pytest.approx([meas.STAB_TO] * 2)
+
+
+def test_offset_deck_matches_post_script():
+    assert tran_stop(deck("offset")) == pytest.approx([meas.OFFSET_TO])
+
+
+def test_startup_deck_runs_eight_us_past_enable():
+    text = deck("startup")
+    en = re.search(r"^Ven\s+en_src\s+0\s+PULSE\(0\s+\S+\s+(\S+)", text, re.M).group(1)
+    assert tran_stop(text)[0] - spice_value(en) == pytest.approx(8e-6)

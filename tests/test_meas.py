@@ -1,0 +1,260 @@
+"""Known-answer tests of the bench measurements (benches/post)."""
+import math
+
+import numpy as np
+import pytest
+
+import habiq_meas as hm
+import meas
+
+US = 1e-6
+F0 = 1.5e9
+
+
+def uneven_time(t_end, step=12e-12, seed=3):
+    """Non-uniform steps, like an adaptive transient."""
+    rng = np.random.default_rng(seed)
+    dt = step * (0.5 + rng.random(int(t_end / step * 1.1) + 10))
+    t = np.concatenate([[0.0], np.cumsum(dt)])
+    return t[t <= t_end]
+
+
+def osc(t, env, f=F0):
+    return env * np.sin(2 * np.pi * f * t)
+
+
+def write_rec(path, cols):
+    names = list(cols)
+    rows = np.column_stack([cols[n] for n in names])
+    with open(path, "w") as fh:
+        fh.write(" ".join(names) + "\n")
+        for r in rows:
+            fh.write(" ".join(f"{x:.12e}" for x in r) + "\n")
+
+
+# ---------------------------------------------------------------- peaks
+
+def test_cycle_peaks_known_amplitude_and_frequency():
+    t = uneven_time(0.2 * US)
+    tp, vp = hm.cycle_peaks(t, osc(t, 0.3))
+    assert np.all(np.abs(vp - 0.3) < 0.3 * 2e-4)
+    assert hm.frequency(t, osc(t, 0.3), 0, t[-1]) == pytest.approx(F0, rel=1e-4)
+    # a factor of two in amplitude is seen
+    _, vp2 = hm.cycle_peaks(t, osc(t, 0.6))
+    assert np.mean(vp2) == pytest.approx(0.6, rel=1e-3)
+
+
+def test_cycle_peaks_refuses_no_oscillation():
+    t = uneven_time(0.05 * US)
+    with pytest.raises(hm.MeasureError):
+        hm.cycle_peaks(t, 1e-3 * np.ones_like(t))
+
+
+# ---------------------------------------------------------------- settling
+
+def envelope_ringing(t, t0, a_final, a0, tau, f_ring):
+    e = np.full_like(t, a0)
+    m = t >= t0
+    x = t[m] - t0
+    e[m] = a_final * (1 + (a0 / a_final - 1) * np.exp(-x / tau) * np.cos(2 * np.pi * f_ring * x))
+    return e
+
+
+def test_settling_known_answer_and_overshoot():
+    # First-order approach from 0.5 of final: |dev| = 0.5 exp(-x/tau) = 0.02 at x = tau ln 25
+    t = uneven_time(6 * US, step=40e-12)
+    tau = 0.2 * US
+    env = envelope_ringing(t, 1 * US, 0.3, 0.15, tau, 0.0)
+    tp, vp = hm.cycle_peaks(t, osc(t, env))
+    s = hm.settling(tp, vp, 1 * US, t[-1])
+    assert s.final == pytest.approx(0.3, rel=1e-3)
+    assert s.settle == pytest.approx(tau * math.log(25), abs=2e-9)
+    assert s.overshoot_pct == pytest.approx(0.0, abs=0.05)
+    # ringing from above: first peak overshoot 20% -> overshoot_pct about 20
+    env = envelope_ringing(t, 1 * US, 0.3, 0.36, tau, 0.0)
+    tp, vp = hm.cycle_peaks(t, osc(t, env))
+    s = hm.settling(tp, vp, 1 * US, t[-1])
+    assert s.overshoot_pct == pytest.approx(20.0, abs=0.3)
+
+
+def test_ringing_that_never_settles_fails():
+    # a limit cycle: +-5% ringing at 1 MHz that does not decay
+    t = uneven_time(6 * US, step=40e-12)
+    env = 0.3 * (1 + 0.05 * np.sin(2 * np.pi * 1e6 * t))
+    tp, vp = hm.cycle_peaks(t, osc(t, env))
+    with pytest.raises(hm.MeasureError):
+        hm.settling(tp, vp, 1 * US, t[-1])
+
+
+def test_late_settling_without_hold_fails():
+    # settles at 4.5 us of a 6 us run: the band holds 1.5 us < 2 us
+    t = uneven_time(6 * US, step=40e-12)
+    env = np.where(t < 4.5 * US, 0.2, 0.3)
+    tp, vp = hm.cycle_peaks(t, osc(t, env))
+    with pytest.raises(hm.MeasureError):
+        hm.settling(tp, vp, 1 * US, t[-1])
+
+
+def test_short_run_fails():
+    t = uneven_time(2.5 * US, step=40e-12)
+    tp, vp = hm.cycle_peaks(t, osc(t, 0.3))
+    with pytest.raises(hm.MeasureError):
+        hm.settling(tp, vp, 1 * US, t[-1])
+
+
+def test_start_and_edge_times():
+    t = uneven_time(1 * US, step=40e-12)
+    env = np.where(t < 0.3 * US, 0.0, 0.3 * np.minimum(1, (t - 0.3 * US) / (0.1 * US)))
+    tp, vp = hm.cycle_peaks(t, osc(t, env) + 1e-6)
+    # 30 mV is reached 10 ns after 0.3 us
+    assert hm.first_above(tp, vp, 0.1 * US, 0.03) == pytest.approx(0.21 * US, abs=1e-9)
+    en = np.clip((t - 0.1 * US) / 1e-9, 0, 1) * 1.2
+    assert hm.crossing_time(t, en, 0.6) == pytest.approx(0.1 * US + 0.5e-9, abs=0.1e-9)
+
+
+# ---------------------------------------------------------------- readout
+
+def test_settled_amplitude_window():
+    t = uneven_time(1 * US, step=40e-12)
+    tp, vp = hm.cycle_peaks(t, osc(t, 0.3 * (1 + 0.002 * np.sin(2 * np.pi * 3e6 * t))))
+    assert hm.settled_amplitude(tp, vp, 0.5 * US, 1 * US) == pytest.approx(0.3, rel=1e-3)
+    tp, vp = hm.cycle_peaks(t, osc(t, 0.3 * (1 + 0.01 * np.sin(2 * np.pi * 3e6 * t))))
+    with pytest.raises(hm.MeasureError):
+        hm.settled_amplitude(tp, vp, 0.5 * US, 1 * US)
+
+
+def test_inl_known_value_in_both_orders():
+    g = [1 / 600, 1 / 400, 1 / 300, 1 / 200]
+    line = [100 + 1e5 * x for x in g]
+    bowed = list(line)
+    span = line[-1] - line[0]
+    bowed[1] += 0.02 * span  # 2% of span at 400 ohm
+    bowed[2] -= 0.01 * span
+    assert hm.inl_pct_span(g, bowed) == pytest.approx(2.0, rel=1e-9)
+    assert hm.inl_pct_span(g[::-1], bowed[::-1]) == pytest.approx(2.0, rel=1e-9)
+    bowed[1], bowed[2] = line[1] - 0.01 * span, line[2] + 0.03 * span
+    assert hm.inl_pct_span(g, bowed) == pytest.approx(3.0, rel=1e-9)
+    assert hm.inl_pct_span(g[::-1], bowed[::-1]) == pytest.approx(3.0, rel=1e-9)
+
+
+def test_ordered_both_orders():
+    g = [1, 2, 3, 4]
+    assert hm.ordered(g, [1, 2, 3, 4]) == 1
+    assert hm.ordered(g[::-1], [4, 3, 2, 1]) == 1
+    assert hm.ordered(g, [1, 3, 2, 4]) == 0
+    assert hm.ordered(g[::-1], [4, 2, 3, 1]) == 0
+    assert hm.ordered(g, [1, 2, 2, 4]) == 0
+
+
+# ---------------------------------------------------------------- loop gain
+
+def test_tone_amplitude_and_phase():
+    t = uneven_time(2.1 * US, step=1e-9)
+    x = 0.01 * np.cos(2 * np.pi * 3e6 * t - 0.7) + 0.02 * np.cos(2 * np.pi * 5e6 * t)
+    c = hm.tone(t, x, 3e6, 0, 2 * US)
+    assert abs(c) == pytest.approx(0.01, rel=2e-3)
+    assert np.angle(c) == pytest.approx(-0.7, abs=2e-3)
+
+
+def two_pole(f, lgp, p2):
+    """Integrator of loop-gain product lgp with a second pole p2 (Hz)."""
+    return lgp / (1j * f) / (1 + 1j * f / p2)
+
+
+def true_pm(Tfun):
+    f = np.logspace(5, 8, 200001)
+    T = Tfun(f)
+    k = np.nonzero(np.abs(T) < 1)[0][0]
+    return 180 + math.degrees(np.angle(T[k])), f[k]
+
+
+def synth_records(tmp_path, Tv, Ti, tones):
+    t = uneven_time(meas.STAB_TO + 0.1 * US, step=1e-9)
+    rng = np.random.default_rng(1)
+    ph = rng.random(len(tones)) * 2 * np.pi
+    vy = sum(np.real(np.exp(1j * (2 * np.pi * f * t + p))) for f, p in zip(tones, ph))
+    vx = sum(np.real(-tv * np.exp(1j * (2 * np.pi * f * t + p))) for f, p, tv in zip(tones, ph, Tv))
+    iy = sum(np.real(np.exp(1j * (2 * np.pi * f * t + p))) for f, p in zip(tones, ph))
+    ix = sum(np.real(ti * np.exp(1j * (2 * np.pi * f * t + p))) for f, p, ti in zip(tones, ph, Ti))
+    write_rec(tmp_path / "stab_v.txt", {"time": t, "vx": 1e-3 * vx, "vy": 1e-3 * vy})
+    write_rec(tmp_path / "stab_i.txt", {"time": t, "ix": 1e-6 * ix, "iy": 1e-6 * iy})
+
+
+def test_two_pole_loop_of_known_margin(tmp_path):
+    # driver with no output impedance: Tv = T, Ti infinite-ish -> T
+    f = np.array(meas.STAB_TONES)
+    T = two_pole(f, 3e6, 8e6)
+    pm_true, _ = true_pm(lambda x: two_pole(x, 3e6, 8e6))
+    a = 1e-6 * np.ones_like(f)  # Zout/Zload nearly zero
+    synth_records(tmp_path, T + a, (1 + T) / a, f)
+    fm, Tm = meas.stab_loop(tmp_path)
+    pm, ugf = hm.phase_margin(fm, Tm)
+    assert pm == pytest.approx(pm_true, abs=1.0)
+    assert 40 < pm_true < 80
+
+
+def test_loaded_loop_seen_through_both_injections(tmp_path):
+    """6 MHz loop-gain product, 40 MHz hold pole, and a heavy tail-gate load
+    that puts the driver's pole at 5 MHz: the true loop misses 50 deg; the
+    voltage ratio alone would read it as a pass."""
+    f = np.array(meas.STAB_TONES)
+    T0 = lambda x: 6e6 / (1j * x) / (1 + 1j * x / 40e6)
+    a = lambda x: 1j * x / 5e6
+    Ttrue = lambda x: T0(x) / (1 + a(x))
+    pm_true, ugf_true = true_pm(Ttrue)
+    assert 38 < pm_true < 46
+    synth_records(tmp_path, T0(f) + a(f), (1 + T0(f)) / a(f), f)
+    fm, Tm = meas.stab_loop(tmp_path)
+    pm, ugf = hm.phase_margin(fm, Tm)
+    assert pm == pytest.approx(pm_true, abs=1.5)
+    assert ugf == pytest.approx(ugf_true, rel=0.05)
+    pm_v, _ = hm.phase_margin(f, T0(f) + a(f))
+    assert pm_v > 70  # what a voltage-only bench would have printed
+
+
+def test_phase_margin_integrator_and_no_crossing():
+    f = np.array([1e6, 2e6, 4e6, 8e6])
+    pm, ugf = hm.phase_margin(f, 3e6 / (1j * f))
+    assert pm == pytest.approx(90.0, abs=1e-6)
+    assert ugf == pytest.approx(3e6, rel=1e-6)
+    with pytest.raises(hm.MeasureError):
+        hm.phase_margin(f, 100e6 / (1j * f))
+    with pytest.raises(hm.MeasureError):
+        hm.phase_margin(f[::-1], 3e6 / (1j * f[::-1]))
+
+
+def test_combine_tian_recovers_loaded_gain():
+    T0, a = 3.0 - 2.0j, 0.4 + 0.3j
+    T = hm.combine_tian(T0 + a, (1 + T0) / a)
+    assert T == pytest.approx(T0 / (1 + a), rel=1e-12)
+
+
+# ---------------------------------------------------------------- garbled input
+
+def test_missing_and_garbled_records_fail(tmp_path, capsys):
+    with pytest.raises(hm.MeasureError):
+        hm.load_wrdata(tmp_path / "none.txt", ["vd"])
+    p = tmp_path / "step.txt"
+    p.write_text("time vd\n0 0\n1e-9 abc\n2e-9 0\n")
+    with pytest.raises(hm.MeasureError):
+        hm.load_wrdata(p, ["vd"])
+    p.write_text("time vx\n0 0\n1e-9 1\n2e-9 0\n")
+    with pytest.raises(hm.MeasureError):
+        hm.load_wrdata(p, ["vd"])
+    p.write_text("time vd\n0 0\n2e-9 1\n1e-9 0\n")
+    with pytest.raises(hm.MeasureError):
+        hm.load_wrdata(p, ["vd"])
+    # the script exits non-zero and prints no figure
+    assert meas.main(["step", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1
+    assert "=" not in capsys.readouterr().out
+    assert meas.main(["offset", "--dir", str(tmp_path / "nowhere"), "--vdd", "1.2"]) == 1
+
+
+def test_step_script_on_synthetic_record(tmp_path, capsys):
+    t = uneven_time(meas.STEP_END, step=60e-12)
+    env = envelope_ringing(t, meas.STEP_AT, 0.3, 0.39, 0.15 * US, 0.0)
+    write_rec(tmp_path / "step.txt", {"time": t, "vd": osc(t, env)})
+    assert meas.main(["step", "--dir", str(tmp_path), "--vdd", "1.2"]) == 0
+    out = dict(l.split(" = ") for l in capsys.readouterr().out.splitlines() if " = " in l)
+    assert float(out["overshoot_pct"]) == pytest.approx(30.0, abs=0.5)
+    assert float(out["settle_us"]) == pytest.approx(0.15 * math.log(0.3 / 0.02), abs=0.01)

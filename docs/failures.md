@@ -1,0 +1,33 @@
+# Design failures
+
+Each design failure met while building Habiq: what failed, its cause, its fix.
+Figures are from hand runs of block benches (schematic) unless named otherwise.
+
+## Error amplifier (cells/habiq_ea.sp)
+
+| what failed | cause | fix |
+|---|---|---|
+| PMOS |V_GS| read about 0.15 V too high, so a 0.9 V input common mode looked impossible | single 50 um fingers lie outside the range the model was fitted for | every finger at most 10 um (ng chosen so) |
+| DC gain 55 dB at ss_hot | the kit's NMOS output resistance barely rises with L; the input pair sits near the edge of saturation at 1.08 V, 85 C | self-cascoded output sink, output PMOS at L = 1 um, load mirror W/L raised from 22 to 60: 63.4 dB at ss_hot |
+| a self-cascoded input pair gave nothing | its lower device never entered triode, the short upper one had low output resistance | reverted |
+| a stronger-inversion input pair (22u/11u) for headroom cut first-stage gain to 21 dB at ss_hot | its saturation voltage grew as much as its V_GS | reverted; headroom comes from the load |
+| systematic offset of 1 to 3.4 mV with the output PMOS at 70u/0.5u | first-stage outputs 35 mV apart, amplified by the low first-stage gain at ss_hot | output PMOS W/L = load W/L times the current ratio, at L >= 1 um: at most 0.18 mV |
+| excess phase of the mirror pole (-110 deg at 6 MHz, second pole 14.6 MHz at ss_hot) | mirror pole near 12 MHz with large loads at 15 uA | 22.5 uA a side and a 1.6 kohm nulling resistor |
+| the first self-cascode (400u/2u) put 4.6 pF on NB and slowed NB's recovery at enable | gate area | 220u/1u, 2.8 pF |
+| disabled with NB alive, the pull-up lost to the tail: 324 uA into the pull-down | pull-up 1u/0.5u too weak | 4u/0.5u |
+| disabling took up to 330 ns to reach 10 mV | 2u pull-down | 5u pull-down |
+
+## Bias (cells/habiq_bias.sp) and readout mirror (cells/habiq_mirror.sp)
+
+| what failed | cause | fix |
+|---|---|---|
+| Vr moved 3.7% over the supply range | the beta multiplier's wide device changed current with its drain voltage | cascode (MC2) on that drain: 1.1% |
+| Vr spread +-9% over process corners with an all-MOS string | the falling-with-temperature part was a MOS V_GS, whose threshold spreads +-34 mV | the string hangs from the V_BE of an npn13G2 diode: within 1.5 mV of the Vr(T) target at every corner |
+| VC moved 62 mV over the supply range | the PMOS feeding the replica left saturation (VC 0.94 V at VDD 1.08 V) | wide near-weak-inversion PMOS mirror fed by cascoded NB units |
+| PB unit copy 13% off and supply-dependent | its drain sat at a VDD-referred voltage | NC cascode |
+| start-up at ss_cold took about 2.5 us | the cascode's gate bias came from the core's own current (a second zero state), one weak injector, sense released at 10% of final current | three injectors, sensing on NB, stronger pull-up |
+| start-up sense node stayed at 0.35 to 0.47 V at -40 C, injector partly on while running | sense device too weak against the pull-up | sense with an NB unit |
+| an HBT string with a subtracting current copy had sigma(Vr) = 21 mV | npn pair mismatch (about 2.5 mV) amplified by the subtraction | V_BE at the top of the string instead |
+| an HBT feedback-loop reference rang | three poles, one from 4 pF of PMOS gates | abandoned |
+| readout mirror ratio 1.4% off 1/4 at CS = 0.9 V (IOUT at 0.6 V) | the cascodes' intrinsic gain (about 15 at any L) leaves 4.4% per volt of CS minus IOUT | open: the model takes m at the real CS (plan, R5); a gain-boosted cascode is the circuit fix |
+| VC 35 mV low at fast-hot-low-supply (tail drain 0.22 V at 0.95 mA) | the low-density cascode replica does not track there | open (a crossing, run outside CI) |
