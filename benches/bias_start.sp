@@ -43,7 +43,6 @@ Cvrn vrn 0 0.4p
 * estimated load, ENB: the EA's clamp gate, its local inverter and wiring
 Cenb enb 0 60f
 
-.option method=gear reltol=1e-4
 .control
 set num_threads=1
 

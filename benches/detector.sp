@@ -19,7 +19,6 @@
 
 .include $ROOT/cells/habiq_core.sp
 
-.option method=gear reltol=1e-4
 
 .param amp=0.3 vcm2=0 vr=0.21 kdrv=1.93 f0=1.5e9 rs=150 vbn=0.45 rstr=3k
 

@@ -12,7 +12,6 @@ Ven en_src 0 {vdd}
 Vgsh gsh 0 {1/400}
 xdut vdd 0 en tp tn iout habiq
 .include $ROOT/benches/settled.sp
-.option method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(tp) v(tn)

@@ -14,7 +14,6 @@ Ven en_src 0 {vdd}
 Vgsh gsh 0 PWL(0 {1/600} 1.5u {1/600} 1.51u {1/400} 3u {1/400} 3.01u {1/300} 4.5u {1/300} 4.51u {1/200})
 xdut vdd 0 en tp tn iout habiq
 .include $ROOT/benches/settled.sp
-.option method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(tp) v(tn) i(vsup) i(vload)

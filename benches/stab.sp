@@ -50,7 +50,6 @@ Iinj8 0 j SIN(0 {ki*3u} 10Meg 0 0 296)
 Iinj9 0 j SIN(0 {ki*3u} 14Meg 0 0 287)
 Iinj10 0 j SIN(0 {ki*3u} 20Meg 0 0 168)
 .include $ROOT/benches/settled_top.sp
-.option method=gear reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale

@@ -16,7 +16,6 @@ Ven en_src 0 PULSE(0 {vdd} 0.1u 1n 1n 1 2)
 Vgsh gsh 0 {1/rsh}
 Inoise tp tn dc 0 trrandom(2 167p 0 {sqrt(4*1.380649e-23*300*(1.63e-3+1/rsh)*3e9)} 0)
 xdut vdd 0 en tp tn iout habiq
-.option method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(tp) v(tn) v(en)

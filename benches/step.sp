@@ -11,7 +11,6 @@ Ven en_src 0 {vdd}
 Vgsh gsh 0 PWL(0 {1/600} 1u {1/600} 1.01u {1/200})
 xdut vdd 0 en tp tn iout habiq
 .include $ROOT/benches/settled.sp
-.option method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(tp) v(tn)
