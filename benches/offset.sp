@@ -11,6 +11,7 @@ Habiq offset: readout at 400 ohm for 2 us, one mismatch sample a run
 Ven en_src 0 {vdd}
 Vgsh gsh 0 {1/400}
 xdut vdd 0 en tp tn iout habiq
+.param rsh_ic=400
 .include $ROOT/benches/settled.sp
 .control
 set num_threads=1

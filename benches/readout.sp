@@ -13,6 +13,7 @@ Ven en_src 0 {vdd}
 * shunt conductance steps with 10 ns ramps at 1.5, 3.0 and 4.5 us
 Vgsh gsh 0 PWL(0 {1/600} 1.5u {1/600} 1.51u {1/400} 3u {1/400} 3.01u {1/300} 4.5u {1/300} 4.51u {1/200})
 xdut vdd 0 en tp tn iout habiq
+.param rsh_ic=600
 .include $ROOT/benches/settled.sp
 .control
 set num_threads=1

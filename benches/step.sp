@@ -10,6 +10,7 @@ Habiq step: settled at 600 ohm, step to 200 ohm at 1 us (10 ns ramp), run to 7 u
 Ven en_src 0 {vdd}
 Vgsh gsh 0 PWL(0 {1/600} 1u {1/600} 1.01u {1/200})
 xdut vdd 0 en tp tn iout habiq
+.param rsh_ic=600
 .include $ROOT/benches/settled.sp
 .control
 set num_threads=1
