@@ -31,3 +31,11 @@ Figures are from hand runs of block benches (schematic) unless named otherwise.
 | an HBT feedback-loop reference rang | three poles, one from 4 pF of PMOS gates | abandoned |
 | readout mirror ratio 1.4% off 1/4 at CS = 0.9 V (IOUT at 0.6 V) | the cascodes' intrinsic gain (about 15 at any L) leaves 4.4% per volt of CS minus IOUT | open: the model takes m at the real CS (plan, R5); a gain-boosted cascode is the circuit fix |
 | VC 35 mV low at fast-hot-low-supply (tail drain 0.22 V at 0.95 mA) | the low-density cascode replica does not track there | open (a crossing, run outside CI) |
+
+## Whole circuit (cells/habiq.sp) and its benches
+
+| what failed | cause | fix |
+|---|---|---|
+| started from the DC point with a kick, the tank swung to 1.2 to 1.9 V before the loop caught it, and a simulated microsecond cost 3.3 minutes at typical | with no oscillation PKM sits Vr/2 above PKR, so the EA drives VT to about 1.04 V and the tail to about 13 mA (the plan's start-up budget is 8 mA of tail) | benches other than startup start from .ic of VT and the hold nodes at typical's settled values (benches/settled.sp): 303 mV 50 ns after the kick, 1.2 minutes a simulated microsecond. The start-up tail current stays above the 8 mA budget: open, no row judges it (startup rows met) |
+| a maximum step of 40 ps read the amplitude 1 mV low and the frequency 0.6% low; no maximum step was slower (263 s for 2 us against 142 s) | trapezoidal integration with too few points a cycle; without a bound the step control chose many short steps | tran with a 20 ps maximum step (33 points a cycle): within 0.02 mV of the unbounded run |
+| a stab window of 2 us over tones at half-MHz steps cost 10 us of whole-circuit time a corner | the 0.5 MHz grid needs 2 us for whole periods | tones at whole MHz (1 to 20 MHz, nine tones) over a 1 us window: 6 us a corner |
