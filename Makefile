@@ -1,6 +1,6 @@
 # Habiq: LC loss-readout oscillator IP on IHP SG13G2.
 # `make sim`  the whole circuit at typical: amplitude and readout current for each shunt
-# `make test` what CI runs: the project's tests, then the whole sign-off
+# `make test` what CI runs: the project's tests, the pending list, then the whole sign-off
 SHELL := /bin/bash
 PY ?= python3
 CONFIG := signoff/habiq.toml
@@ -10,7 +10,7 @@ CONFIG := signoff/habiq.toml
 sim:
 	signoff sim $(CONFIG) readout --corner tt
 
-test: pytest signoff pending
+test: pytest pending signoff
 
 pytest:
 	$(PY) -m pytest -q tests

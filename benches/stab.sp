@@ -8,8 +8,9 @@ Habiq stab: phase margin of the amplitude loop as it runs (series and shunt inje
 * Run 1: voltage tones on (kv=1, ki=0): Tv = -V(x)/V(y).
 * Run 2: current tones on (kv=0, ki=1): Ti = I(into driver)/I(into load).
 * The post script (benches/post/meas.py stab) takes single-bin DFTs over
-* 0.5 to 1.5 us, combines T = (Tv*Ti - 1)/(Tv + Ti + 2), so the loading of
-* the tail gates on the amplifier counts, and interpolates the phase at unit
+* 1.5 to 2.5 us (the loop has settled from typical's .ic at every corner
+* by then), combines T = (Tv*Ti - 1)/(Tv + Ti + 2), so the loading of the
+* tail gates on the amplifier counts, and interpolates the phase at unit
 * loop gain. Tones at whole MHz, fixed phases; 1 mV and
 * 3 uA a tone keep the amplitude's modulation near 1%.
 * Figures: pm_deg, ugf_mhz.
@@ -54,7 +55,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(j) v(vt) i(vx) i(vinj1)
-tran 10p 1.5u 0 20p
+tran 10p 2.5u 0 20p
 let vx = v(j)
 let vy = v(vt)
 wrdata stab_v.txt vx vy
@@ -62,7 +63,7 @@ alterparam kv=0
 alterparam ki=1
 reset
 save v(j) v(vt) i(vx) i(vinj1)
-tran 10p 1.5u 0 20p
+tran 10p 2.5u 0 20p
 let ix = -i(vx)
 let iy = i(vinj1)
 wrdata stab_i.txt ix iy

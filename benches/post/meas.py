@@ -40,8 +40,8 @@ START_LEVEL = 0.030  # 10% of the 300 mV target (limits file, startup_time)
 # stab: injected tones (Hz) and the DFT window (benches/stab.sp). All tones
 # are whole MHz so the 1 us window holds whole periods.
 STAB_TONES = [1.0e6, 2.0e6, 3.0e6, 4.0e6, 5.0e6, 7.0e6, 10.0e6, 14.0e6, 20.0e6]
-STAB_FROM = 0.5 * US
-STAB_TO = 1.5 * US
+STAB_FROM = 1.5 * US
+STAB_TO = 2.5 * US
 
 # offset: amplitude judged over the last 0.5 us of a 2 us run (benches/offset.sp)
 OFFSET_FROM = 1.5 * US

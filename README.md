@@ -43,7 +43,59 @@ are listed as not built in signoff/pending.
 
 ## Results
 
-@RESULTS@
+Every figure below is from the schematic (first-cut transistors of the kit
+with estimated wire loads; nothing is drawn or extracted yet), worst over the
+row's corners unless one corner is named. The runs, all of 2026-12-25:
+
+- **run A**: `signoff run signoff/habiq.toml` as .ci/run ran it on a clean
+  clone (commit d974436): SIGNOFF OPEN, 14 of 15 items met, the one open item
+  is the model bench (not built).
+- **run B**: `signoff sim signoff/habiq.toml stab` at every corner and both
+  shunts, after the stab window was moved to 1.5 to 2.5 us (docs/failures.md);
+  run A's stab figure (72.9 deg at ss_hot, 200 ohm) came from a window in which
+  the loop was still settling.
+- **run C**: `signoff sim signoff/habiq.toml detector mirror --corner
+  tt,ss_cold,ss_hot,ff_cold` (no row of the specification uses them; they
+  answer R1, R5 and R9 of docs/review.md).
+
+| row | figure | limit | where | run |
+|---|---|---|---|---|
+| startup_time | 1.63 us | at most 2 us | ss_hot, 200 ohm | A |
+| startup_settle | 2.29 us | at most 5 us | ss_hot, 200 ohm | A |
+| amplitude_low | 298.1 mV | at least 270 mV | ss_hot, 200 ohm | A |
+| amplitude_high | 313.7 mV | at most 330 mV | ff_cold, 400 ohm | A |
+| readout_ordered | 1 (ordered) | 1 | every corner | A |
+| linearity | 1.08 % of span | at most 3 % | tt | A |
+| supply | 3.88 mA | at most 9 mA | tt, 200 ohm | A |
+| step_overshoot | 0.21 % | at most 25 % | ff_cold | A |
+| step_settle | 0.58 us | at most 3 us | ss_hot | A |
+| stability | 76.0 deg (unit loop gain at 8.2 MHz) | at least 50 deg | ff_cold, 600 ohm | B |
+| bias_startup | 0.64 us | at most 1 us | ss_hot | A |
+| bias_ramp | 1.000 | 0.95 to 1.05 | every corner | A |
+| bias_dc | 1.000 | 0.95 to 1.05 | every corner | A |
+| offset | 2.68 mV (sigma of 30 fixed-seed samples) | at most 3 mV | tt | A |
+| model_agreement | not built (signoff/pending) | at most 3 % | | |
+| trim (stretch) | not built | at most 5 % | | |
+
+At typical (what `make sim` prints; run A's readout at tt):
+
+| shunt | 600 ohm | 400 ohm | 300 ohm | 200 ohm |
+|---|---|---|---|---|
+| amplitude, mV | 306.5 | 306.5 | 306.3 | 305.5 |
+| IOUT, uA | 416.1 | 533.8 | 654.2 | 902.9 |
+
+The readout gain is 146.1 uA/mS at typical (138.0 at ss_cold, 149.7 at
+ss_hot, 143.2 at ff_cold: the one-point trim is the host's), the oscillation
+1.489 GHz (1.446 to 1.521 over the corners) and the centre tap's 2f0 common
+mode 5.3 mV (run A).
+
+Cost: run A took 27 minutes of wall time on 8 cores (1625 s for the sign-off,
+eight ngspice runs at a time, one thread each). A simulated microsecond of the
+whole circuit at ss_cold costs 1.0 minute (readout: 361 s for 6 us; startup,
+with its 3 GHz noise, 1.2 minutes) with the eight runs sharing the cores. A
+whole run simulates 217 us of the whole circuit (startup 8 x 8.1 us, readout
+4 x 6, step 4 x 7, stab 8 x 2 x 2.5, offset 30 x 2); run A's shorter stab
+window made it 201 us.
 
 ## Tank capacitance (differential, at 1.5 GHz)
 
@@ -58,7 +110,7 @@ are listed as not built in signoff/pending.
 ## Commands on a fresh machine
 
     make sim     # the whole circuit at typical: amplitude and readout current for each shunt
-    make test    # what CI runs: the project's tests, then the whole sign-off, then the pending list
+    make test    # what CI runs: the project's tests, the pending list, then the whole sign-off
 
 Both need the tools of this machine on PATH: ngspice 45 with the IHP SG13G2
 kit under $PDK_ROOT, Python 3.11 with numpy and pytest (.ci/run installs them),

@@ -38,4 +38,5 @@ Figures are from hand runs of block benches (schematic) unless named otherwise.
 |---|---|---|
 | started from the DC point with a kick, the tank swung to 1.2 to 1.9 V before the loop caught it, and a simulated microsecond cost 3.3 minutes at typical | with no oscillation PKM sits Vr/2 above PKR, so the EA drives VT to about 1.04 V and the tail to about 13 mA (the plan's start-up budget is 8 mA of tail) | benches other than startup start from .ic of VT and the hold nodes at typical's settled values (benches/settled.sp): 303 mV 50 ns after the kick, 1.2 minutes a simulated microsecond. The start-up tail current stays above the 8 mA budget: open, no row judges it (startup rows met) |
 | a maximum step of 40 ps read the amplitude 1 mV low and the frequency 0.6% low; no maximum step was slower (263 s for 2 us against 142 s) | trapezoidal integration with too few points a cycle; without a bound the step control chose many short steps | tran with a 20 ps maximum step (33 points a cycle): within 0.02 mV of the unbounded run |
-| a stab window of 2 us over tones at half-MHz steps cost 10 us of whole-circuit time a corner | the 0.5 MHz grid needs 2 us for whole periods | tones at whole MHz (1 to 20 MHz, nine tones) over a 1 us window: 6 us a corner |
+| a stab window of 2 us over tones at half-MHz steps cost 10 us of whole-circuit time a corner | the 0.5 MHz grid needs 2 us for whole periods | tones at whole MHz (1 to 20 MHz, nine tones) over a 1 us window |
+| stab read 72.9 deg at ss_hot 200 ohm (sign-off run of 2026-12-25, window 0.5 to 1.5 us) with a loop gain below 1 at 1 MHz and above 1 at 2 MHz, and -30 deg at 1 MHz at ss_cold | the benches start from typical's settled state, and at the other corners the loop was still settling (VT moving by 5 to 10 mV) inside the DFT window, which leaks into every bin, most into the low tones | window moved to 1.5 to 2.5 us (runs of 2.5 us, 5 us of whole-circuit time a corner and shunt): ss_hot 200 ohm reads 87.7 deg with a loop gain falling as 1/f (signoff sim, stab, ss_cold/ss_hot/tt at 200 ohm) |
