@@ -258,3 +258,23 @@ def test_step_script_on_synthetic_record(tmp_path, capsys):
     out = dict(l.split(" = ") for l in capsys.readouterr().out.splitlines() if " = " in l)
     assert float(out["overshoot_pct"]) == pytest.approx(30.0, abs=0.5)
     assert float(out["settle_us"]) == pytest.approx(0.15 * math.log(0.3 / 0.02), abs=0.01)
+
+
+@pytest.mark.parametrize("amps_mv", [[300.0, 296.0, 304.0, 290.0], [290.0, 304.0, 296.0, 300.0]])
+def test_readout_script_picks_worst_amplitude_in_both_orders(tmp_path, capsys, amps_mv):
+    # four settled segments of unequal amplitude; the lowest and the highest
+    # must be the ones reported, whichever segment holds them
+    seg = meas.READOUT_SEGMENT
+    t = uneven_time(len(meas.READOUT_SHUNTS) * seg + 0.05 * US, step=60e-12)
+    k = np.minimum((t // seg).astype(int), len(amps_mv) - 1)
+    env = np.array(amps_mv)[k] * 1e-3
+    g = np.array([1.0 / r for r in meas.READOUT_SHUNTS])
+    iout = 100e-6 + 0.1 * g[k]
+    write_rec(tmp_path / "readout.txt", {"time": t, "vd": osc(t, env), "vcm": 0.0 * t,
+                                         "iout": iout, "idd": 3e-3 + 0.0 * t})
+    assert meas.main(["readout", "--dir", str(tmp_path), "--vdd", "1.2"]) == 0
+    out = dict(l.split(" = ") for l in capsys.readouterr().out.splitlines() if " = " in l)
+    assert float(out["vamp_min_mv"]) == pytest.approx(min(amps_mv), rel=2e-3)
+    assert float(out["vamp_max_mv"]) == pytest.approx(max(amps_mv), rel=2e-3)
+    assert float(out["ordered"]) == 1
+    assert float(out["inl_pct_span"]) < 0.01  # a straight line, within the windows' edge sampling
