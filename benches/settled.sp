@@ -1,11 +1,6 @@
 * Start near the settled state (architecture.md, section 5), read in by the
 * readout, step and offset decks after their DUT (instance xdut). The deck sets
-* .param rsh_ic, the shunt it starts at. The initial conditions are typical's
-* settled values from a run of the whole circuit from its DC point at 200 and
-* 600 ohm (hold nodes 0.701 V, VT 0.477 V and 0.396 V), VT taken on the line
-* between them against conductance; at other corners the loop corrects the
-* rest within the first microsecond. A 1 ns differential current kick across
-* the tank at 0.2 ns starts the oscillation.
-.param vt_ic = {0.396 + 24.3*(1/rsh_ic - 1/600)}
+* .param rsh_ic, the shunt it starts at; the values are in
+* benches/settled_values.sp.
+.include $ROOT/benches/settled_values.sp
 .ic v(xdut.vt)={vt_ic} v(xdut.pkm)=0.701 v(xdut.pkr)=0.701
-Ikick tp tn PULSE(0 200u 0.2n 0.1n 0.1n 1n 1)
