@@ -24,7 +24,9 @@
 
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 0.5
-X1 vdd 0 tp tn 0 vc vb vrp vrn pb pkm pkr habiq_core
+X1 vdd 0 tp tn 0 vc vb vrp vrn pb pkm pkr iout habiq_core
+* IOUT held at 0.6 V as the next stage holds it (the tail is off: no current)
+Vio iout 0 0.6
 
 * drive: 2f0 common mode (cosine: its minima fall on the valleys of both
 * sides), differential fundamental on top, 150 ohm per side

@@ -4,7 +4,6 @@ Habiq offset: readout at 400 ohm for 2 us, one mismatch sample a run
 .include $ROOT/cells/habiq_bias.sp
 .include $ROOT/cells/habiq_core.sp
 .include $ROOT/cells/habiq_ea.sp
-.include $ROOT/cells/habiq_mirror.sp
 .include $ROOT/cells/habiq.sp
 .include $ROOT/coil/coil_ladder.sp
 .include $ROOT/benches/fixture.sp

@@ -5,7 +5,6 @@ Habiq readout: the whole circuit, shunt 600 -> 400 -> 300 -> 200 ohm, 1.5 us eac
 .include $ROOT/cells/habiq_bias.sp
 .include $ROOT/cells/habiq_core.sp
 .include $ROOT/cells/habiq_ea.sp
-.include $ROOT/cells/habiq_mirror.sp
 .include $ROOT/cells/habiq.sp
 .include $ROOT/coil/coil_ladder.sp
 .include $ROOT/benches/fixture.sp

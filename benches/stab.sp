@@ -19,16 +19,14 @@ Habiq stab: phase margin of the amplitude loop as it runs (series and shunt inje
 .include $ROOT/cells/habiq_bias.sp
 .include $ROOT/cells/habiq_core.sp
 .include $ROOT/cells/habiq_ea.sp
-.include $ROOT/cells/habiq_mirror.sp
 .include $ROOT/coil/coil_ladder.sp
 .include $ROOT/benches/fixture.sp
 Ven en_src 0 {vdd}
 Vgsh gsh 0 {1/rsh}
 * the four blocks wired as in cells/habiq.sp, with the break point added
 xbias vdd 0 en nb pb vc vb vrp vrn enb habiq_bias
-xcore vdd 0 tp tn vt vc vb vrp vrn pb pkm pkr habiq_core
+xcore vdd 0 tp tn vt vc vb vrp vrn pb pkm pkr iout habiq_core
 xea vdd 0 pkm pkr eaout nb enb habiq_ea
-xmir vdd 0 vt vc iout habiq_mirror
 Vx eaout j 0
 Vinj1 j ninj1 SIN(0 {kv*1m} 1Meg 0 0 225)
 Vinj2 ninj1 ninj2 SIN(0 {kv*1m} 2Meg 0 0 279)

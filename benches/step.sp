@@ -3,7 +3,6 @@ Habiq step: settled at 600 ohm, step to 200 ohm at 1 us (10 ns ramp), run to 7 u
 .include $ROOT/cells/habiq_bias.sp
 .include $ROOT/cells/habiq_core.sp
 .include $ROOT/cells/habiq_ea.sp
-.include $ROOT/cells/habiq_mirror.sp
 .include $ROOT/cells/habiq.sp
 .include $ROOT/coil/coil_ladder.sp
 .include $ROOT/benches/fixture.sp

@@ -1,6 +1,8 @@
-* habiq_core: LC loss-readout oscillator core (IHP SG13G2)
-* Cross-coupled NMOS pair, cascoded tail (four unit stacks), cap_cmim tank,
-* main rectifier (AC-coupled to the tank) and its replica (driven by VRP/VRN).
+* habiq_core: LC loss-readout oscillator core (IHP SG13G2), the drawn block
+* (layout/core.py). Cross-coupled NMOS pair, cascoded tail (four unit stacks)
+* with the readout unit as a fifth stack (habiq_mirror), cap_cmim tank, main
+* rectifier (AC-coupled to the tank) and its replica (driven by VRP/VRN).
+* No estimated wire loads: the extraction of the drawn core supplies them.
 *
 * habiq_rect: PMOS valley detector. Two source followers, each in its own
 * n-well with bulk tied to source (OUT), conduct at the valleys of their gates;
@@ -9,9 +11,9 @@
 
 .subckt habiq_rect VDD VSS G1 G2 OUT PB
 * valley detector devices, RF (non-quasi-static) model: the conduction window
-* is about 150 ps, so L stays short; W sets W*L = 24 um^2 for matching
-XMR1 VSS G1 OUT OUT sg13_lv_pmos w=120u l=0.2u ng=24 rfmode=1 $ L=0.2u follows the 150 ps window; W=120u gives W*L=24 um^2 (matching) and weak-to-moderate inversion at 25 uA; 5 um fingers keep gate resistance low
-XMR2 VSS G2 OUT OUT sg13_lv_pmos w=120u l=0.2u ng=24 rfmode=1 $ same as XMR1 (matched pair, one per tank side)
+* is about 150 ps, so L stays short; W sets W*L = 48 um^2 for matching
+XMR1 VSS G1 OUT OUT sg13_lv_pmos w=240u l=0.2u ng=48 rfmode=1 $ L=0.2u follows the 150 ps window (no longer L allowed); W=240u gives W*L=48 um^2, so its V_T share of the offset is 0.32 mV a device (half the area left 2.68 mV sigma of A); weak inversion at 25 uA; 5 um fingers keep gate resistance low
+XMR2 VSS G2 OUT OUT sg13_lv_pmos w=240u l=0.2u ng=48 rfmode=1 $ same as XMR1 (matched pair, one per tank side)
 * hold-node current source: five unit devices, each a copy of the bias
 * block's diode-connected W=5u L=2u PMOS at 5 uA, so 25 uA in all
 XMS1 OUT PB VDD VDD sg13_lv_pmos w=5u l=2u ng=1 $ unit current source 5 uA; L=2u >= 1u and copies the bias diode exactly
@@ -23,15 +25,26 @@ XMS5 OUT PB VDD VDD sg13_lv_pmos w=5u l=2u ng=1 $ unit 5 of 5
 XCH OUT VSS cap_cmim w=40.8u l=40.8u $ 1665 um^2 * 1.5 fF/um^2 = 2.5 pF hold cap
 * the hold cap's bottom plate (MINUS) sits on VSS, so its substrate
 * capacitance lies between VSS and substrate and loads no signal node
-CWOUT OUT VSS 10f $ estimated wire load (hold node: rectifier sources, current sources, hold cap, route to the port)
 .ends habiq_rect
 
-.subckt habiq_core VDD VSS TP TN VT VC VB VRP VRN PB PKM PKR
+* habiq_mirror: the readout unit, one stack of the tail's four. Both lower
+* drains (the tail units' and this one's) sit at VC - V_GS(cascode), whatever
+* CS in the core and the IOUT node do, so I(IOUT) = I_T/4. Drawn inside the
+* core's tail array (five identical stacks, common centroid with dummies).
+* VDD is a port for the ring only: no device here connects to it.
+* IOUT sinks current: the load (the next stage's virtual-ground input) sources it.
+.subckt habiq_mirror VDD VSS VT VC IOUT
+XMO mo VT VSS VSS sg13_lv_nmos w=64u l=0.5u ng=8 $ identical to one tail unit XMT1..4 (same size and orientation), so the ratio is 1/4
+XMOC IOUT VC mo VSS sg13_lv_nmos w=48u l=0.13u ng=8 $ identical to one cascode unit XMC1..4: same V_GS, so mo sits where the tail drains do
+.ends habiq_mirror
+
+.subckt habiq_core VDD VSS TP TN VT VC VB VRP VRN PB PKM PKR IOUT
 * ---- cross-coupled pair ----
-XM1 TP TN CS VSS sg13_lv_nmos w=120u l=0.13u ng=24 $ Vov about 105 mV at 1.55 mA per side: wider than Vov 140 mV (80u) because the short-channel pair's describing function drifts with I_T and bows the readout; about 0.16 pF differential; 5 um fingers
-XM2 TN TP CS VSS sg13_lv_nmos w=120u l=0.13u ng=24 $ matched to XM1
+XM1 TP TN CS VSS sg13_lv_nmos w=240u l=0.13u ng=48 $ W=240u (Vov about 75 mV at 0.8 mA a side): the pair's describing function falls with Vov/A, and at 120u the readout gain moved from 138 (ss_cold) to 150 uA/mS (ss_hot); at 240u 130 to 136 (doc/failures.md); about 0.32 pF differential, the tank MIM takes the rest; 5 um fingers
+XM2 TN TP CS VSS sg13_lv_nmos w=240u l=0.13u ng=48 $ matched to XM1
 * ---- tail: four unit stacks (current unit under cascode unit); the readout
-* mirror copies exactly one stack ----
+* unit (habiq_mirror, a fifth identical stack) sits in the same array, its
+* source at the tail's source centroid, so no return drop lies between them ----
 XMT1 D1 VT VSS VSS sg13_lv_nmos w=64u l=0.5u ng=8 $ tail unit: L=0.5u for output resistance and matching with the mirror, V_DSAT <= 0.15 V at 0.9 mA
 XMT2 D2 VT VSS VSS sg13_lv_nmos w=64u l=0.5u ng=8 $ tail unit 2 of 4
 XMT3 D3 VT VSS VSS sg13_lv_nmos w=64u l=0.5u ng=8 $ tail unit 3 of 4
@@ -42,25 +55,16 @@ XMC3 CS VC D3 VSS sg13_lv_nmos w=48u l=0.13u ng=8 $ cascode unit 3 of 4
 XMC4 CS VC D4 VSS sg13_lv_nmos w=48u l=0.13u ng=8 $ cascode unit 4 of 4
 * ---- tank capacitor: two equal MIMs, opposite orientation, so each tank
 * node carries one top plate and one bottom plate ----
-XCT1 TP TN cap_cmim w=10.7u l=10.7u $ 114 um^2 = 0.172 pF; with XCT2 0.34 pF differential: the rest of the tank after pair, rectifiers and wiring, sets 1.5 GHz
-XCT2 TN TP cap_cmim w=10.7u l=10.7u $ mirror of XCT1 (PLUS at TN) for symmetry
-CBT1 TN VSS 2f $ estimated bottom-plate capacitance of XCT1 (about 1% of the MIM)
-CBT2 TP VSS 2f $ estimated bottom-plate capacitance of XCT2 (about 1% of the MIM)
+XCT1 TP TN cap_cmim w=7.6u l=7.6u $ 58 um^2 = 0.087 pF; with XCT2 0.17 pF differential: the rest of the tank (0.59 pF) after pair (0.32 pF), rectifiers behind Cc (0.12 pF) and wiring, sets 1.5 GHz
+XCT2 TN TP cap_cmim w=7.6u l=7.6u $ mirror of XCT1 (PLUS at TN) for symmetry
+* ---- readout: the fifth stack of the tail array, I(IOUT) = I_T/4 ----
+XMIR VDD VSS VT VC IOUT habiq_mirror $ readout unit: one tail unit under one cascode unit
 * ---- main rectifier, AC-coupled to the tank ----
-XCCP GP TP cap_cmim w=32.7u l=32.7u $ Cc = 1.6 pF: g = Cc/(Cc + C_gate) about 0.92 with 0.13 pF of rectifier gate; bottom plate on the tank side keeps g high
-XCCN GN TN cap_cmim w=32.7u l=32.7u $ matched to XCCP
-CBCP TP VSS 16f $ estimated bottom-plate capacitance of XCCP (about 1% of the MIM)
-CBCN TN VSS 16f $ estimated bottom-plate capacitance of XCCN (about 1% of the MIM)
-XRBP GP VB VSS rhigh w=0.5u l=15.5u $ about 50 kohm gate bias to VB: loads the tank by g^2/R = 16 uS per side (8 uS differential, 0.5% of the coil's 1.63 mS); R*(Cc+Cg) = 90 ns
-XRBN GN VB VSS rhigh w=0.5u l=15.5u $ matched to XRBP
+XCCP GP TP cap_cmim w=46.2u l=46.2u $ Cc = 3.2 pF: g = Cc/(Cc + C_gate) about 0.92 with 0.26 pF of rectifier gate (240u); bottom plate on the tank side keeps g high
+XCCN GN TN cap_cmim w=46.2u l=46.2u $ matched to XCCP
+XRBP GP VB VSS rhigh w=0.5u l=7.75u $ about 25 kohm gate bias to VB: R*(Cc+Cg) = 90 ns as before Cc doubled; loads the tank by g^2/R = 34 uS per side (17 uS differential, 1% of the coil's 1.63 mS, a constant the readout's offset G0 holds)
+XRBN GN VB VSS rhigh w=0.5u l=7.75u $ matched to XRBP
 XRM VDD VSS GP GN PKM PB habiq_rect $ main rectifier
 * ---- replica rectifier: identical subcircuit, gates driven by the string ----
 XRR VDD VSS VRP VRN PKR PB habiq_rect $ replica: VRN = VB - Vr/2 conducts, VRP = VB + Vr/2 is off
-* ---- estimated wire loads ----
-CWTP TP VSS 40f $ estimated wire load (tank node: pair drains, MIMs, coupling caps, route to the pad)
-CWTN TN VSS 40f $ estimated wire load (tank node, mirror of TP)
-CWGP GP VSS 10f $ estimated wire load (main rectifier gate node)
-CWGN GN VSS 10f $ estimated wire load (main rectifier gate node)
-CWCS CS VSS 20f $ estimated wire load (pair common source to the four cascodes)
-CWVT VT VSS 20f $ estimated wire load (tail gate line over four units)
 .ends habiq_core

@@ -17,7 +17,7 @@ Figures are from hand runs of block benches (schematic) unless named otherwise.
 | disabled with NB alive, the pull-up lost to the tail: 324 uA into the pull-down | pull-up 1u/0.5u too weak | 4u/0.5u |
 | disabling took up to 330 ns to reach 10 mV | 2u pull-down | 5u pull-down |
 
-## Bias (cells/habiq_bias.sp) and readout mirror (cells/habiq_mirror.sp)
+## Bias (cells/habiq_bias.sp) and readout mirror (habiq_mirror, in cells/habiq_core.sp)
 
 | what failed | cause | fix |
 |---|---|---|
@@ -31,6 +31,36 @@ Figures are from hand runs of block benches (schematic) unless named otherwise.
 | an HBT feedback-loop reference rang | three poles, one from 4 pF of PMOS gates | abandoned |
 | readout mirror ratio 1.4% off 1/4 at CS = 0.9 V (IOUT at 0.6 V) | the cascodes' intrinsic gain (about 15 at any L) leaves 4.4% per volt of CS minus IOUT | open: the model takes m at the real CS (plan, R5); a gain-boosted cascode is the circuit fix |
 | VC 35 mV low at fast-hot-low-supply (tail drain 0.22 V at 0.95 mA) | the low-density cascode replica does not track there | open (a crossing, run outside CI) |
+
+## Core (cells/habiq_core.sp): readout gain over temperature, three recorded attempts
+
+The readout gain of the first cut (pair 120u/0.13u) moved from 138.0 uA/mS at
+ss_cold to 149.7 at ss_hot (146.1 at tt; whole-circuit readout bench,
+schematic, 2026-12-25), so a gain trimmed at typical read -5.5 % cold. Cause,
+found with a block exploration deck (the core alone, its tank nodes driven by
+a 300 mV differential sine at 1.49 GHz, VT stepped, the power the core
+delivers giving its negative conductance G and IOUT read at each step; the
+deck was not kept, and it reproduced the whole circuit's gains within 1 %):
+the incremental gain dIOUT/dG rises with the tail current, from about 135 to
+190 uA/mS between 2 and 13 mS, because the pair's describing function falls
+as its Vov grows against the 300 mV amplitude; a hotter or slower corner sits
+higher on that curve. Attempts, gain between G = 3.29 and 6.63 mS (the 600
+and 200 ohm points) at ss_cold / tt / ss_hot from that deck:
+
+| attempt | pair | gain, uA/mS | spread (ss_hot - ss_cold)/tt | trim error cold / hot |
+|---|---|---|---|---|
+| first cut | 120u/0.13u ng=24 | 138.4 / 145.3 / 150.5 | 8.3 % | -4.8 % / +3.6 % |
+| 1 | 200u/0.13u ng=40 | 131.3 / 135.5 / 138.4 | 5.2 % | -3.1 % / +2.1 % |
+| 2 | 240u/0.13u ng=48 | 129.8 / 133.3 / 135.7 | 4.4 % | -2.6 % / +1.8 % |
+| 3 | 280u/0.13u ng=56 | 128.8 / 131.8 / 133.9 | 3.9 % | -2.3 % / +1.6 % |
+
+Kept: attempt 2. Past 240u the spread falls by less than half a point per
+40u while the pair's 0.08 pF of differential capacitance per 40u comes out
+of the tank MIM (0.17 pF left at 240u with the larger rectifiers); the
+residual excess of about 1.1 over the ideal (pi/8)·A at low current does not
+move with width. The whole circuit at tt with attempt 2 (`signoff sim
+signoff/habiq.toml readout --corner tt`, schematic): 132.0 uA/mS, INL 0.38 %
+of span (1.08 before), 1.499 GHz with the tank MIM cut to 7.6u square.
 
 ## Whole circuit (cells/habiq.sp) and its benches
 
