@@ -3,4 +3,4 @@
 * .param rsh_ic, the shunt it starts at; the values are in
 * benches/settled_values.sp.
 .include $ROOT/benches/settled_values.sp
-.ic v(xdut.vt)={vt_ic} v(xdut.pkm)=0.701 v(xdut.pkr)=0.701
+.ic v(xdut.vt)={vt_ic} v(xdut.pkm)=0.676 v(xdut.pkr)=0.676

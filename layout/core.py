@@ -1,0 +1,559 @@
+"""habiq_core layout (IHP SG13G2), drawn with klayout.db.
+
+Run: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout $PYTHON_EXE layout/core.py OUT.gds
+(`make gds`). Every device is one of the kit's PCells (library SG13_dev),
+placed one at a time; the wiring is explicit rectangles on Metal1..Metal5 and
+TopMetal1 (the MIM top plates) with the vias drawn here. Schematic:
+cells/habiq_core.sp.
+
+Floorplan, bottom to top (x = 0 is the pair's axis):
+  VSS rail (ptap) | tail array D T1 T2 O T3 T4 D (tail units under cascodes,
+  the readout stack O in the middle) | pair row D A B B A D (XM1 = A, XM2 = B)
+  | ptap strip, TN and TP lines (Metal4) | tank MIMs XCT2 (left) and XCT1
+  (right), point-symmetric | rhigh XRBP (left), XRBN (right), VB between them
+  | main rectifier row (n-well at PKM) | replica rectifier row (n-well at PKR)
+  | current sources (n-well at VDD).
+  Left and right columns, mirror images: XCCP / XCCN beside the tail and
+  pair, hold caps (main left, replica right) beside the rectifier rows.
+Computed from the size constants below (with Activ widths and MIM top-plate
+insets read from the PCells): every device position, the rows' widths and
+heights, the buses, lines, straps and spines, the MIM placements and so the
+outline. Fixed: the gaps and widths named below and the small clearances
+written in place (um).
+"""
+import os
+import sys
+
+KL = os.path.join(os.environ['PDK_ROOT'], 'ihp-sg13g2', 'libs.tech', 'klayout')
+sys.path += [os.path.join(KL, 'python'),
+             os.path.join(KL, 'python', 'pycell4klayout-api', 'source', 'python')]
+import klayout.db as db  # noqa: E402
+import pya  # noqa: E402,F401  (the kit's PCell code imports pya)
+import sg13g2_pycell_lib  # noqa: E402,F401  (registers the library SG13_dev)
+
+# ---- device sizes, equal to cells/habiq_core.sp (um) ----
+PAIR_W, PAIR_L, PAIR_NG = 240, 0.13, 48  # XM1, XM2; each drawn as two halves (ABBA)
+TAIL_W, TAIL_L, TAIL_NG = 64, 0.5, 8     # XMT1..4 and XMO (habiq_mirror)
+CASC_W, CASC_L, CASC_NG = 48, 0.13, 8    # XMC1..4 and XMOC (habiq_mirror)
+RECT_W, RECT_L, RECT_NG = 240, 0.2, 48   # XMR1, XMR2 of XRM and XRR; two halves each (ABBA)
+SRC_W, SRC_L, SRC_N = 5, 2, 5            # XMS1..5 of each rectifier (ng=1)
+HOLD_S = 40.8                            # XCH side, one per rectifier
+COUP_S = 46.2                            # XCCP, XCCN side
+TANK_S = 7.6                             # XCT1, XCT2 side
+RB_W, RB_L = 0.5, 7.75                   # XRBP, XRBN (rhigh)
+DUMMY_NG = 2                             # fingers of each dummy transistor
+
+# ---- fixed gaps and widths (um) ----
+GAP_T = 1.5     # between tail-array columns
+GAP_P = 1.2     # between pair halves
+GAP_R = 1.0     # between rectifier halves
+GAP_S = 1.0     # between current-source columns
+LINE_W = 1.5    # TP / TN lines (Metal4)
+GLINE_W = 0.8   # rectifier gate lines (Metal4)
+GAP_CAP = 2.4   # between the two tank MIMs
+SIDE = 3.0      # between the centre column and the side MIMs
+
+for n in (PAIR_NG, RECT_NG):
+    assert n % 2 == 0, 'pair and rectifier devices are drawn as two equal halves'
+
+ly = db.Layout()
+ly.dbu = 0.001
+tech = db.Technology()
+tech.load(os.path.join(KL, 'tech', 'sg13g2.lyt'))
+db.Technology.register_technology(tech)
+ly.technology_name = 'sg13g2'
+top = ly.create_cell('habiq_core')
+
+LAYERS = {'activ': (1, 0), 'poly': (5, 0), 'cont': (6, 0), 'm1': (8, 0), 'v1': (19, 0),
+          'm2': (10, 0), 'v2': (29, 0), 'm3': (30, 0), 'v3': (49, 0), 'm4': (50, 0),
+          'v4': (66, 0), 'm5': (67, 0), 'tv1': (125, 0), 'tm1': (126, 0),
+          'nwell': (31, 0), 'mim': (36, 0)}
+L = {k: ly.layer(*v) for k, v in LAYERS.items()}
+METALS = ['m1', 'm2', 'm3', 'm4', 'm5', 'tm1']
+VIAS = ['v1', 'v2', 'v3', 'v4', 'tv1']
+VIA = {'cont': (0.16, 0.20), 'v1': (0.19, 0.29), 'v2': (0.19, 0.29), 'v3': (0.19, 0.29),
+       'v4': (0.19, 0.29), 'tv1': (0.42, 0.42)}
+INSET = {'v1': 0.06, 'v2': 0.06, 'v3': 0.06, 'v4': 0.06, 'tv1': 0.42}
+
+
+def snap(v):
+    return round(v / 0.005) * 0.005
+
+
+def box(lay, x1, y1, x2, y2):
+    x1, x2 = sorted((snap(x1), snap(x2)))
+    y1, y2 = sorted((snap(y1), snap(y2)))
+    top.shapes(L[lay]).insert(db.DBox(x1, y1, x2, y2))
+    return x1, y1, x2, y2
+
+
+def via_fill(v, x1, y1, x2, y2):
+    s, sp = VIA[v]
+    nx = int((x2 - x1 + sp) / (s + sp) + 1e-6)
+    ny = int((y2 - y1 + sp) / (s + sp) + 1e-6)
+    assert nx > 0 and ny > 0, (v, x1, y1, x2, y2)
+    x0 = snap((x1 + x2 - nx * s - (nx - 1) * sp) / 2)
+    y0 = snap((y1 + y2 - ny * s - (ny - 1) * sp) / 2)
+    for i in range(nx):
+        for j in range(ny):
+            box(v, x0 + i * (s + sp), y0 + j * (s + sp), x0 + i * (s + sp) + s, y0 + j * (s + sp) + s)
+
+
+def stack(x1, y1, x2, y2, lo, hi, iy=None):
+    """Metal lo..hi (names) over one rectangle, with the vias between them."""
+    a, b = METALS.index(lo), METALS.index(hi)
+    for m in METALS[a:b + 1]:
+        box(m, x1, y1, x2, y2)
+    for v in VIAS[a:b]:
+        i = INSET[v]
+        via_fill(v, x1 + i, y1 + (i if iy is None else iy), x2 - i, y2 - (i if iy is None else iy))
+
+
+def label(net, metal, x1, y1, x2, y2):
+    """Port: a drawn shape, its pin shape and the text, all in the top cell."""
+    n = LAYERS[metal][0]
+    box(metal, x1, y1, x2, y2)
+    top.shapes(ly.layer(n, 2)).insert(db.DBox(snap(x1), snap(y1), snap(x2), snap(y2)))
+    t = db.DText(net, db.DTrans(db.DVector(snap((x1 + x2) / 2), snap((y1 + y2) / 2))))
+    top.shapes(ly.layer(n, 25)).insert(t)
+    top.shapes(ly.layer(n, 2)).insert(t)
+
+
+def um(v):
+    return f'{v:.4g}u'
+
+
+def pcell(name, **p):
+    c = ly.create_cell(name, 'SG13_dev', p)
+    assert c is not None, name
+    return c
+
+
+def place(c, x, y, rot=0):
+    top.insert(db.DCellInstArray(c.cell_index(), db.DTrans(rot, False, db.DVector(snap(x), snap(y)))))
+
+
+def shapes_of(c, lay):
+    r = db.Region(c.begin_shapes_rec(L[lay]))
+    return sorted((p.bbox().to_dtype(ly.dbu) for p in r.each_merged()), key=lambda b: b.left)
+
+
+class Mos:
+    """One MOS PCell with its Activ's lower left corner at (x, y)."""
+
+    def __init__(self, kind, w, l, ng, x, y):
+        c = pcell(kind, w=um(w), l=um(l), ng=str(ng))
+        a = shapes_of(c, 'activ')[0]
+        dx, dy = snap(x - a.left), snap(y - a.bottom)
+        place(c, dx, dy)
+        self.x0, self.y0 = a.left + dx, a.bottom + dy
+        self.x1, self.y1 = a.right + dx, a.top + dy
+        self.xc = (self.x0 + self.x1) / 2
+        self.strips = [b.center().x + dx for b in shapes_of(c, 'm1')]
+        self.gates = [(b.left + dx, b.right + dx) for b in shapes_of(c, 'poly')]
+        assert len(self.strips) == ng + 1 and len(self.gates) == ng
+
+    def gate_bar(self, side):
+        """Poly bar over the finger ends, contacts, Metal1 bar; returns the Metal1 bar."""
+        gx1, gx2 = self.gates[0][0], self.gates[-1][1]
+        s = 1 if side == 'top' else -1
+        yb = self.y1 if side == 'top' else self.y0
+        box('poly', gx1, yb + s * 0.10, gx2, yb + s * 0.48)
+        via_fill('cont', gx1 + 0.07, min(yb + s * 0.25, yb + s * 0.41), gx2 - 0.07,
+                 max(yb + s * 0.25, yb + s * 0.41))
+        return box('m1', gx1, yb + s * 0.20, gx2, yb + s * 0.46)
+
+    def sd_vias(self, parity, ya, yb):
+        """Via1 columns on the strips of one parity (None: all) between ya and yb."""
+        for i, cx in enumerate(self.strips):
+            if parity is None or i % 2 == parity:
+                box('m1', cx - 0.105, ya - 0.05, cx + 0.105, yb + 0.05)
+                via_fill('v1', cx - 0.095, ya, cx + 0.095, yb)
+
+    def extend(self, parity, ya, yb):
+        """Metal1 extension of the strips of one parity (None: all) from ya to yb."""
+        for i, cx in enumerate(self.strips):
+            if parity is None or i % 2 == parity:
+                box('m1', cx - 0.08, ya, cx + 0.08, yb)
+
+
+def bar_tap(x, bar, hi, w=0.8):
+    """Via stack from a Metal1 gate bar up to metal hi, centred at x."""
+    stack(x - w / 2, bar[1], x + w / 2, bar[3], 'm1', hi, iy=0.03)
+
+
+def width(kind, w, l, ng):
+    return shapes_of(pcell(kind, w=um(w), l=um(l), ng=str(ng)), 'activ')[0].width()
+
+
+def ptap(x, y, w, h):
+    place(pcell('ptap1', w=um(w), l=um(h)), x, y)
+
+
+def ntap(x, y, w, h):
+    place(pcell('ntap1', w=um(w), l=um(h)), x, y)
+
+
+def mim(side, x, y):
+    """cap_cmim with its MIM's lower left corner at (x, y); returns the MIM box
+    and its top plate's TopMetal1 box (the PCell's inset depends on the size)."""
+    c = pcell('cmim', w=um(side), l=um(side))
+    m, t = shapes_of(c, 'mim')[0], shapes_of(c, 'tm1')[0]
+    place(c, x - m.left, y - m.bottom)
+    return ((x, y, x + side, y + side),
+            (x + t.left - m.left, y + t.bottom - m.bottom, x + t.right - m.left, y + t.top - m.bottom))
+
+
+# =====================================================================
+# Tail array: columns D T1 T2 O T3 T4 D (tail unit below, cascode above)
+# =====================================================================
+RAIL_Y = -2.6                       # bottom of the VSS rail (ptap)
+TF, CF = TAIL_W / TAIL_NG, CASC_W / CASC_NG           # finger widths
+tw, cw = width('nmos', TAIL_W, TAIL_L, TAIL_NG), width('nmos', CASC_W, CASC_L, CASC_NG)
+dtw = width('nmos', TF * DUMMY_NG, TAIL_L, DUMMY_NG)
+dcw = width('nmos', CF * DUMMY_NG, CASC_L, DUMMY_NG)
+pitch_t = max(tw, cw) + GAP_T
+y_link = TF + 0.30                  # Metal1 bar joining tail drains to cascode sources
+y_c0 = TF + 0.90                    # cascode Activ bottom
+y_ctop = y_c0 + CF                  # cascode Activ top
+cols = []
+names_t = ['T1', 'T2', 'O', 'T3', 'T4']
+for k, nm in enumerate(names_t):
+    xc = (k - 2) * pitch_t
+    t = Mos('nmos', TAIL_W, TAIL_L, TAIL_NG, xc - tw / 2, 0)
+    c = Mos('nmos', CASC_W, CASC_L, CASC_NG, xc - cw / 2, y_c0)
+    cols.append((nm, xc, t, c))
+xd_t = 2 * pitch_t + max(tw, cw) / 2 + GAP_T + max(dtw, dcw) / 2
+dcols = []
+for sgn in (-1, 1):
+    xc = sgn * xd_t
+    t = Mos('nmos', TF * DUMMY_NG, TAIL_L, DUMMY_NG, xc - dtw / 2, 0)
+    c = Mos('nmos', CF * DUMMY_NG, CASC_L, DUMMY_NG, xc - dcw / 2, y_c0)
+    dcols.append((xc, t, c))
+
+for nm, xc, t, c in cols:
+    t.extend(1, TF, y_link)                        # tail drains up to the link bar
+    c.extend(0, y_link + 0.30, y_c0)               # cascode sources down to it
+    box('m1', min(t.strips[0], c.strips[0]) - 0.08, y_link,
+        max(t.strips[-1], c.strips[-1]) + 0.08, y_link + 0.30)
+    t.sd_vias(0, 0.6, TF - 0.6)                    # sources to the VSS bus
+    c.sd_vias(1, y_c0 + 0.5, y_ctop - 0.5)         # drains to CS (IOUT for O)
+    box('m2', c.x0, y_c0 + 0.44, c.x1, y_ctop - 0.44)
+    t.gate_bar('bot')
+    c.gate_bar('top')
+vt_bar = box('m1', cols[0][2].gates[0][0], -0.46, cols[-1][2].gates[-1][1], -0.20)
+vc_bar = box('m1', cols[0][3].gates[0][0], y_ctop + 0.20, cols[-1][3].gates[-1][1], y_ctop + 0.46)
+# tail sources: one Metal2 bus over the five units, tied to the rail only at
+# its centre, where the readout unit O sits (the tail's source centroid)
+box('m2', cols[0][2].x0, 0.54, cols[-1][2].x1, TF - 0.54)
+
+for xc, t, c in dcols:                             # dummies: every terminal on VSS
+    t.extend(None, TF, y_link)
+    c.extend(None, y_link + 0.30, y_c0)
+    box('m1', min(t.x0, c.x0), y_link, max(t.x1, c.x1), y_link + 0.30)
+    t.gate_bar('bot')
+    c.gate_bar('top')
+    box('m1', t.x0, RAIL_Y + 0.5, t.x1, 0.25)      # gate and strips to the rail
+    box('m1', c.x0, y_ctop - 0.25, c.x1, y_ctop + 0.46)
+
+X_T = xd_t + max(dtw, dcw) / 2                      # half width of the tail array
+y_cs = y_ctop + 1.0                                 # CS bar (Metal3) above the cascodes
+for nm, xc, t, c in cols:
+    if nm != 'O':
+        box('m3', xc - 0.8, y_c0 + 0.44, xc + 0.8, y_cs + 1.2)
+        via_fill('v2', xc - 0.74, y_c0 + 0.5, xc + 0.74, y_ctop - 0.5)
+
+# =====================================================================
+# Cross-coupled pair: D A1 B1 B2 A2 D, each half W/2 with NG/2 fingers
+# =====================================================================
+PF = PAIR_W / PAIR_NG
+hw = width('nmos', PAIR_W / 2, PAIR_L, PAIR_NG // 2)
+dpw = width('nmos', PF * DUMMY_NG, PAIR_L, DUMMY_NG)
+py0 = y_cs + 1.2 + 1.2
+py1 = py0 + PF
+xs_p = {'B1': -GAP_P / 2 - hw, 'B2': GAP_P / 2, 'A1': -1.5 * GAP_P - 2 * hw, 'A2': 1.5 * GAP_P + hw}
+halves = {k: Mos('nmos', PAIR_W / 2, PAIR_L, PAIR_NG // 2, x, py0) for k, x in xs_p.items()}
+dl = Mos('nmos', PF * DUMMY_NG, PAIR_L, DUMMY_NG, xs_p['A1'] - GAP_P - dpw, py0)
+dr = Mos('nmos', PF * DUMMY_NG, PAIR_L, DUMMY_NG, xs_p['A2'] + hw + GAP_P, py0)
+ys_s = (py0 + 0.3, py0 + PF / 2 - 0.3)      # source (CS) bus
+ys_d = (py0 + PF / 2 + 0.3, py0 + PF - 0.3)  # drain buses
+y_ptp = py1 + 0.9                             # ptap strip above the pair
+y_tn = y_ptp + 0.78 + 0.8                     # TN line (Metal4)
+y_tp = y_tn + LINE_W + 0.6                    # TP line (Metal4)
+NET_P = {'A': ('TP', 'TN'), 'B': ('TN', 'TP')}  # (drain, gate)
+line_y = {'TN': y_tn, 'TP': y_tp}
+for k, h in halves.items():
+    h.sd_vias(0, *ys_s)
+    h.sd_vias(1, *ys_d)
+    box('m2', h.x0, ys_d[0] - 0.06, h.x1, ys_d[1] + 0.06)
+    bar = h.gate_bar('top')
+    d_net, g_net = NET_P[k[0]]
+    sgn = -1 if h.xc < 0 else 1                # mirror images about x = 0
+    xd, xg = h.xc - sgn * 1.4, h.xc + sgn * 1.4
+    yd = line_y[d_net]
+    box('m3', xd - 0.6, ys_d[0] - 0.06, xd + 0.6, yd + LINE_W)
+    via_fill('v2', xd - 0.54, ys_d[0], xd + 0.54, ys_d[1])
+    via_fill('v3', xd - 0.54, yd + 0.06, xd + 0.54, yd + LINE_W - 0.06)
+    yg = line_y[g_net]
+    bar_tap(xg, bar, 'm3', w=1.2)
+    box('m3', xg - 0.6, bar[1], xg + 0.6, yg + LINE_W)
+    via_fill('v3', xg - 0.54, yg + 0.06, xg + 0.54, yg + LINE_W - 0.06)
+    # source bus from the CS bar below
+    box('m3', h.xc - 1.0, y_cs, h.xc + 1.0, ys_s[1] + 0.06)
+    via_fill('v2', h.xc - 0.94, ys_s[0], h.xc + 0.94, ys_s[1])
+box('m2', halves['A1'].x0, ys_s[0] - 0.06, halves['A2'].x1, ys_s[1] + 0.06)
+x_cs = max(cols[-1][1] + 0.8, halves['A2'].xc + 1.0)   # CS bar (Metal3) reaches every strap
+box('m3', -x_cs, y_cs, x_cs, y_cs + 1.2)
+for d in (dl, dr):                              # dummies: strips and gate to the ptap strip
+    d.gate_bar('top')
+    box('m1', d.x0, py1 - 0.25, d.x1, y_ptp + 0.4)
+x_line = halves['A2'].x1
+box('m4', -x_line, y_tn, x_line, y_tn + LINE_W)
+box('m4', -x_line, y_tp, x_line, y_tp + LINE_W)
+
+# substrate ties: the rail below the tail, a strip above the pair, and the
+# two sides joining them (every N+ Activ here is within 20 um of a tie)
+X_PT = max(X_T, dr.x1) + 1.2                     # inner edge of the side ptaps
+ptap(-X_PT - 0.78, RAIL_Y, 2 * X_PT + 1.56, 1.0)
+ptap(-X_PT - 0.78, y_ptp, 2 * X_PT + 1.56, 0.78)
+for xp in (-X_PT - 0.78, X_PT):                  # sides, apart from the strips, Metal1 joins
+    ptap(xp, RAIL_Y + 1.5, 0.78, y_ptp - RAIL_Y - 2.0)
+    box('m1', xp, RAIL_Y + 0.5, xp + 0.78, y_ptp + 0.3)
+
+# VSS from the tail source bus to the rail: one strap at the centre (Metal3)
+box('m3', -1.0, RAIL_Y + 0.1, 1.0, 0.54 + 2.0)
+via_fill('v2', -0.94, 0.6, 0.94, 0.54 + 1.94)
+stack(-1.0, RAIL_Y + 0.1, 1.0, RAIL_Y + 0.9, 'm1', 'm3')
+# IOUT: the readout cascode's drain bus down to the bottom edge (Metal4)
+box('m4', -0.8, RAIL_Y - 1.4, 0.8, y_ctop - 0.44)
+via_fill('v2', -0.74, y_c0 + 0.5, 0.74, y_ctop - 0.5)
+box('m3', -0.8, y_c0 + 0.44, 0.8, y_ctop - 0.44)
+via_fill('v3', -0.74, y_c0 + 0.5, 0.74, y_ctop - 0.5)
+label('IOUT', 'm4', -0.8, RAIL_Y - 1.4, 0.8, RAIL_Y - 0.6)
+# VT: tail gate bar down to the bottom edge (Metal2), between T2 and O
+x_vt = -pitch_t / 2
+bar_tap(x_vt, vt_bar, 'm2', w=0.6)
+box('m2', x_vt - 0.3, RAIL_Y - 1.4, x_vt + 0.3, vt_bar[3])
+label('VT', 'm2', x_vt - 0.3, RAIL_Y - 1.4, x_vt + 0.3, RAIL_Y - 0.6)
+# VC: cascode gate bar down to the bottom edge (Metal3), between T1 and T2
+x_vc = -1.5 * pitch_t
+bar_tap(x_vc, vc_bar, 'm3', w=0.6)
+box('m3', x_vc - 0.3, RAIL_Y - 1.4, x_vc + 0.3, vc_bar[3])
+label('VC', 'm3', x_vc - 0.3, RAIL_Y - 1.4, x_vc + 0.3, RAIL_Y - 0.6)
+label('VSS', 'm1', X_PT - 6, RAIL_Y + 0.2, X_PT - 2, RAIL_Y + 0.8)
+
+# =====================================================================
+# Tank MIMs: XCT2 (left, PLUS = TN) and XCT1 (right, PLUS = TP); each
+# top plate crosses to the other's bottom plate, the two point-symmetric
+# =====================================================================
+S = TANK_S
+yc0 = y_tp + LINE_W + 1.0
+xct2, t2 = mim(S, -GAP_CAP / 2 - S, yc0)
+xct1, t1 = mim(S, GAP_CAP / 2, yc0)
+# a strap runs 0.6 from the other MIM and 1.64 from its top plate
+sy1 = max(yc0 + S + 0.6, t1[3] + 1.64) + 0.1
+sy2 = sy1 + 2.0
+
+
+def rot(y):                                 # half turn about the tank's centre
+    return 2 * yc0 + S - y
+
+
+y_ext_top = sy2 + 0.2
+# bottom plates (Metal5): down over both lines; XCT1's reaches up under the
+# strap from XCT2, XCT2's reaches down under the strap from XCT1
+box('m5', xct2[0] - 0.6, y_tn - 0.2, xct2[2] + 0.6, yc0 + S + 0.6)
+box('m5', xct1[0] - 0.6, y_tn - 0.2, xct1[2] + 0.6, y_ext_top)
+assert rot(y_ext_top) >= y_tn - 0.2 - 1e-6
+for x1, x2, y in ((xct2[0] - 0.5, xct2[2] + 0.5, y_tp), (xct1[0] - 0.5, xct1[2] + 0.5, y_tn)):
+    via_fill('v4', x1, y + 0.06, x2, y + LINE_W - 0.06)
+# straps (TopMetal1)
+box('tm1', t2[0], t2[3] - 1.0, t2[2], sy2)
+box('tm1', t2[0], sy1, t1[2], sy2)
+via_fill('tv1', t1[0], sy1 + 0.42, t1[2] - 0.42, sy2 - 0.42)
+box('tm1', t1[0], t1[1] + 1.0, t1[2], rot(sy2))
+box('tm1', t2[0], rot(sy2), t1[2], rot(sy1))
+via_fill('tv1', t2[0] + 0.42, rot(sy2) + 0.42, t2[2], rot(sy1) - 0.42)
+label('TP', 'm4', -x_line, y_tp, -x_line + 1.5, y_tp + LINE_W)
+label('TN', 'm4', x_line - 1.5, y_tn, x_line, y_tn + LINE_W)
+
+# =====================================================================
+# Gate-bias resistors: XRBP (left) and XRBN (right), mirror images, VB
+# at their inner ends, GP and GN at their outer ends
+# =====================================================================
+y_rb = y_ext_top + 1.2                    # bottom of the resistor bodies
+XR_IN = 1.0                               # inner end of each body from x = 0
+rb = pcell('rhigh', w=um(RB_W), l=um(RB_L), b='0')
+place(rb, -XR_IN, y_rb, rot=1)            # body from -XR_IN - RB_L to -XR_IN
+place(rb, XR_IN, y_rb + RB_W, rot=3)      # body from XR_IN to XR_IN + RB_L
+head = (y_rb + 0.02, y_rb + RB_W - 0.02)  # the heads' Metal1, rotated
+label('VB', 'm1', -XR_IN - 0.41, head[0], XR_IN + 0.41, head[1])
+x_rbo = XR_IN + RB_L + 0.28               # centre of each outer head
+
+# =====================================================================
+# Rectifier rows: main (n-well at PKM), replica (n-well at PKR) above it,
+# the same drawing moved up; D A1 B1 B2 A2 D, A = XMR1 (G1), B = XMR2 (G2)
+# =====================================================================
+RF = RECT_W / RECT_NG
+rw = width('pmos', RECT_W / 2, RECT_L, RECT_NG // 2)
+drw = width('pmos', RF * DUMMY_NG, RECT_L, DUMMY_NG)
+xs_r = {'B1': -GAP_R / 2 - rw, 'B2': GAP_R / 2, 'A1': -1.5 * GAP_R - 2 * rw, 'A2': 1.5 * GAP_R + rw}
+X_R = xs_r['A2'] + rw + GAP_R + drw       # half width of a row
+X_PK = X_R + 1.5                          # PKM (left) and PKR (right) spines, Metal3
+X_VSS = X_R + 5.0                         # VSS spines, Metal3
+x_cc = X_PT + 0.78 + SIDE + 0.6                     # inner MIM edge of XCCP / XCCN
+_c = pcell('cmim', w=um(COUP_S), l=um(COUP_S))
+CC_IN = shapes_of(_c, 'tm1')[0].left - shapes_of(_c, 'mim')[0].left   # top plate inset
+X_GL = x_cc + CC_IN + 1.2                 # GP / GN come down here from the coupling caps
+assert X_GL - 1.2 > X_PK + 0.6
+# main row: lower gate line (G1), above the resistors and clear of the coupling caps' plates
+gl1 = max(y_rb + RB_W + 1.2, RAIL_Y + COUP_S + 0.6 + 1.2)
+ROW_P = RF + 5.6                          # pitch of the two rows
+ry_m = gl1 + 2.2 + 1.2                    # main row Activ bottom
+assert x_rbo + 0.6 < X_R
+
+
+def rect_row(ry, side):
+    """One rectifier row at Activ bottom ry; its OUT leaves left (side -1) or right (+1)."""
+    la, lb = ry - 3.4, ry - 3.4 + GLINE_W + 0.6     # G1 and G2 lines (Metal4)
+    hs = {k: Mos('pmos', RECT_W / 2, RECT_L, RECT_NG // 2, x, ry) for k, x in xs_r.items()}
+    ds = [Mos('pmos', RF * DUMMY_NG, RECT_L, DUMMY_NG, -X_R, ry),
+          Mos('pmos', RF * DUMMY_NG, RECT_L, DUMMY_NG, X_R - drw, ry)]
+    yv = (ry + 0.3, ry + RF / 2 - 0.3)              # VSS bus (drains)
+    yo = (ry + RF / 2 + 0.3, ry + RF - 0.3)         # OUT bus (sources, bulk)
+    for k, h in hs.items():
+        h.sd_vias(1, *yv)
+        h.sd_vias(0, *yo)
+        bar = h.gate_bar('bot')
+        yl = la if k[0] == 'A' else lb
+        bar_tap(h.xc, bar, 'm3', w=1.2)
+        box('m3', h.xc - 0.6, yl, h.xc + 0.6, bar[3])
+        via_fill('v3', h.xc - 0.54, yl + 0.06, h.xc + 0.54, yl + GLINE_W - 0.06)
+    for d in ds:                                      # dummies: every terminal on OUT
+        d.sd_vias(None, *yo)
+        d.gate_bar('bot')
+        box('m1', d.x0, ry - 0.46, d.x1, ry + 0.25)
+    yt = ry + RF + 0.9                                # n-well tap strip
+    ntap(-X_R, yt, 2 * X_R, 1.0)
+    via_fill('v1', -X_R + 0.4, yt + 0.15, X_R - 0.4, yt + 0.85)
+    box('nwell', -X_R - 0.6, ry - 0.8, X_R + 0.6, yt + 1.4)
+    box('m2', -X_VSS - 1.0, yv[0] - 0.06, X_VSS + 1.0, yv[1] + 0.06)
+    for sx in (-1, 1):
+        via_fill('v2', sx * X_VSS - 0.94, yv[0], sx * X_VSS + 0.94, yv[1])
+    xo = side * (X_PK + 0.6)
+    box('m2', min(-X_R, xo), yo[0] - 0.06, max(X_R, xo), yt + 1.0)
+    via_fill('v2', side * X_PK - 0.54, yo[0], side * X_PK + 0.54, yo[1])
+    box('m4', -X_GL - 1.2, la, X_R, la + GLINE_W)
+    box('m4', -X_R, lb, X_GL + 1.2, lb + GLINE_W)
+    return la, lb, yo
+
+
+la_m, lb_m, yo_m = rect_row(ry_m, -1)   # G1 = GP, G2 = GN, OUT = PKM
+ry_r = ry_m + ROW_P
+la_r, lb_r, yo_r = rect_row(ry_r, 1)    # G1 = VRP, G2 = VRN, OUT = PKR
+label('VRP', 'm4', -X_GL - 1.2, la_r, -X_GL, la_r + GLINE_W)
+label('VRN', 'm4', X_GL, lb_r, X_GL + 1.2, lb_r + GLINE_W)
+assert abs(la_m - gl1) < 1e-6
+# resistor outer heads to GP (lower line) and GN (upper line), Metal3
+for sx, yl in ((-1, la_m), (1, lb_m)):
+    x = sx * x_rbo
+    stack(x - 0.6, head[0], x + 0.6, head[1], 'm1', 'm3', iy=0.05)
+    box('m3', x - 0.6, head[0], x + 0.6, yl + GLINE_W)
+    via_fill('v3', x - 0.54, yl + 0.06, x + 0.54, yl + GLINE_W - 0.06)
+
+# =====================================================================
+# Current sources: n-well at VDD, two rows of SRC_N, checkerboard (row a
+# M R M R M, row b R M R M R: each rectifier gets SRC_N, both centred on
+# x = 0), a dummy at each row end; row a's gates on top, row b's below,
+# one PB bar between them
+# =====================================================================
+sw = width('pmos', SRC_W, SRC_L, 1)
+pitch_s = sw + GAP_S
+ya = ry_r + RF + 7.6
+yb = ya + SRC_W + 1.2
+X_S = (SRC_N + 1) / 2 * pitch_s + sw / 2           # half width of the array
+bands = {'a': {'VDD': (ya + 0.3, ya + 1.5), 'PKM': (ya + 1.9, ya + 3.1), 'PKR': (ya + 3.5, ya + 4.7)},
+         'b': {'PKR': (yb + 0.3, yb + 1.5), 'PKM': (yb + 1.9, yb + 3.1), 'VDD': (yb + 3.5, yb + 4.7)}}
+for row, y in (('a', ya), ('b', yb)):
+    units = []
+    for k in range(-1, SRC_N + 1):
+        m = Mos('pmos', SRC_W, SRC_L, 1, (k - (SRC_N - 1) / 2) * pitch_s - sw / 2, y)
+        bar = m.gate_bar('top' if row == 'a' else 'bot')
+        if k in (-1, SRC_N):                         # dummy: all on VDD
+            m.sd_vias(None, *bands[row]['VDD'])
+            if row == 'a':
+                box('m1', m.x0, m.y1 - 0.25, m.x1, bar[3])
+            else:
+                box('m1', m.x0, bar[1], m.x1, m.y0 + 0.25)
+            continue
+        units.append(bar)
+        net = 'PKM' if (k % 2 == 0) == (row == 'a') else 'PKR'
+        cx0, cx1 = m.strips                          # source (VDD), drain
+        for cx, band in ((cx0, bands[row]['VDD']), (cx1, bands[row][net])):
+            box('m1', cx - 0.105, band[0] - 0.05, cx + 0.105, band[1] + 0.05)
+            via_fill('v1', cx - 0.095, band[0], cx + 0.095, band[1])
+box('m1', units[0][0], ya + SRC_W + 0.20, units[-1][2], yb - 0.20)
+label('PB', 'm1', -0.6, ya + SRC_W + 0.20, 0.6, yb - 0.20)
+yt_lo, yt_hi = ya - 1.9, yb + SRC_W + 0.9          # n-well taps below and above
+for yt in (yt_lo, yt_hi):
+    ntap(-X_S, yt, 2 * X_S, 1.0)
+    via_fill('v1', -X_S + 0.4, yt + 0.15, X_S - 0.4, yt + 0.85)
+box('nwell', -X_S - 0.6, yt_lo - 0.4, X_S + 0.6, yt_hi + 1.4)
+X_VDD = X_S + 1.2                                   # VDD straps (Metal3) at both ends
+box('m2', -X_VDD - 0.6, yt_lo, X_VDD + 0.6, bands['a']['VDD'][1] + 0.06)
+box('m2', -X_VDD - 0.6, bands['b']['VDD'][0] - 0.06, X_VDD + 0.6, yt_hi + 1.0)
+for sx in (-1, 1):
+    x = sx * X_VDD
+    box('m3', x - 0.6, yt_lo, x + 0.6, yt_hi + 1.0)
+    for yy in (bands['a']['VDD'], bands['b']['VDD']):
+        via_fill('v2', x - 0.54, yy[0], x + 0.54, yy[1])
+label('VDD', 'm3', X_VDD - 0.6, yt_hi, X_VDD + 0.6, yt_hi + 1.0)
+for net, sx in (('PKM', -1), ('PKR', 1)):
+    for row in 'ab':
+        yy = bands[row][net]
+        box('m2', min(sx * (X_PK + 0.6), -X_S), yy[0] - 0.06, max(sx * (X_PK + 0.6), X_S), yy[1] + 0.06)
+        via_fill('v2', sx * X_PK - 0.54, yy[0], sx * X_PK + 0.54, yy[1])
+# PK spines (Metal3): current sources down to their row's OUT bus
+box('m3', -X_PK - 0.6, yo_m[0] - 0.06, -X_PK + 0.6, bands['b']['PKM'][1] + 0.06)
+box('m3', X_PK - 0.6, yo_r[0] - 0.06, X_PK + 0.6, bands['b']['PKR'][1] + 0.06)
+label('PKM', 'm3', -X_PK - 0.6, bands['a']['PKM'][1] + 0.4, -X_PK + 0.6, bands['b']['PKM'][0] - 0.4)
+label('PKR', 'm3', X_PK - 0.6, bands['a']['PKR'][1] + 0.4, X_PK + 0.6, bands['b']['PKR'][0] - 0.4)
+
+# =====================================================================
+# Side columns: coupling caps XCCP (left, PLUS = GP, MINUS = TP) and XCCN
+# (right) beside the tail and pair; hold caps (main left, replica right)
+# beside the rectifier rows; VSS spines between them and the rows
+# =====================================================================
+y_h0 = gl1 + 3.6                                    # hold caps' MIM bottom
+x_h = X_R + 6.6                                     # inner MIM edge of the hold caps
+y_top_vss = y_h0 + HOLD_S                           # top of the VSS spines
+for sx in (-1, 1):
+    _, tcc = mim(COUP_S, -x_cc - COUP_S if sx < 0 else x_cc, RAIL_Y)
+    _, th = mim(HOLD_S, -x_h - HOLD_S if sx < 0 else x_h, y_h0)
+    assert abs(abs(tcc[2] if sx < 0 else tcc[0]) - (x_cc + CC_IN)) < 1e-6
+    # tank node: the tank MIM's bottom plate over to the coupling cap's
+    box('m5', sx * (x_cc - 0.6 + 0.5), y_tn - 0.2, sx * (GAP_CAP / 2 + S), y_tp + LINE_W + 0.2)
+    # coupling cap top plate up to the gate line's end (TopMetal1, TopVia1)
+    xi = sx * (x_cc + CC_IN)                        # inner edge of its top plate
+    box('tm1', xi, RAIL_Y + COUP_S - 1.0, xi + sx * 2.4, gl1 + 1.4)
+    box('m5', sx * (X_GL - 1.2), gl1 - 0.6, sx * (X_GL + 1.2), gl1 + 2.2)
+    via_fill('tv1', sx * X_GL - 0.78, gl1 - 0.18, sx * X_GL + 0.78, gl1 + 0.98)
+    yl = la_m if sx < 0 else lb_m
+    box('m4', sx * (X_GL - 1.2), yl, sx * (X_GL + 1.2), yl + GLINE_W)
+    box('m4', sx * (X_GL - 1.2), gl1 - 0.6, sx * (X_GL + 1.2), gl1 + 2.2)
+    via_fill('v4', sx * X_GL - 1.14, yl + 0.06, sx * X_GL + 1.14, yl + GLINE_W - 0.06)
+    # VSS spine: ptap strip above the pair up to the hold cap's plate
+    xv = sx * X_VSS
+    box('m1', sx * (X_PT + 0.5), y_ptp + 0.09, xv + sx * 1.0, y_ptp + 0.69)
+    stack(xv - 1.0, y_ptp + 0.09, xv + 1.0, y_ptp + 0.69, 'm1', 'm3')
+    box('m3', xv - 1.0, y_ptp + 0.1, xv + 1.0, y_top_vss)
+    box('m5', sx * (x_h - 0.6), y_top_vss - 5.0, sx * (X_VSS - 1.0), y_top_vss + 0.6)
+    stack(xv - 1.0, y_top_vss - 5.0, xv + 1.0, y_top_vss, 'm3', 'm5')
+    # hold node: the row's PK spine to the hold cap's top plate
+    xp = sx * X_PK
+    yo = yo_m if sx < 0 else yo_r
+    yc = (yo[0] + yo[1]) / 2
+    stack(xp - 1.2, yc - 1.2, xp + 1.2, yc + 1.2, 'm3', 'm5')
+    box('tm1', th[2] if sx < 0 else th[0], yc - 1.2, xp - sx * 1.2, yc + 1.2)
+    via_fill('tv1', min(xp + sx * 1.1, xp - sx * 0.78), yc - 0.78, max(xp + sx * 1.1, xp - sx * 0.78), yc + 0.78)
+ly.write(sys.argv[1])
