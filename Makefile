@@ -1,13 +1,18 @@
 # Habiq: LC loss-readout oscillator IP on IHP SG13G2.
 # `make sim`  the whole circuit at typical: amplitude and readout current for each shunt
-# `make test` what CI runs: the project's tests, the pending list, then the whole sign-off
+# `make test` what CI runs: the project's tests, the pending list, the drawn
+#             core and its rule measurements, then the whole sign-off of both
+#             configurations with each bench's wall time
 SHELL := /bin/bash
 PY ?= python3
 CONFIG := signoff/habiq.toml
+CONFIGS := signoff/habiq.toml signoff/habiq_core.toml
 
-.PHONY: sim test pytest signoff pending coil bench clean gds layout-png
+.PHONY: sim test pytest signoff pending coil bench clean gds extract layout-png rules crossings
 
-sim:
+# signoff builds nothing: the core's layout is built and extracted first (its
+# extracted netlist is what every bench simulates).
+sim: extract
 	signoff sim $(CONFIG) readout --corner tt
 
 test: pytest pending signoff
@@ -15,10 +20,22 @@ test: pytest pending signoff
 pytest:
 	$(PY) -m pytest -q tests
 
-# The whole sign-off; its last line is the verdict (only SIGNOFF PASS is signed off).
-# It exits non-zero on SIGNOFF FAIL or ERROR.
-signoff:
-	signoff run $(CONFIG)
+# The whole sign-off of each configuration; the last line of each is its
+# verdict (only SIGNOFF PASS is signed off). Both run; the target fails if
+# either ends SIGNOFF FAIL or ERROR, or a wall time or spread cannot be read.
+signoff: extract rules
+	@rc=0; for c in $(CONFIGS); do \
+	  start=$$(date +%s); signoff run $$c || rc=1; \
+	  echo "$$c: $$(( $$(date +%s) - start )) s of wall time"; \
+	done; \
+	$(PY) benches/post/walltimes.py build/signoff/habiq build/signoff/habiq_core || rc=1; \
+	$(PY) benches/post/spread.py build/signoff/habiq offset iout_ua || rc=1; \
+	exit $$rc
+
+# The kit's latch-up (LU.b) and wide-metal spacing rules measured on the
+# drawn core by the project's own script.
+rules: gds
+	$(PY) layout/rules.py build/gds/habiq_core.gds --cell habiq_core
 
 pending:
 	@echo "== signoff/pending: open items =="
@@ -30,7 +47,7 @@ coil:
 # One bench at one corner while designing: make bench B=stab C=ss_cold
 B ?= readout
 C ?= tt
-bench:
+bench: extract
 	signoff sim $(CONFIG) $(B) --corner $(C)
 
 # The drawn core: build/gds/habiq_core.gds from layout/core.py (klayout.db and
@@ -41,9 +58,24 @@ gds:
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(KLAYOUT_KIT) $(KLPY) layout/core.py build/gds/habiq_core.gds
 
+# The netlist that the benches simulate: Magic's extraction of the GDS (by
+# signoff extract, which also runs the LVS match and fails on a mismatch),
+# each transistor's fingers then merged into one device
+# (layout/merge_fingers.py); the configurations name it as `extracted`.
+extract: gds
+	signoff extract layout/extract.toml habiq_core
+	$(PY) layout/merge_fingers.py build/extracted/habiq_core.spice build/extracted/habiq_core.merged.spice
+
 # A picture of the drawn core, 800 px wide
 layout-png: gds
 	KLAYOUT_PATH=$(KLAYOUT_KIT) $(KLPY) layout/png.py build/gds/habiq_core.gds doc/habiq_core_layout.png 800
+
+# Each block's shortest bench once at the crossings (benches/crossings.toml),
+# outside CI; the results are recorded in doc/crossings.md.
+CROSSINGS := ss_cold_hv,ff_hot_lv,ss_hot_bcs,ff_cold_wcs,sf_hot_lv,fs_cold_lv
+crossings: extract
+	mkdir -p build
+	signoff sim benches/crossings.toml detector mirror bias_start readout --corner $(CROSSINGS) 2>&1 | tee build/crossings.log
 
 clean:
 	rm -rf build

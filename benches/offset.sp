@@ -1,6 +1,11 @@
-Habiq offset: readout at 400 ohm for 2 us, one mismatch sample a run
-* Figure (benches/post/meas.py offset): vamp_mv, the settled amplitude over
-* the last 0.5 us; its sigma over the samples is the offset row.
+Habiq offset: readout at 400 ohm for 1.2 us, one mismatch sample a run
+* Figures (benches/post/meas.py offset): vamp_mv, the settled amplitude over
+* the last 0.5 us, whose sigma over the samples is the offset row; iout_ua,
+* the readout current over the same window (its sigma/mean over the samples
+* is the readout unit's random error, a figure that no row judges).
+* Run length: the 30 samples of 2026-12-25 (schematic) gave sigma 1.905 mV
+* over 1.5 to 2.0 us and 1.919 mV over 0.7 to 1.2 us, no sample moving by more
+* than 0.16 mV: a tenth of the row's margin is 0.11 mV of sigma.
 .include $ROOT/cells/habiq_bias.sp
 .include $ROOT/cells/habiq_core.sp
 .include $ROOT/cells/habiq_ea.sp
@@ -14,11 +19,12 @@ xdut vdd 0 en tp tn iout habiq
 .include $ROOT/benches/settled.sp
 .control
 set num_threads=1
-save v(tp) v(tn)
-tran 10p 2u 0 20p
+save v(tp) v(tn) i(vload)
+tran 10p 1.2u 0 20p
 let vd = v(tp) - v(tn)
+let iout = -i(vload)
 set wr_singlescale
 set wr_vecnames
-wrdata offset.txt vd
+wrdata offset.txt vd iout
 .endc
 .end

@@ -1,5 +1,6 @@
 """Known-answer tests of the bench measurements (benches/post)."""
 import math
+import re
 
 import numpy as np
 import pytest
@@ -278,3 +279,115 @@ def test_readout_script_picks_worst_amplitude_in_both_orders(tmp_path, capsys, a
     assert float(out["vamp_max_mv"]) == pytest.approx(max(amps_mv), rel=2e-3)
     assert float(out["ordered"]) == 1
     assert float(out["inl_pct_span"]) < 0.01  # a straight line, within the windows' edge sampling
+
+
+# ---------------------------------------------------------------- start-up
+
+def test_moving_mean_max_known_answers():
+    t = uneven_time(100e-9, step=20e-12)
+    # a 10 ns plateau of 2 wider than the 1 ns window: the plateau itself
+    x = np.where((t > 40e-9) & (t < 50e-9), 2.0, 0.5)
+    assert meas.moving_mean_max(t, x, 0.0, 1e-9) == pytest.approx(2.0, rel=1e-9)
+    # a 0.4 ns pulse of 3 seen through a 1 ns window: its area over the window
+    x = np.where((t > 40e-9) & (t < 40.4e-9), 3.5, 0.5)
+    assert meas.moving_mean_max(t, x, 0.0, 1e-9) == pytest.approx(0.5 + 3.0 * 0.4, abs=0.05)
+    # only windows wholly after t_from count: the plateau before it does not
+    x = np.where(t < 30e-9, 2.0, 0.5)
+    assert meas.moving_mean_max(t, x, 31e-9, 1e-9) == pytest.approx(0.5, rel=1e-9)
+    with pytest.raises(hm.MeasureError):
+        meas.moving_mean_max(t, x, 99.5e-9, 1e-9)
+
+
+START_EN = 0.1 * US  # benches/startup.sp: EN step at 0.1 us, 1 ns edges
+
+
+def startup_record(step=20e-12):
+    """A start-up run of known figures: EN at 0.1 us; the amplitude grows from
+    1.2 us to a 345 mV peak at 1.5 us and settles at 300 mV from 2.0 us; the
+    supply current is 0.1 mA while disabled, 3 mA after enable with a 6 mA
+    plateau from 1.3 to 1.4 us, and carries a per-cycle spike at twice the
+    oscillation (8 mA at full amplitude) that averages out over a period."""
+    t = uneven_time(START_EN + 8 * US, step=step)
+    ven = np.clip((t - START_EN) / 1e-9, 0, 1) * 1.2
+    env = np.interp(t, [0, 1.2 * US, 1.5 * US, 2.0 * US, 9 * US], [0, 0, 0.345, 0.3, 0.3])
+    vd = osc(t, env) + 1e-6
+    bump = np.interp(t, [0, 1.25 * US, 1.3 * US, 1.4 * US, 1.45 * US, 9 * US], [0, 0, 3e-3, 3e-3, 0, 0])
+    idd = np.where(t < START_EN, 0.1e-3, 3e-3) + bump + 8e-3 * env / 0.3 * np.cos(2 * np.pi * 2 * F0 * t)
+    return {"time": t, "ven": ven, "vd": vd, "idd": idd}
+
+
+def run_startup_script(tmp_path, capsys, rec):
+    write_rec(tmp_path / "startup.txt", rec)
+    rc = meas.main(["startup", "--dir", str(tmp_path), "--vdd", "1.2"])
+    out = dict(l.split(" = ") for l in capsys.readouterr().out.splitlines() if " = " in l)
+    return rc, {k: float(v) for k, v in out.items()}
+
+
+def test_startup_script_peaks_known_answer(tmp_path, capsys):
+    rec = startup_record()
+    assert np.max(rec["idd"]) > 12e-3  # the raw per-cycle spikes reach twice the current
+    rc, out = run_startup_script(tmp_path, capsys, rec)
+    assert rc == 0
+    assert out["t_start_us"] == pytest.approx(1.2 + 0.3 * 0.03 / 0.345 - 0.1, abs=2e-3)
+    assert out["vamp_final_mv"] == pytest.approx(300.0, rel=2e-3)
+    # within 0.5%: a factor of 2 (or a peak taken as the final value) fails
+    assert out["vamp_peak_mv"] == pytest.approx(345.0, rel=5e-3)
+    # the 6 mA plateau, not the spikes (over 12 mA) nor the settled 3 mA
+    assert out["idd_peak_ma"] == pytest.approx(6.0, rel=1e-2)
+
+
+def test_startup_script_sign_and_scale_of_supply(tmp_path, capsys):
+    rec = startup_record(step=30e-12)
+    rec["idd"] = 2 * rec["idd"]
+    _, out = run_startup_script(tmp_path, capsys, rec)
+    assert out["idd_peak_ma"] == pytest.approx(12.0, rel=1e-2)  # scale passes through
+    # a deck that wrote +i(vsup) (the source's sign) gives no supply figure
+    rec["idd"] = -rec["idd"] / 2
+    rc, out = run_startup_script(tmp_path, capsys, rec)
+    assert rc == 1 and "idd_peak_ma" not in out
+
+
+def test_startup_script_missing_or_garbled_record_fails(tmp_path, capsys):
+    rc, out = run_startup_script(tmp_path, capsys, {"time": [0, 1e-9, 2e-9], "ven": [0, 0, 0],
+                                                    "vd": [0, 0, 0], "idd": [0, 0, 0]})
+    assert rc == 1 and not out
+    rec = startup_record(step=40e-12)
+    del rec["idd"]
+    rc, out = run_startup_script(tmp_path, capsys, rec)
+    assert rc == 1 and not out
+    (tmp_path / "startup.txt").write_text("time ven vd idd\n0 0 0 1e-4\n1e-9 0 x 1e-4\n2e-9 0 0 1e-4\n")
+    assert meas.main(["startup", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1
+    assert meas.main(["startup", "--dir", str(tmp_path / "nowhere"), "--vdd", "1.2"]) == 1
+    assert "=" not in capsys.readouterr().out
+
+
+def test_startup_deck_writes_what_the_script_reads():
+    from conftest import ROOT
+    text = (ROOT / "benches" / "startup.sp").read_text()
+    assert re.search(r"^save\s+v\(tp\)\s+v\(tn\)\s+v\(en\)\s+i\(vsup\)\s*$", text, re.M)
+    assert re.search(r"^let\s+idd\s*=\s*-i\(vsup\)\s*$", text, re.M), "idd = -i(vsup), as the readout bench"
+    assert re.search(r"^wrdata\s+startup\.txt\s+ven\s+vd\s+idd\s*$", text, re.M)
+    en = re.search(r"^Ven\s+en_src\s+0\s+PULSE\(0\s+\S+\s+(\S+)", text, re.M).group(1)
+    assert en == "0.1u" and START_EN == pytest.approx(0.1e-6)
+
+
+# ---------------------------------------------------------------- offset
+
+def test_offset_script_known_answer_and_short_run(tmp_path, capsys):
+    t = uneven_time(meas.OFFSET_TO + 5e-9, step=20e-12)
+    rec = {"time": t, "vd": osc(t, 0.297 * np.ones_like(t)),
+           "iout": 500e-6 + 2e-6 * (t > meas.OFFSET_FROM)}
+    write_rec(tmp_path / "offset.txt", rec)
+    assert meas.main(["offset", "--dir", str(tmp_path), "--vdd", "1.2"]) == 0
+    out = dict(l.split(" = ") for l in capsys.readouterr().out.splitlines() if " = " in l)
+    assert float(out["vamp_mv"]) == pytest.approx(297.0, abs=0.05)
+    assert float(out["iout_ua"]) == pytest.approx(502.0, abs=0.05)  # the window's, not the run's
+    short = {k: v[t < 0.9 * meas.OFFSET_TO] for k, v in rec.items()}
+    write_rec(tmp_path / "offset.txt", short)
+    assert meas.main(["offset", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1
+
+
+def test_offset_deck_writes_what_the_script_reads():
+    from conftest import ROOT
+    text = (ROOT / "benches" / "offset.sp").read_text()
+    assert re.search(r"^wrdata offset\.txt vd iout$", text, re.M)

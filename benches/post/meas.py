@@ -36,6 +36,9 @@ STEP_END = 7.0 * US
 
 # startup: enable edge level is half the supply
 START_LEVEL = 0.030  # 10% of the 300 mV target (limits file, startup_time)
+# the settled state (sign check and oscillation period of the idd window):
+# the last 1 us of the run, as the settling rule's final value
+START_FINAL = 1.0 * US
 
 # stab: injected tones (Hz) and the DFT window (benches/stab.sp). All tones
 # are whole MHz so the 1 us window holds whole periods.
@@ -43,9 +46,9 @@ STAB_TONES = [1.0e6, 2.0e6, 3.0e6, 4.0e6, 5.0e6, 7.0e6, 10.0e6, 14.0e6, 20.0e6]
 STAB_FROM = 1.5 * US
 STAB_TO = 2.5 * US
 
-# offset: amplitude judged over the last 0.5 us of a 2 us run (benches/offset.sp)
-OFFSET_FROM = 1.5 * US
-OFFSET_TO = 2.0 * US
+# offset: amplitude judged over the last 0.5 us of a 1.2 us run (benches/offset.sp)
+OFFSET_FROM = 0.7 * US
+OFFSET_TO = 1.2 * US
 
 
 def emit(name: str, value: float) -> None:
@@ -54,8 +57,24 @@ def emit(name: str, value: float) -> None:
     print(f"{name} = {value:.6g}")
 
 
+def moving_mean_max(t: np.ndarray, x: np.ndarray, t_from: float, window: float) -> float:
+    """Largest mean of x over a window of length `window` lying wholly at or
+    after t_from (trapezoids on the raw steps, the window's start
+    interpolated in). Taken over one oscillation period it is the current
+    itself, without the per-cycle spikes."""
+    if not window > 0 or t_from < t[0] or t_from + window > t[-1]:
+        raise MeasureError("moving window lies outside the record")
+    c = np.concatenate([[0.0], np.cumsum(0.5 * (x[1:] + x[:-1]) * np.diff(t))])
+    k = np.nonzero(t >= t_from + window)[0]
+    ts = t[k] - window
+    i = np.searchsorted(t, ts, side="right") - 1
+    xs = x[i] + (x[i + 1] - x[i]) * (ts - t[i]) / (t[i + 1] - t[i])
+    c_start = c[i] + 0.5 * (x[i] + xs) * (ts - t[i])
+    return float(np.max((c[k] - c_start) / window))
+
+
 def bench_startup(d: Path, vdd: float) -> None:
-    r = load_wrdata(d / "startup.txt", ["ven", "vd"])
+    r = load_wrdata(d / "startup.txt", ["ven", "vd", "idd"])
     t = r["time"]
     t_en = crossing_time(t, r["ven"], vdd / 2)
     tp, vp = cycle_peaks(t, r["vd"])
@@ -63,6 +82,14 @@ def bench_startup(d: Path, vdd: float) -> None:
     s = settling(tp, vp, t_en, t[-1])
     emit("t_settle_us", s.settle / US)
     emit("vamp_final_mv", s.final * 1e3)
+    after = tp >= t_en
+    emit("vamp_peak_mv", float(np.max(vp[after])) * 1e3)
+    # supply current: the deck writes idd = -i(vsup) (as the readout bench),
+    # so the settled circuit draws a positive current; a swapped sign fails
+    if window_mean(t, r["idd"], t[-1] - START_FINAL, t[-1]) <= 0:
+        raise MeasureError("settled supply current is not positive (sign of idd swapped?)")
+    period = 1.0 / frequency(t, r["vd"], t[-1] - START_FINAL, t[-1])
+    emit("idd_peak_ma", moving_mean_max(t, r["idd"], t_en, period) * 1e3)
 
 
 def bench_readout(d: Path, vdd: float) -> None:
@@ -141,9 +168,12 @@ def bench_stab(d: Path, vdd: float) -> None:
 
 
 def bench_offset(d: Path, vdd: float) -> None:
-    r = load_wrdata(d / "offset.txt", ["vd"])
+    r = load_wrdata(d / "offset.txt", ["vd", "iout"])
+    if r["time"][-1] < OFFSET_TO * 0.999:
+        raise MeasureError("offset run shorter than its window")
     tp, vp = cycle_peaks(r["time"], r["vd"])
     emit("vamp_mv", settled_amplitude(tp, vp, OFFSET_FROM, OFFSET_TO) * 1e3)
+    emit("iout_ua", window_mean(r["time"], r["iout"], OFFSET_FROM, OFFSET_TO) * 1e6)
 
 
 BENCHES = {"startup": bench_startup, "readout": bench_readout, "step": bench_step,

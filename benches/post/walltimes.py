@@ -1,0 +1,55 @@
+"""Wall time of each bench in a sign-off run, from the run folders it left.
+
+    python3 benches/post/walltimes.py RUN_DIR [RUN_DIR ...]
+
+For each RUN_DIR (e.g. build/signoff/habiq) every run folder
+RUN_DIR/spec/BENCH/RUN holds run.log.cmd, written as the run starts, and
+run.log, written to its end (post.log, where there is a post script, after
+that). A run's wall time is the last of those files' modification times less
+run.log.cmd's. Prints one line a bench: the runs, their summed and longest
+wall time. A folder with no run, or a run without its start or end file,
+exits non-zero: a time that cannot be read is not printed as zero.
+"""
+
+from __future__ import annotations
+
+import sys
+from pathlib import Path
+
+
+def run_seconds(run: Path) -> float:
+    start = run / "run.log.cmd"
+    ends = [run / n for n in ("run.log", "post.log") if (run / n).is_file()]
+    if not start.is_file() or not ends:
+        raise ValueError(f"{run}: no start or end record")
+    return max(p.stat().st_mtime for p in ends) - start.stat().st_mtime
+
+
+def bench_times(run_dir: Path) -> dict[str, list[float]]:
+    spec = run_dir / "spec"
+    benches = sorted(p for p in spec.glob("*") if p.is_dir()) if spec.is_dir() else []
+    out = {b.name: [run_seconds(r) for r in sorted(b.iterdir()) if r.is_dir()] for b in benches}
+    out = {k: v for k, v in out.items() if v}
+    if not out:
+        raise ValueError(f"{run_dir}: no bench runs")
+    return out
+
+
+def main(argv: list[str]) -> int:
+    if not argv:
+        print("usage: walltimes.py RUN_DIR [RUN_DIR ...]", file=sys.stderr)
+        return 2
+    try:
+        for d in argv:
+            times = bench_times(Path(d))
+            print(f"wall time by bench, {d}:")
+            for name, t in times.items():
+                print(f"  {name:<12} {len(t):3d} runs  sum {sum(t):8.0f} s  longest {max(t):7.0f} s")
+    except (ValueError, OSError) as e:
+        print(f"walltimes.py: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,31 @@
+"""benches/post/walltimes.py: each bench's wall time from its run folders."""
+import os
+
+import walltimes
+
+
+def make_run(root, bench, run, start, end, post=None):
+    d = root / "spec" / bench / run
+    d.mkdir(parents=True)
+    for name, t in (("run.log.cmd", start), ("run.log", end), ("post.log", post)):
+        if t is not None:
+            (d / name).write_text("x\n")
+            os.utime(d / name, (t, t))
+
+
+def test_known_times_sum_and_longest(tmp_path, capsys):
+    make_run(tmp_path, "startup", "tt_rsh_200", 1000, 1600, post=1605)
+    make_run(tmp_path, "startup", "ss_hot_rsh_200", 1000, 1900)
+    make_run(tmp_path, "bias_start", "tt", 1000, 1040)
+    t = walltimes.bench_times(tmp_path)
+    assert sorted(t["startup"]) == [605, 900] and t["bias_start"] == [40]
+    assert walltimes.main([str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "startup" in out and "sum     1505 s" in out and "longest     900 s" in out
+
+
+def test_missing_records_fail(tmp_path, capsys):
+    assert walltimes.main([str(tmp_path)]) == 1
+    make_run(tmp_path, "readout", "tt", 1000, None)
+    assert walltimes.main([str(tmp_path)]) == 1
+    assert "runs" not in capsys.readouterr().out
