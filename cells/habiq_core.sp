@@ -55,8 +55,8 @@ XMC3 CS VC D3 VSS sg13_lv_nmos w=48u l=0.13u ng=8 $ cascode unit 3 of 4
 XMC4 CS VC D4 VSS sg13_lv_nmos w=48u l=0.13u ng=8 $ cascode unit 4 of 4
 * ---- tank capacitor: two equal MIMs, opposite orientation, so each tank
 * node carries one top plate and one bottom plate ----
-XCT1 TP TN cap_cmim w=7.6u l=7.6u $ 58 um^2 = 0.087 pF; with XCT2 0.17 pF differential: the rest of the tank (0.59 pF) after pair (0.32 pF), rectifiers behind Cc (0.12 pF) and wiring, sets 1.5 GHz
-XCT2 TN TP cap_cmim w=7.6u l=7.6u $ mirror of XCT1 (PLUS at TN) for symmetry
+XCT1 TP TN cap_cmim w=8.6u l=8.6u $ 74 um^2 = 0.11 pF; with XCT2 0.22 pF differential: the rest of the tank (0.59 pF) after pair, rectifiers behind Cc and the extracted wiring; 7.6u gave 1.556 GHz on the extracted core at tt, 8.6u sets 1.5 GHz
+XCT2 TN TP cap_cmim w=8.6u l=8.6u $ mirror of XCT1 (PLUS at TN) for symmetry
 * ---- readout: the fifth stack of the tail array, I(IOUT) = I_T/4 ----
 XMIR VDD VSS VT VC IOUT habiq_mirror $ readout unit: one tail unit under one cascode unit
 * ---- main rectifier, AC-coupled to the tank ----

@@ -39,7 +39,7 @@ RECT_W, RECT_L, RECT_NG = 240, 0.2, 48   # XMR1, XMR2 of XRM and XRR; two halves
 SRC_W, SRC_L, SRC_N = 5, 2, 5            # XMS1..5 of each rectifier (ng=1)
 HOLD_S = 40.8                            # XCH side, one per rectifier
 COUP_S = 46.2                            # XCCP, XCCN side
-TANK_S = 7.6                             # XCT1, XCT2 side
+TANK_S = 8.6                             # XCT1, XCT2 side
 RB_W, RB_L = 0.5, 7.75                   # XRBP, XRBN (rhigh)
 DUMMY_NG = 2                             # fingers of each dummy transistor
 
