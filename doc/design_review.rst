@@ -1,0 +1,193 @@
+Habiq design review
+===================
+
+The findings of the design reviews and how each is answered: R1 to R15 from
+the two readings of the plan, S1 from the review of the stability bench, and
+V1 to V5 from the review of the first whole circuit. Each line gives the
+failing case, its severity, the fix (or the reason for none) and the test or
+run that covers it, with its result. Severity: *high* where a row of the
+specification fails or could fail unseen, *medium* where a margin, a cost or
+a later stage is at risk, *low* where no row moves.
+
+Runs named here are listed in README.md ("Results"): run A is the whole
+sign-off of both configurations in CI on a clean clone (extracted core);
+runs B to E are `signoff sim` runs of single benches made while designing.
+Figures say whether they come from the schematic or the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 6 32 30
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covering test or run, result
+   * - R1 replica does not cancel the pulsed conduction
+     - tt, every shunt: the law A = (Vr + 2·droop)/g sets A near 374 mV
+       (amplitude_high fails), or a model on that law is 22 % off in gain
+     - high
+     - the law g·A/2 = Vr/2 + dV_pk; rectifiers in weak inversion (PMOS
+       240u/0.2u at 25 uA); the detector bench prints the Vr for 300 mV and
+       the detector gain at each corner
+     - detector bench at every corner on the extracted core (run A,
+       vr_300_mv, det_gain; row replica_calibration); amplitude rows (run A)
+   * - R2 offset budget about 1.5 times too loose
+     - offset row at tt, 30 samples: sigma(A) 4 to 5 mV against 3
+     - high
+     - PMOS rectifiers with bulk tied to source; per-device budget; target
+       sigma(A) ≤ 2.4 mV; current sources L = 2 um
+     - offset row, 30 fixed-seed samples at tt (run A); see V3
+   * - R3 loop crossing at the hold-node pole
+     - ff_cold, 600 ohm: 4 to 38 deg of real margin while a unity-gain EA
+       bench shows 67
+     - high
+     - hold node 25 uA into 2.5 pF (pole ≥ 40 MHz); EA unity gain about
+       2.5 MHz, second pole ≥ 10 MHz
+     - stab row at 200 and 600 ohm at every corner; step and start-up rows
+       (run A, extracted core)
+   * - R4 settle windows blind to an unsettled loop
+     - a 5 us start-up run whose final value comes from its last 100 ns
+       never fails a 5 us limit
+     - high
+     - runs last ≥ 3 us past their limit; final value from the cycle peaks
+       of the last 1 us; no settle figure unless the ±2 % band then holds
+       2 us; readout segments settled to ±0.5 %
+     - tests/test_meas.py: a ringing envelope that never settles, a late
+       settling without hold and a short run must fail (make pytest, run A)
+   * - R5 readout mirror away from the tail's V_DS
+     - every corner: IOUT at 0.51 to 0.56 V against CS at 0.58 to 0.9 V,
+       2 to 15 % ratio error
+     - high
+     - the readout unit and the tail units each under a cascode unit on one
+       gate VC, in one tail array (V2)
+     - mirror bench (m4_600, m4_200, m4_4ma) at every corner (run E
+       crossings and run C); model_agreement waits for the model
+       (signoff/pending)
+   * - R6 stab bench could not see the loop it judges
+     - stab at every corner at the .op: nothing oscillates, the loop gain is
+       near zero
+     - high
+     - transient on the oscillating circuit, nine-tone series and shunt
+       injection between EA output and VT, single-bin DFTs
+     - stab row (run A); tests/test_meas.py: a two-pole loop of known margin
+   * - R7 a fast supply ramp does not prove a kick-free start
+     - a bias start that relies on C·dV/dt passes a 20 us ramp and stays at
+       zero on a millisecond power-on at 85 C
+     - high
+     - bias bench with a 10 ms ramp (EN following VDD) and a .dc sweep of
+       VDD from 0; EN low holds the zero state
+     - rows bias_startup, bias_ramp, bias_dc at every corner (run A)
+   * - R8 tank capacitance split did not close
+     - tt: a pair at Vov ≤ 75 mV costs 0.43 to 0.55 pF of the 0.59 pF
+     - medium
+     - pair sized against the tank; the tank MIM takes the rest and is cut
+       to the extracted core's capacitance
+     - readout's f_osc_ghz on the extracted core: 1.488 GHz at tt, 1.459 to
+       1.498 over the corners (run B); 7.6u MIMs gave 1.556 GHz
+       (doc/failures.md)
+   * - R9 the centre tap's common mode near 2f0
+     - tt: uncoupled ladder halves drive tens of mV of 2f0 common mode,
+       which the single-ended rectifiers read as amplitude
+     - medium
+     - mirrored sections of the coil's halves coupled (k = 0.5); readout
+       prints vcm_2f_mv, the detector bench cm_shift_mv
+     - vcm_2f_mv 6.7 to 7.9 mV over the corners (run B, extracted core);
+       cm_shift_mv at every corner (run A); amplitude rows met
+   * - R10 CI would have run 1.5 to 6 hours
+     - every bench from noise: trrandom breakpoints hold the step near 5 ps
+     - high
+     - trrandom only in startup; other benches from an .ic near the settled
+       state; readout as one stepped transient; see V5
+     - run A's wall time and each bench's (README.md)
+   * - R11 rectifiers simulated quasi-statically
+     - every row: a PMOS at L = 0.5 to 1 um cannot follow a 150 ps
+       conduction window
+     - high
+     - rfmode=1 (the kit's non-quasi-static PSP) on the rectifier devices,
+       L = 0.2 um; signoff carries rfmode=1 onto the extracted devices whose
+       gates are the rectifiers'
+     - detector bench and amplitude rows with the extracted core (run A);
+       build/extracted/habiq_core.merged.spice carries rfmode=1 on the four
+       rectifier devices
+   * - R12 wrong sign of the reference's temperature slope
+     - amplitude_low at ss_cold, amplitude_high at ss_hot with a PTAT Vr
+     - high
+     - Vr hangs from an npn V_BE (net CTAT)
+     - bias_start prints vr_mv; amplitude rows at ss_hot and ss_cold (run A)
+   * - R13 NMOS fallback not the same topology
+     - built as written, the tail never turns on and the loop is positive
+     - low
+     - the plan names the NMOS peak detector a different design; not built
+     - none needed: no NMOS detector exists
+   * - R14 offset split left nothing for the EA's load
+     - offset row at tt: a 2 um² load adds about 0.9 mV at the hold nodes
+     - high
+     - EA input 35u/9u (315 um²), load 120u/2u (240 um²)
+     - offset row (run A)
+   * - R15 detector bench needs a block that drawing removes
+     - from the drawn core on, habiq_rect no longer exists for the bench
+     - medium
+     - the detector bench drives habiq_core itself (VT at VSS, sines into
+       TP/TN through 150 ohm, VB/VRP/VRN through 3 kohm, PKM/PKR at ports)
+     - detector bench on the extracted core at every corner (run A, row
+       replica_calibration)
+   * - S1 stab bench leaves out the tail gate's loading
+     - a loop whose second pole comes from a heavy load reads about 80 deg
+       through the voltage ratio alone
+     - high
+     - series voltage and shunt current injection at the same node, two
+       runs, T = (Tv·Ti - 1)/(Tv + Ti + 2)
+     - tests/test_meas.py (test_loaded_loop_seen_through_both_injections);
+       stab row (run A)
+   * - V1 readout gain moves with temperature through the pair
+     - first cut: 138.0 uA/mS at ss_cold, 146.1 at tt, 149.7 at ss_hot: a
+       gain trimmed at typical reads -5.5 % cold, over the stretch row's 5 %
+     - medium
+     - the pair's describing function falls with Vov/A; three recorded
+       attempts (doc/failures.md): pair 200u, 240u, 280u at L = 0.13u;
+       kept 240u/0.13u ng=48, the tank MIM cut to match. The model of the
+       next stage carries the measured describing function
+     - readout gain at every corner on the extracted core (run B): 131.6
+       tt, 132.1 ss_hot, 126.8 ss_cold, 130.7 ff_cold: -3.7 % to +0.4 %
+       after a typical trim; README.md prints each corner's gain
+   * - V2 readout unit outside the tail it copies
+     - 1 mV between the mirror's source and the tail's is 0.8 to 1 % of
+       IOUT, which a capacitance-only extraction cannot see
+     - medium
+     - habiq_mirror moved into habiq_core's tail array: five identical
+       stacks, common centroid with dummies, the readout stack in the middle
+       and the tail's source bus meeting the VSS rail at its centre
+       (layout/core.py); the mirror bench extends to 4 mA of tail
+     - mirror bench m4_4ma (runs C and E); the offset runs print IOUT and
+       its sigma/mean over the 30 samples (run A, benches/post/spread.py)
+   * - V3 offset margin thin
+     - sigma 2.68 mV of 30 samples at tt: its one-sided 90 % upper bound is
+       3.25 mV, over the 3 mV limit
+     - high
+     - rectifiers 240u/0.2u (W·L 48 um², twice the area; L stays at the
+       0.2 um that the conduction window allows), Cc doubled to 3.2 pF so
+       that g and the detector gain stay, gate-bias rhigh halved so the
+       bias time constant stays 90 ns
+     - offset row at tt (run A, extracted core); 30 samples at tt on the
+       schematic 1.905 mV (run C); 30 samples at the corner of lowest
+       det_gain (run D)
+   * - V4 start-up stress and dead time not on record
+     - the startup bench printed neither the peak amplitude nor the peak
+       supply current; 1.63 us of the 2 us start-up at ss_hot 200 ohm was
+       mostly dead time
+     - medium
+     - the startup bench prints vamp_peak_mv and idd_peak_ma; see
+       doc/failures.md for the start-up changes
+     - startup rows and figures at every corner (run A, both
+       configurations)
+   * - V5 CI's cost depends on the machine
+     - the 28.6-minute CI ran 72 minutes on a slower machine of the same
+       kind
+     - medium
+     - each bench's wall time printed in CI (benches/post/walltimes.py);
+       offset runs 1.2 us instead of 2 (sigma moved 0.014 mV, a tenth of
+       the margin is 0.11 mV); the core's extracted netlist with its fingers
+       merged (layout/merge_fingers.py), which simulates no slower than the
+       schematic
+     - run A's wall times (README.md)
