@@ -95,9 +95,12 @@ XMPF T PG VDD VDD sg13_lv_pmos w=64u l=4u ng=8
 XQA T T VSS VSS npn13G2 Nx=4
 * RA: sets the V_BE share of Vr against I_J*RA (the slope of Vr over T)
 XRA T VRP VSS rppd w=1u l=163u
-* R1 upper and lower halves: set the level of Vr (about 211 mV); equal so VB sits mid-way
-XR1P VRP VB VSS rppd w=1u l=50.6u
-XR1N VB VRN VSS rppd w=1u l=50.6u
+* R1 upper and lower halves: set the level of Vr (about 216 mV); equal so VB sits mid-way.
+* 52.3u (50.6u before, Vr 211 mV): with the 240u rectifiers the detector bench
+* needs 216 mV for 300 mV at tt, and 50.6u left the amplitude at 289 to 300 mV
+* over the corners (Vr moves 0.76 % for 1 % of R1)
+XR1P VRP VB VSS rppd w=1u l=52.3u
+XR1N VB VRN VSS rppd w=1u l=52.3u
 * R0: sets VRN (about 0.345 V) and so VB about 0.45 V
 XR0 VRN VSS VSS rppd w=1u l=165u
 * decoupling of VB, VRP, VRN (about 1.9 pF each): the rectifier gates couple 1.5 GHz in through resistors
