@@ -6,7 +6,6 @@
 SHELL := /bin/bash
 PY ?= python3
 CONFIG := signoff/habiq.toml
-CONFIGS := signoff/habiq.toml signoff/habiq_core.toml
 
 .PHONY: sim test pytest signoff pending coil bench clean gds extract layout-png rules crossings
 
@@ -21,13 +20,19 @@ pytest:
 	$(PY) -m pytest -q tests
 
 # The whole sign-off of each configuration; the last line of each is its
-# verdict (only SIGNOFF PASS is signed off). Both run; the target fails if
-# either ends SIGNOFF FAIL or ERROR, or a wall time or spread cannot be read.
+# verdict (only SIGNOFF PASS is signed off). The two run side by side, so
+# that the core's four start-up runs fill the cores the long runs of
+# habiq.toml leave idle; the core's output is printed after habiq.toml's.
+# The target fails if either ends SIGNOFF FAIL or ERROR, or if a wall time
+# or the readout spread cannot be read.
 signoff: extract rules
-	@rc=0; for c in $(CONFIGS); do \
-	  start=$$(date +%s); signoff run $$c || rc=1; \
-	  echo "$$c: $$(( $$(date +%s) - start )) s of wall time"; \
-	done; \
+	@rc=0; start=$$(date +%s); rm -f build/signoff_core.rc; \
+	( signoff run signoff/habiq_core.toml > build/signoff_core.log 2>&1; echo $$? > build/signoff_core.rc; \
+	  echo "signoff/habiq_core.toml: $$(( $$(date +%s) - start )) s of wall time" >> build/signoff_core.log ) & \
+	signoff run signoff/habiq.toml || rc=1; \
+	echo "signoff/habiq.toml: $$(( $$(date +%s) - start )) s of wall time"; \
+	wait; cat build/signoff_core.log; \
+	[ "$$(cat build/signoff_core.rc 2>/dev/null)" = 0 ] || rc=1; \
 	$(PY) benches/post/walltimes.py build/signoff/habiq build/signoff/habiq_core || rc=1; \
 	$(PY) benches/post/spread.py build/signoff/habiq offset iout_ua || rc=1; \
 	exit $$rc
