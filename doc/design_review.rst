@@ -170,15 +170,22 @@ Figures say whether they come from the schematic or the extracted core.
        that g and the detector gain stay, gate-bias rhigh halved so the
        bias time constant stays 90 ns
      - offset row at tt (run A, extracted core); 30 samples at tt on the
-       schematic 1.905 mV (run C); 30 samples at the corner of lowest
-       det_gain (run D)
+       schematic 1.905 mV (run C); 30 samples at ss_hot, the sign-off
+       corner of lowest det_gain (0.385 against 0.395 at tt, extracted),
+       2.575 mV (run D, extracted core), under the 3 mV limit and over the
+       2.4 mV budget, which the plan sets at typical
    * - V4 start-up stress and dead time not on record
      - the startup bench printed neither the peak amplitude nor the peak
        supply current; 1.63 us of the 2 us start-up at ss_hot 200 ohm was
        mostly dead time
      - medium
-     - the startup bench prints vamp_peak_mv and idd_peak_ma; see
-       doc/failures.md for the start-up changes
+     - the startup bench prints vamp_peak_mv and idd_peak_ma (moving mean
+       over one period); a start-up kick in the amplifier (XMKP, XMKE, XMKV,
+       XMKD) pulls its first stage's output down from enable until VT
+       reaches 0.14 to 0.21 V, so the Miller cap is not first discharged
+       from VDD: 1.03 us at ss_hot 200 ohm against 1.68 without it, 0.29 us
+       at ff_cold 600 ohm with no added overshoot (hand runs of the startup
+       bench on the extracted core, doc/failures.md)
      - startup rows and figures at every corner (run A, both
        configurations)
    * - V5 CI's cost depends on the machine

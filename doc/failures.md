@@ -30,7 +30,7 @@ Figures are from hand runs of block benches (schematic) unless named otherwise.
 | an HBT string with a subtracting current copy had sigma(Vr) = 21 mV | npn pair mismatch (about 2.5 mV) amplified by the subtraction | V_BE at the top of the string instead |
 | an HBT feedback-loop reference rang | three poles, one from 4 pF of PMOS gates | abandoned |
 | readout mirror ratio 1.4% off 1/4 at CS = 0.9 V (IOUT at 0.6 V) | the cascodes' intrinsic gain (about 15 at any L) leaves 4.4% per volt of CS minus IOUT | open: the model takes m at the real CS (plan, R5); a gain-boosted cascode is the circuit fix |
-| VC 35 mV low at fast-hot-low-supply (tail drain 0.22 V at 0.95 mA) | the low-density cascode replica does not track there | open (a crossing, run outside CI) |
+| VC 35 mV low at fast-hot-low-supply (tail drain 0.22 V at 0.95 mA) | the low-density cascode replica does not track there | left as it is: at the ff_hot_lv crossing (run E, doc/crossings.md) the readout unit stays within 0.9 % of 1/4 up to 4 mA and the readout holds 300.7 to 301.8 mV, ordered, INL 0.24 % |
 
 ## Core (cells/habiq_core.sp): readout gain over temperature, three recorded attempts
 
@@ -62,11 +62,53 @@ move with width. The whole circuit at tt with attempt 2 (`signoff sim
 signoff/habiq.toml readout --corner tt`, schematic): 132.0 uA/mS, INL 0.38 %
 of span (1.08 before), 1.499 GHz with the tank MIM cut to 7.6u square.
 
+## Drawn core (layout/core.py) and its extraction
+
+| what failed | cause | fix |
+|---|---|---|
+| the extracted core oscillated at 1.556 GHz at tt with the 7.6u tank MIMs sized on the schematic (readout bench, tt, 2026-12-25) | the schematic's pair and rectifier junctions and its estimated wiring came to more than the drawn core's extracted capacitance (106 fF on each tank node, 27.5 fF of it TP to TN) | tank MIMs 8.6u square: 1.488 GHz at tt, 1.459 to 1.498 over the corners (run B) |
+| a readout run of the whole circuit with Magic's extracted core had not finished after 10 minutes (6.4 minutes for the schematic) | Magic writes each finger of a PCell as a transistor of its own: 402 transistor instances for the core's 23 | layout/merge_fingers.py merges parallel fingers (same nets, model, L) into one device of ng fingers, w and junctions summed; the configurations name that netlist as `extracted` (signoff matches it against the schematic); the readout at tt then took 6.4 minutes |
+| `signoff extract` with the configurations' `extracted` key wrote the project's own netlist back, so merging it merged nothing (23 fingers into 23) | with `extracted` set, the extraction writes the netlist it was given | layout/extract.toml, a configuration without that key, used only for `make extract` |
+
+## Start-up from enable (cells/habiq_ea.sp)
+
+Start-up at ss_hot, 200 ohm took 1.68 us on the extracted core (limit 2 us,
+goal 1.4 us); most of it was dead time. The bias was not the cause: NB and PB
+are ready 0.16 and 0.25 us after enable. The amplifier's first stage, with
+10 to 15 uA of error current, first discharged its 14.9 pF Miller cap from
+VDD (about 0.55 us), then ramped VT from VSS at 0.5 to 0.7 V/us. Fix: a
+start-up kick in the amplifier (XMKP, XMKE, XMKV, XMKD), which pulls the first
+stage's output down from enable until VT reaches 0.14 to 0.21 V and needs no
+bias: 1.03 us at ss_hot 200 ohm, 0.29 us at ff_cold 600 ohm with no added
+overshoot (startup bench by hand with `signoff sim`, extracted core). Ideas
+that failed on the way:
+
+| what failed | cause | fix |
+|---|---|---|
+| a kick fed by bias units into the first stage's output, running until VT passed 0.27 to 0.32 V: ss_hot 0.92 us on the old core, but the ff_cold 600 ohm peak rose from 315 to 322 mV | the sense trips higher at cold while the tail starts lower, and the start fell while Vr was still decaying from the bias block's overshoot | a kick driven from ENB with a lower VT trip and no current source |
+| ending the kick when NB arrives: ss_hot 1.20 us against 1.03 with a VT-only trip | when the output sink turns on, the first stage's output drops to its balance point and drags VT from 0.2 to 0.1 V through the Miller cap | the kick ends on VT alone |
+| a weak 0.5u/2u pull-down could not pull the first stage's output below XM6's threshold before NB existed; with OUT floating, the Miller cap coupled it to -0.2 V | too weak | 0.5u/0.5u |
+| a weaker bias injector (MSI 0.15u/4u) removed the Vr overshoot at ff_cold, but bias t_en at ss_hot rose from 0.64 to 0.96 us and the start to 1.72 us | the bias core's own 180 ns pole then sets the approach | bias block left as it was |
+| releasing the bias start-up earlier (a sense on NG, or diode clamps on SU) | the release point follows the weak pull-up's 0.4 to 1.3 uA spread: ff_cold still overshoots while ss_hot approaches slowly | not used |
+| smaller VB/VRP/VRN decoupling (1.9 down to 0.2 pF) made no difference to Vr's settling | the string follows the bias current's settling, not its own RC | not used |
+
+Open: the bias start-up injection overdrives the bias current (1.8 times its
+final value at ss_hot, 7 times at ff_cold, Vr peaking at 2.3 times its final
+value), then settles on the bias core's 180 ns pole; no row judges it and the
+amplitude does not show it with the drawn core, but it is the next limit if
+the start gets faster.
+
+## Amplitude level (cells/habiq_bias.sp)
+
+| what failed | cause | fix |
+|---|---|---|
+| with the 240u rectifiers the amplitude sat at 289 to 300 mV over the corners (extracted core, readout bench, run B) | the detector needs Vr = 216 mV for 300 mV at tt (the detector bench), the string gave 211 | R1 halves 50.6u to 52.3u (Vr moves 0.76 % for 1 % of R1): Vr 216.6 mV at tt; the crossings then read 299 to 304 mV (doc/crossings.md) |
+
 ## Whole circuit (cells/habiq.sp) and its benches
 
 | what failed | cause | fix |
 |---|---|---|
-| started from the DC point with a kick, the tank swung to 1.2 to 1.9 V before the loop caught it, and a simulated microsecond cost 3.3 minutes at typical | with no oscillation PKM sits Vr/2 above PKR, so the EA drives VT to about 1.04 V and the tail to about 13 mA (the plan's start-up budget is 8 mA of tail) | benches other than startup start from .ic of VT and the hold nodes at typical's settled values (benches/settled.sp): 303 mV 50 ns after the kick, 1.2 minutes a simulated microsecond. The start-up tail current stays above the 8 mA budget: open, no row judges it (startup rows met) |
+| started from the DC point with a kick, the tank swung to 1.2 to 1.9 V before the loop caught it, and a simulated microsecond cost 3.3 minutes at typical | with no oscillation PKM sits Vr/2 above PKR, so the EA drives VT to about 1.04 V and the tail to about 13 mA (the plan's start-up budget is 8 mA of tail) | benches other than startup start from .ic of VT and the hold nodes at typical's settled values (benches/settled.sp): 303 mV 50 ns after the kick, 1.2 minutes a simulated microsecond. The enable start (the only start the IP makes) stays inside the 8 mA budget: the startup bench's idd_peak_ma, supply current averaged over a cycle, is 3.64 mA at ss_hot 200 ohm and 1.85 mA at ff_cold 600 ohm (hand runs of the startup bench, extracted core); run A prints it at every corner |
 | a maximum step of 40 ps read the amplitude 1 mV low and the frequency 0.6% low; no maximum step was slower (263 s for 2 us against 142 s) | trapezoidal integration with too few points a cycle; without a bound the step control chose many short steps | tran with a 20 ps maximum step (33 points a cycle): within 0.02 mV of the unbounded run |
 | a stab window of 2 us over tones at half-MHz steps cost 10 us of whole-circuit time a corner | the 0.5 MHz grid needs 2 us for whole periods | tones at whole MHz (1 to 20 MHz, nine tones) over a 1 us window |
 | stab read 72.9 deg at ss_hot 200 ohm (sign-off run of 2026-12-25, window 0.5 to 1.5 us) with a loop gain below 1 at 1 MHz and above 1 at 2 MHz, and -30 deg at 1 MHz at ss_cold | the benches start from typical's settled state, and at the other corners the loop was still settling (VT moving by 5 to 10 mV) inside the DFT window, which leaks into every bin, most into the low tones | window moved to 1.5 to 2.5 us (runs of 2.5 us, 5 us of whole-circuit time a corner and shunt): ss_hot 200 ohm reads 87.7 deg with a loop gain falling as 1/f (signoff sim, stab, ss_cold/ss_hot/tt at 200 ohm) |
