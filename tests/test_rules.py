@@ -76,21 +76,14 @@ def test_lu_b_nplus_partly_beyond_20um_fails(tmp_path):
 
 
 @pytest.mark.parametrize("bad_first", [True, False])
-def test_lu_b_worst_of_two_areas_in_either_order(tmp_path, bad_first):
-    near, far = nplus(5, 0, 6, 1), nplus(-26, 0, -25, 1)  # 5 um and 26 um
+@pytest.mark.parametrize("far_x, worst, violations", [(-26, 26.0, 1), (-16, 16.0, 0)])
+def test_lu_b_worst_of_two_areas_in_either_order(tmp_path, bad_first, far_x, worst, violations):
+    # a near area at 5 um and a far one at 26 um (fails) or 16 um (passes)
+    near, far = nplus(5, 0, 6, 1), nplus(far_x, 0, far_x + 1, 1)
     f, ok = figures(tmp_path, BASE + ([far, near] if bad_first else [near, far]))
-    assert f["lu_b_worst_um"] == pytest.approx(26.0, abs=0.003)
-    assert f["lu_b_violations"] == 1
-    assert not ok
-
-
-@pytest.mark.parametrize("bad_first", [True, False])
-def test_lu_b_worst_of_two_passing_areas_in_either_order(tmp_path, bad_first):
-    a, b = nplus(5, 0, 6, 1), nplus(-16, 0, -15, 1)  # 5 um and 16 um
-    f, ok = figures(tmp_path, BASE + ([b, a] if bad_first else [a, b]))
-    assert f["lu_b_worst_um"] == pytest.approx(16.0, abs=0.003)
-    assert f["lu_b_violations"] == 0
-    assert ok
+    assert f["lu_b_worst_um"] == pytest.approx(worst, abs=0.003)
+    assert f["lu_b_violations"] == violations
+    assert ok is (violations == 0)
 
 
 def test_lu_b_nplus_in_nwell_is_not_checked(tmp_path):
