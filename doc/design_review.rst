@@ -10,9 +10,10 @@ specification fails or could fail unseen, *medium* where a margin, a cost or
 a later stage is at risk, *low* where no row moves.
 
 Runs named here are listed in README.md ("Results"): run A is the whole
-sign-off of both configurations in CI on a clean clone (extracted core);
-runs B to E are `signoff sim` runs of single benches made while designing.
-Figures say whether they come from the schematic or the extracted core.
+sign-off of both configurations by .ci/run on a clean clone (extracted core,
+bias block and amplifier as schematics); runs C to E are `signoff sim` runs
+of single benches made while designing. Figures say whether they come from
+the schematic or the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -37,15 +38,16 @@ Figures say whether they come from the schematic or the extracted core.
      - high
      - PMOS rectifiers with bulk tied to source; per-device budget; target
        sigma(A) ≤ 2.4 mV; current sources L = 2 um
-     - offset row, 30 fixed-seed samples at tt (run A); see V3
+     - offset row, 30 fixed-seed samples at tt: 2.23 mV (run A); see V3
    * - R3 loop crossing at the hold-node pole
      - ff_cold, 600 ohm: 4 to 38 deg of real margin while a unity-gain EA
        bench shows 67
      - high
      - hold node 25 uA into 2.5 pF (pole ≥ 40 MHz); EA unity gain about
        2.5 MHz, second pole ≥ 10 MHz
-     - stab row at 200 and 600 ohm at every corner; step and start-up rows
-       (run A, extracted core)
+     - stab row at 200 and 600 ohm at every corner: 78.1 to 95.1 deg, unit
+       loop gain at 1.9 to 8.0 MHz; step settles in at most 0.69 us (run A,
+       extracted core)
    * - R4 settle windows blind to an unsettled loop
      - a 5 us start-up run whose final value comes from its last 100 ns
        never fails a 5 us limit
@@ -61,8 +63,8 @@ Figures say whether they come from the schematic or the extracted core.
      - high
      - the readout unit and the tail units each under a cascode unit on one
        gate VC, in one tail array (V2)
-     - mirror bench (m4_600, m4_200, m4_4ma) at every corner (run E
-       crossings and run C); model_agreement waits for the model
+     - mirror bench (m4_600, m4_200, m4_4ma) at every crossing, 0.990 to
+       1.000 (run E); model_agreement waits for the model
        (signoff/pending)
    * - R6 stab bench could not see the loop it judges
      - stab at every corner at the .op: nothing oscillates, the loop gain is
@@ -83,8 +85,8 @@ Figures say whether they come from the schematic or the extracted core.
      - medium
      - pair sized against the tank; the tank MIM takes the rest and is cut
        to the extracted core's capacitance
-     - readout's f_osc_ghz on the extracted core: 1.488 GHz at tt, 1.459 to
-       1.498 over the corners (run B); 7.6u MIMs gave 1.556 GHz
+     - readout's f_osc_ghz on the extracted core: 1.487 GHz at tt, 1.458 to
+       1.497 over the corners (run A); 7.6u MIMs gave 1.556 GHz
        (doc/failures.md)
    * - R9 the centre tap's common mode near 2f0
      - tt: uncoupled ladder halves drive tens of mV of 2f0 common mode,
@@ -92,8 +94,9 @@ Figures say whether they come from the schematic or the extracted core.
      - medium
      - mirrored sections of the coil's halves coupled (k = 0.5); readout
        prints vcm_2f_mv, the detector bench cm_shift_mv
-     - vcm_2f_mv 6.7 to 7.9 mV over the corners (run B, extracted core);
-       cm_shift_mv at every corner (run A); amplitude rows met
+     - vcm_2f_mv 7.0 to 8.1 mV over the corners (run A, extracted core);
+       cm_shift_mv 9.7 to 11.7 mV at every corner (run A); amplitude rows
+       met (295.5 to 307.0 mV, run A)
    * - R10 CI would have run 1.5 to 6 hours
      - every bench from noise: trrandom breakpoints hold the step near 5 ps
      - high
@@ -148,9 +151,10 @@ Figures say whether they come from the schematic or the extracted core.
        attempts (doc/failures.md): pair 200u, 240u, 280u at L = 0.13u;
        kept 240u/0.13u ng=48, the tank MIM cut to match. The model of the
        next stage carries the measured describing function
-     - readout gain at every corner on the extracted core (run B): 131.6
-       tt, 132.1 ss_hot, 126.8 ss_cold, 130.7 ff_cold: -3.7 % to +0.4 %
-       after a typical trim; README.md prints each corner's gain
+     - readout gain at every corner on the extracted core (run A): 133.9
+       tt, 134.3 ss_hot, 129.3 ss_cold, 133.2 ff_cold: -3.5 % to +0.3 %
+       after a trim at typical; 129.8 to 137.2 over the crossings (run E);
+       README.md prints each corner's gain
    * - V2 readout unit outside the tail it copies
      - 1 mV between the mirror's source and the tail's is 0.8 to 1 % of
        IOUT, which a capacitance-only extraction cannot see
@@ -159,8 +163,10 @@ Figures say whether they come from the schematic or the extracted core.
        stacks, common centroid with dummies, the readout stack in the middle
        and the tail's source bus meeting the VSS rail at its centre
        (layout/core.py); the mirror bench extends to 4 mA of tail
-     - mirror bench m4_4ma (runs C and E); the offset runs print IOUT and
-       its sigma/mean over the 30 samples (run A, benches/post/spread.py)
+     - mirror bench m4_600, m4_200, m4_4ma within 1 % of 1 at every
+       crossing (run E); the offset runs print IOUT, and CI its sigma/mean
+       over the 30 samples: 1.07 % at tt (run A), 1.02 % at ss_hot (run D)
+       (benches/post/spread.py)
    * - V3 offset margin thin
      - sigma 2.68 mV of 30 samples at tt: its one-sided 90 % upper bound is
        3.25 mV, over the 3 mV limit
@@ -169,8 +175,8 @@ Figures say whether they come from the schematic or the extracted core.
        0.2 um that the conduction window allows), Cc doubled to 3.2 pF so
        that g and the detector gain stay, gate-bias rhigh halved so the
        bias time constant stays 90 ns
-     - offset row at tt (run A, extracted core); 30 samples at tt on the
-       schematic 1.905 mV (run C); 30 samples at ss_hot, the sign-off
+     - offset row at tt: 2.23 mV (run A, extracted core), inside the
+       2.4 mV budget; 30 samples at tt on the schematic 1.905 mV (run C); 30 samples at ss_hot, the sign-off
        corner of lowest det_gain (0.385 against 0.395 at tt, extracted),
        2.575 mV (run D, extracted core), under the 3 mV limit and over the
        2.4 mV budget, which the plan sets at typical
@@ -186,8 +192,10 @@ Figures say whether they come from the schematic or the extracted core.
        from VDD: 1.03 us at ss_hot 200 ohm against 1.68 without it, 0.29 us
        at ff_cold 600 ohm with no added overshoot (hand runs of the startup
        bench on the extracted core, doc/failures.md)
-     - startup rows and figures at every corner (run A, both
-       configurations)
+     - startup rows at every corner (run A, both configurations): 1.03 us
+       at the worst (ss_hot, 200 ohm), 48 % left on the extracted core;
+       peak amplitude after enable at most 1.3 mV above the settled value,
+       peak supply current at most 3.64 mA
    * - V5 CI's cost depends on the machine
      - the 28.6-minute CI ran 72 minutes on a slower machine of the same
        kind
@@ -197,4 +205,7 @@ Figures say whether they come from the schematic or the extracted core.
        the margin is 0.11 mV); the core's extracted netlist with its fingers
        merged (layout/merge_fingers.py), which simulates no slower than the
        schematic
-     - run A's wall times (README.md)
+     - run A printed each bench's wall time (README.md): 2835 s in all,
+       signoff/habiq.toml 2816 s (47 minutes, over the 45 allowed, with
+       another sign-off sharing the machine for about 30 minutes);
+       signoff/habiq_core.toml 1290 s beside it

@@ -51,7 +51,112 @@ the next stage (signoff/pending).
 (doc/habiq_core_layout.png, drawn by layout/png.py from the GDS that
 `make gds` builds: 163.6 x 94.4 um.)
 
-RESULTS_PLACEHOLDER
+## Results
+
+Every figure below comes from the whole circuit with the core's extracted
+netlist (capacitance, Magic) and the bias block and error amplifier as
+schematics with estimated wire loads, unless a line says otherwise; signoff
+labels such rows "met on the schematic" because two blocks of the deck are
+not drawn. Each row's figure is the worst over its corners and shunts. The
+runs, all of 2026-12-25:
+
+- **run A**: `bash .ci/run` on a clean clone of commit 19c73dc with an empty
+  HOME, 2835 s in all on 8 cores: 109 tests pass, the rules pass, `signoff
+  run signoff/habiq.toml` ends SIGNOFF OPEN (15 of 16 rows met; the open row
+  is model_agreement, the next stage's, in signoff/pending; the stretch row
+  trim is not measured for the same reason; the replica-leg fault caught) and
+  `signoff run signoff/habiq_core.toml` ends SIGNOFF PASS (DRC zero, LVS
+  matched, start-up of the extracted core at every corner, the pair-finger
+  fault caught). A sign-off of the same project that another process ran with
+  two ngspice runs at a time shared the machine for about 30 of those
+  minutes.
+- **run C**: `signoff sim signoff/habiq.toml offset --samples 30` at tt with
+  the core's schematic (no extraction yet), 2 us runs: sigma 1.905 mV; the
+  same records over 0.7 to 1.2 us give 1.919 mV (the offset runs' length
+  since).
+- **run D**: `signoff sim signoff/habiq.toml offset --corner ss_hot --samples
+  30`, extracted core: the corner of lowest detector gain (det_gain 0.385,
+  against 0.395 at tt, run A).
+- **run E**: the crossings, `make crossings` (doc/crossings.md).
+
+| row | figure | limit | margin | where | netlist | run |
+|---|---|---|---|---|---|---|
+| startup_time | 1.030 us | at most 2 us | 48 % | ss_hot, 200 ohm | extracted core | A |
+| startup_time_extracted (habiq_core.toml) | 1.030 us | at most 2 us | 48 % | ss_hot, 200 ohm | extracted core | A |
+| startup_settle | 2.343 us | at most 5 us | 53 % | ss_cold, 200 ohm | extracted core | A |
+| amplitude_low | 295.5 mV | at least 270 mV | 25.5 mV | ss_hot, 200 ohm | extracted core | A |
+| amplitude_high | 307.0 mV | at most 330 mV | 23.0 mV | ff_cold, 300 ohm | extracted core | A |
+| readout_ordered | 1 (ordered) | 1 | | every corner | extracted core | A |
+| linearity | 0.31 % of span | at most 3 % | 2.69 points | tt | extracted core | A |
+| supply | 3.64 mA | at most 9 mA | 5.36 mA | tt, 200 ohm | extracted core | A |
+| step_overshoot | 0.21 % | at most 25 % | 24.8 points | tt | extracted core | A |
+| step_settle | 0.69 us | at most 3 us | 77 % | ss_hot | extracted core | A |
+| stability | 78.1 deg (unit loop gain at 8.0 MHz) | at least 50 deg | 28.1 deg | ff_cold, 600 ohm | extracted core | A |
+| bias_startup | 0.64 us | at most 1 us | 36 % | ss_hot | schematic (bias block) | A |
+| bias_ramp | 1.000 | 0.95 to 1.05 | 0.05 | every corner | schematic (bias block) | A |
+| bias_dc | 1.000 | 0.95 to 1.05 | 0.05 | every corner | schematic (bias block) | A |
+| offset | 2.23 mV (sigma of 30 fixed-seed samples) | at most 3 mV | 0.77 mV | tt | extracted core | A |
+| offset at the lowest-gain corner (no row) | 2.57 mV (sigma of 30 samples) | (3 mV at tt) | | ss_hot | extracted core | D |
+| replica_calibration (the project's row) | 225.7 mV | 189 to 233 mV | 7.3 mV | ss_cold | extracted core alone | A |
+| model_agreement | not built (signoff/pending) | at most 3 % | | | | |
+| trim (stretch) | not measured (no model yet) | at most 5 % | | | | |
+
+At typical (what `make sim` prints; run A's readout at tt):
+
+| shunt | 600 ohm | 400 ohm | 300 ohm | 200 ohm |
+|---|---|---|---|---|
+| amplitude, mV | 301.4 | 301.7 | 301.8 | 301.3 |
+| IOUT, uA | 395.2 | 505.6 | 617.0 | 841.6 |
+
+Readout gain at every corner (run A; the one-point trim is the host's):
+
+| corner | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| gain, uA/mS | 133.9 | 134.3 | 129.3 | 133.2 |
+| against a trim at tt | 0 | +0.3 % | -3.5 % | -0.5 % |
+| f_osc, GHz | 1.487 | 1.472 | 1.458 | 1.497 |
+| start-up at 200 ohm, us | 0.61 | 1.03 | 0.73 | 0.34 |
+| peak amplitude after enable, mV (200 ohm) | 302.8 | 297.3 | 299.8 | 307.8 |
+| peak supply current after enable, mA (200 ohm) | 3.64 | 3.64 | 3.51 | 3.64 |
+
+The first cut read 146.1 uA/mS at tt and -5.5 % at ss_cold (doc/failures.md:
+three recorded attempts at the pair). The 2f0 common mode at the centre tap
+is 7.0 to 8.1 mV (run A), the detector's Vr for 300 mV 217.0 to 225.7 mV
+against the bias block's 211.7 to 222.9, det_gain 0.385 to 0.411. The
+readout unit's random error over the 30 offset samples at tt: sigma/mean of
+IOUT 1.07 % (run A; 1.02 % at ss_hot, run D). The readout unit against the
+tail (mirror bench, no row) stays within 1 % of 1/4 up to 4 mA at every
+crossing (run E).
+
+Cost (run A, 8 cores, the two configurations side by side; `signoff run`
+takes as many ngspice runs at a time as there are cores, one thread each):
+
+| bench | runs | summed wall time | longest run |
+|---|---|---|---|
+| startup (habiq.toml) | 8 | 9725 s | 1293 s |
+| startup (habiq_core.toml) | 4 | 4883 s | 1284 s |
+| stab | 8 | 3694 s | 487 s |
+| offset | 30 | 2802 s | 119 s |
+| step | 4 | 2504 s | 659 s |
+| readout | 4 | 2230 s | 573 s |
+| detector | 4 | 410 s | 103 s |
+| bias_start | 4 | 31 s | 10 s |
+
+signoff/habiq.toml took 2816 s (47 minutes, over the 45 that the plan
+allows, with the other sign-off beside it), signoff/habiq_core.toml 1290 s
+alongside it. A run simulates 225 us of the whole circuit (startup 12 x 8.1,
+readout 4 x 6, step 4 x 7, stab 8 x 2 x 2.5, offset 30 x 1.2). `make sim`
+(the readout at tt alone, after `make extract`) took 6.4 minutes on this
+machine with nothing beside it.
+
+## Tank capacitance (differential, at 1.5 GHz)
+
+| part | pF | from |
+|---|---|---|
+| cap_cmim tank, XCT1 and XCT2 (8.6 um square each) | 0.22 | kit MIM, 1.5 fF/um² |
+| extracted wiring | about 0.07 | 27.5 fF TP to TN plus half of the 75 fF to VSS and CS on each node (Magic, `make extract`) |
+| pair 240u/0.13u, rectifier gates behind Cc = 3.2 pF, junctions | about 0.31 | the rest: the ladder needs 0.60 pF for the 1.487 GHz measured at tt (run A) |
+| total | about 0.60 | the coil's 15.2 nH pi model with its ladder (architecture: 0.59 pF at 1.5 GHz) |
 
 ## Commands on a fresh machine
 

@@ -1,7 +1,8 @@
 # Design failures
 
 Each design failure met while building Habiq: what failed, its cause, its fix.
-Figures are from hand runs of block benches (schematic) unless named otherwise.
+Figures are from hand runs of block benches (schematic) unless named otherwise;
+runs A to E are those listed in README.md ("Results").
 
 ## Error amplifier (cells/habiq_ea.sp)
 
@@ -66,7 +67,7 @@ of span (1.08 before), 1.499 GHz with the tank MIM cut to 7.6u square.
 
 | what failed | cause | fix |
 |---|---|---|
-| the extracted core oscillated at 1.556 GHz at tt with the 7.6u tank MIMs sized on the schematic (readout bench, tt, 2026-12-25) | the schematic's pair and rectifier junctions and its estimated wiring came to more than the drawn core's extracted capacitance (106 fF on each tank node, 27.5 fF of it TP to TN) | tank MIMs 8.6u square: 1.488 GHz at tt, 1.459 to 1.498 over the corners (run B) |
+| the extracted core oscillated at 1.556 GHz at tt with the 7.6u tank MIMs sized on the schematic (readout bench, tt, 2026-12-25) | the schematic's pair and rectifier junctions and its estimated wiring came to more than the drawn core's extracted capacitance (106 fF on each tank node, 27.5 fF of it TP to TN) | tank MIMs 8.6u square: 1.487 GHz at tt, 1.458 to 1.497 over the corners (run A, README.md) |
 | a readout run of the whole circuit with Magic's extracted core had not finished after 10 minutes (6.4 minutes for the schematic) | Magic writes each finger of a PCell as a transistor of its own: 402 transistor instances for the core's 23 | layout/merge_fingers.py merges parallel fingers (same nets, model, L) into one device of ng fingers, w and junctions summed; the configurations name that netlist as `extracted` (signoff matches it against the schematic); the readout at tt then took 6.4 minutes |
 | `signoff extract` with the configurations' `extracted` key wrote the project's own netlist back, so merging it merged nothing (23 fingers into 23) | with `extracted` set, the extraction writes the netlist it was given | layout/extract.toml, a configuration without that key, used only for `make extract` |
 
@@ -102,7 +103,7 @@ the start gets faster.
 
 | what failed | cause | fix |
 |---|---|---|
-| with the 240u rectifiers the amplitude sat at 289 to 300 mV over the corners (extracted core, readout bench, run B) | the detector needs Vr = 216 mV for 300 mV at tt (the detector bench), the string gave 211 | R1 halves 50.6u to 52.3u (Vr moves 0.76 % for 1 % of R1): Vr 216.6 mV at tt; the crossings then read 299 to 304 mV (doc/crossings.md) |
+| with the 240u rectifiers the amplitude sat at 289 to 300 mV over the corners (extracted core, `signoff sim signoff/habiq.toml readout --corner tt,ss_hot,ss_cold,ff_cold`) | the detector needs Vr = 216 mV for 300 mV at tt (the detector bench), the string gave 211 | R1 halves 50.6u to 52.3u (Vr moves 0.76 % for 1 % of R1): Vr 216.6 mV at tt; 295.5 to 307.0 mV over the corners (run A) and 299 to 304 mV over the crossings (doc/crossings.md) |
 
 ## Whole circuit (cells/habiq.sp) and its benches
 
