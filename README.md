@@ -146,8 +146,8 @@ signoff/habiq.toml took 2816 s (47 minutes, over the 45 that the plan
 allows, with the other sign-off beside it), signoff/habiq_core.toml 1290 s
 alongside it. A run simulates 225 us of the whole circuit (startup 12 x 8.1,
 readout 4 x 6, step 4 x 7, stab 8 x 2 x 2.5, offset 30 x 1.2). `make sim`
-(the readout at tt alone, after `make extract`) took 6.4 minutes on this
-machine with nothing beside it.
+(the readout at tt, after `make extract`) took 6.4 minutes on this machine
+with two or three other simulations beside it.
 
 ## Tank capacitance (differential, at 1.5 GHz)
 
