@@ -205,7 +205,9 @@ the schematic or the extracted core.
        the margin is 0.11 mV); the core's extracted netlist with its fingers
        merged (layout/merge_fingers.py), which simulates no slower than the
        schematic
-     - run A printed each bench's wall time (README.md): 2835 s in all,
-       signoff/habiq.toml 2816 s (47 minutes, over the 45 allowed, with
-       another sign-off sharing the machine for about 30 minutes);
-       signoff/habiq_core.toml 1290 s beside it
+     - runs A and F printed each bench's wall time (README.md): run F,
+       alone on 8 cores, 2369 s in all (39.5 minutes, inside the 45
+       allowed), signoff/habiq.toml 2352 s and signoff/habiq_core.toml
+       1176 s beside it; run A, with another sign-off sharing the machine,
+       2835 s. `make sim` took 6.4 minutes, more than the few minutes
+       aimed at: the readout's segments need their 1.5 us

@@ -62,14 +62,19 @@ runs, all of 2026-12-25:
 
 - **run A**: `bash .ci/run` on a clean clone of commit 19c73dc with an empty
   HOME, 2835 s in all on 8 cores: 109 tests pass, the rules pass, `signoff
-  run signoff/habiq.toml` ends SIGNOFF OPEN (15 of 16 rows met; the open row
-  is model_agreement, the next stage's, in signoff/pending; the stretch row
-  trim is not measured for the same reason; the replica-leg fault caught) and
+  run signoff/habiq.toml` ends SIGNOFF OPEN (15 of 16 rows met, the
+  project's replica_calibration counted; the open row is model_agreement,
+  the next stage's, in signoff/pending; the stretch row trim is not
+  measured for the same reason; the replica-leg fault caught) and
   `signoff run signoff/habiq_core.toml` ends SIGNOFF PASS (DRC zero, LVS
   matched, start-up of the extracted core at every corner, the pair-finger
   fault caught). A sign-off of the same project that another process ran with
   two ngspice runs at a time shared the machine for about 30 of those
   minutes.
+- **run F**: the same `bash .ci/run` on a clean clone of commit 1829913 (the
+  same circuits and benches as 19c73dc; documents and one test changed),
+  with nothing else running: 2369 s in all, exit 0, every figure equal to
+  run A's (spec/values.csv of both configurations compared).
 - **run C**: `signoff sim signoff/habiq.toml offset --samples 30` at tt with
   the core's schematic (no extraction yet), 2 us runs: sigma 1.905 mV; the
   same records over 0.7 to 1.2 us give 1.919 mV (the offset runs' length
@@ -128,26 +133,29 @@ IOUT 1.07 % (run A; 1.02 % at ss_hot, run D). The readout unit against the
 tail (mirror bench, no row) stays within 1 % of 1/4 up to 4 mA at every
 crossing (run E).
 
-Cost (run A, 8 cores, the two configurations side by side; `signoff run`
-takes as many ngspice runs at a time as there are cores, one thread each):
+Cost (run F, 8 cores, nothing else running, the two configurations side by
+side; `signoff run` takes as many ngspice runs at a time as there are cores,
+one thread each):
 
 | bench | runs | summed wall time | longest run |
 |---|---|---|---|
-| startup (habiq.toml) | 8 | 9725 s | 1293 s |
-| startup (habiq_core.toml) | 4 | 4883 s | 1284 s |
-| stab | 8 | 3694 s | 487 s |
-| offset | 30 | 2802 s | 119 s |
-| step | 4 | 2504 s | 659 s |
-| readout | 4 | 2230 s | 573 s |
-| detector | 4 | 410 s | 103 s |
-| bias_start | 4 | 31 s | 10 s |
+| startup (habiq.toml) | 8 | 8647 s | 1143 s |
+| startup (habiq_core.toml) | 4 | 4508 s | 1171 s |
+| stab | 8 | 2697 s | 356 s |
+| offset | 30 | 2240 s | 76 s |
+| step | 4 | 1870 s | 492 s |
+| readout | 4 | 1728 s | 456 s |
+| detector | 4 | 420 s | 106 s |
+| bias_start | 4 | 23 s | 6 s |
 
-signoff/habiq.toml took 2816 s (47 minutes, over the 45 that the plan
-allows, with the other sign-off beside it), signoff/habiq_core.toml 1290 s
-alongside it. A run simulates 225 us of the whole circuit (startup 12 x 8.1,
-readout 4 x 6, step 4 x 7, stab 8 x 2 x 2.5, offset 30 x 1.2). `make sim`
-(the readout at tt, after `make extract`) took 6.4 minutes on this machine
-with two or three other simulations beside it.
+CI took 2369 s (39.5 minutes, inside the 45 that the plan allows):
+signoff/habiq.toml 2352 s, signoff/habiq_core.toml 1176 s beside it; run A,
+with another sign-off sharing the machine, took 2835 s. A machine of the same
+kind 2.5 times slower would need about 100 minutes, inside CI's 120. A run
+simulates 225 us of the whole circuit (startup 12 x 8.1, readout 4 x 6, step
+4 x 7, stab 8 x 2 x 2.5, offset 30 x 1.2). `make sim` (the readout at tt,
+after `make extract`) took 6.4 minutes on this machine with two or three
+other simulations beside it.
 
 ## Tank capacitance (differential, at 1.5 GHz)
 
