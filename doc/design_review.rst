@@ -11,8 +11,9 @@ a later stage is at risk, *low* where no row moves.
 
 Runs named here are listed in README.md ("Results"): run A is the whole
 sign-off of both configurations by .ci/run on a clean clone (extracted core,
-bias block and amplifier as schematics); runs C to E are `signoff sim` runs
-of single benches made while designing. Figures say whether they come from
+bias block and amplifier as schematics), and run F the same on the final
+commit, with the same figures; runs C, D and E are `signoff sim` runs of
+single benches made while designing. Figures say whether they come from
 the schematic or the extracted core.
 
 .. list-table::

@@ -2,7 +2,7 @@
 
 Each design failure met while building Habiq: what failed, its cause, its fix.
 Figures are from hand runs of block benches (schematic) unless named otherwise;
-runs A, C, D and E are those listed in README.md ("Results").
+runs A, C, D, E and F are those listed in README.md ("Results").
 
 ## Error amplifier (cells/habiq_ea.sp)
 
