@@ -136,11 +136,13 @@ def wide_and_neighbour(ld, width, space, run=5.0, length=5.0, narrow=0.2):
             (ld, (width + space, 0, width + space + narrow, run))]
 
 
-@pytest.mark.parametrize("space, passes", [(0.21, False), (0.23, True)])
-def test_m1_e_space_beside_wide_line(tmp_path, space, passes):
-    f, ok = figures(tmp_path, BASE + wide_and_neighbour(M1, 1.0, space))
-    assert f["m1_e_min_space_um"] == pytest.approx(space, abs=1e-6)
-    assert f["m1_e_violations"] == (0 if passes else 1)
+@pytest.mark.parametrize("layer, rule, space, passes", [
+    (M1, "m1_e", 0.21, False), (M1, "m1_e", 0.23, True),
+    (M2, "m2_e", 0.23, False), (M2, "m2_e", 0.25, True)])
+def test_space_beside_wide_line(tmp_path, layer, rule, space, passes):
+    f, ok = figures(tmp_path, BASE + wide_and_neighbour(layer, 1.0, space))
+    assert f[f"{rule}_min_space_um"] == pytest.approx(space, abs=1e-6)
+    assert f[f"{rule}_violations"] == (0 if passes else 1)
     assert ok is passes
 
 
@@ -163,14 +165,6 @@ def test_m1_e_narrow_lines_at_0_21_pass(tmp_path):
 def test_m1_e_parallel_run_must_exceed_1um(tmp_path, run, passes):
     f, ok = figures(tmp_path, BASE + wide_and_neighbour(M1, 1.0, 0.2, run=run))
     assert f["m1_e_violations"] == (0 if passes else 1)
-    assert ok is passes
-
-
-@pytest.mark.parametrize("space, passes", [(0.23, False), (0.25, True)])
-def test_m2_e_space_beside_wide_line(tmp_path, space, passes):
-    f, ok = figures(tmp_path, BASE + wide_and_neighbour(M2, 1.0, space))
-    assert f["m2_e_min_space_um"] == pytest.approx(space, abs=1e-6)
-    assert f["m2_e_violations"] == (0 if passes else 1)
     assert ok is passes
 
 
