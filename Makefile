@@ -80,7 +80,7 @@ layout-png: gds
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_hot_bcs,ff_cold_wcs,sf_hot_lv,fs_cold_lv
 crossings: extract
 	mkdir -p build
-	signoff sim benches/crossings.toml detector mirror bias_start readout --corner $(CROSSINGS) 2>&1 | tee build/crossings.log
+	set -o pipefail; signoff sim benches/crossings.toml detector mirror bias_start readout --corner $(CROSSINGS) 2>&1 | tee build/crossings.log
 
 clean:
 	rm -rf build
