@@ -6,7 +6,8 @@
 * (the VT that gives the readout bench's IOUT of 392 and 832 uA at tt, read
 * off the tail's IOUT against VT), taken on the line between them against
 * conductance; hold nodes 0.676 V (the detector bench's PKR at tt, Vr 0.21 V).
-* At other corners the loop corrects the rest within the first microsecond. A 1 ns differential current kick across
-* the tank at 0.2 ns starts the oscillation.
+* At other corners the loop corrects the rest within the first microsecond.
+* A 1 ns differential current kick across the tank at 0.2 ns starts the
+* oscillation.
 .param vt_ic = {0.389 + 22.95*(1/rsh_ic - 1/600)}
 Ikick tp tn PULSE(0 200u 0.2n 0.1n 0.1n 1n 1)

@@ -287,15 +287,15 @@ def test_moving_mean_max_known_answers():
     t = uneven_time(100e-9, step=20e-12)
     # a 10 ns plateau of 2 wider than the 1 ns window: the plateau itself
     x = np.where((t > 40e-9) & (t < 50e-9), 2.0, 0.5)
-    assert meas.moving_mean_max(t, x, 0.0, 1e-9) == pytest.approx(2.0, rel=1e-9)
+    assert hm.moving_mean_max(t, x, 0.0, 1e-9) == pytest.approx(2.0, rel=1e-9)
     # a 0.4 ns pulse of 3 seen through a 1 ns window: its area over the window
     x = np.where((t > 40e-9) & (t < 40.4e-9), 3.5, 0.5)
-    assert meas.moving_mean_max(t, x, 0.0, 1e-9) == pytest.approx(0.5 + 3.0 * 0.4, abs=0.05)
+    assert hm.moving_mean_max(t, x, 0.0, 1e-9) == pytest.approx(0.5 + 3.0 * 0.4, abs=0.05)
     # only windows wholly after t_from count: the plateau before it does not
     x = np.where(t < 30e-9, 2.0, 0.5)
-    assert meas.moving_mean_max(t, x, 31e-9, 1e-9) == pytest.approx(0.5, rel=1e-9)
+    assert hm.moving_mean_max(t, x, 31e-9, 1e-9) == pytest.approx(0.5, rel=1e-9)
     with pytest.raises(hm.MeasureError):
-        meas.moving_mean_max(t, x, 99.5e-9, 1e-9)
+        hm.moving_mean_max(t, x, 99.5e-9, 1e-9)
 
 
 START_EN = 0.1 * US  # benches/startup.sp: EN step at 0.1 us, 1 ns edges

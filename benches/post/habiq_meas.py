@@ -172,6 +172,22 @@ def window_mean(t: np.ndarray, x: np.ndarray, t_from: float, t_to: float) -> flo
     return float(np.trapezoid(xx, tt) / (t_to - t_from))
 
 
+def moving_mean_max(t: np.ndarray, x: np.ndarray, t_from: float, window: float) -> float:
+    """Largest mean of x over a window of length `window` lying wholly at or
+    after t_from (trapezoids on the raw steps, the window's start
+    interpolated in). Taken over one oscillation period it is the current
+    itself, without the per-cycle spikes."""
+    if not window > 0 or t_from < t[0] or t_from + window > t[-1]:
+        raise MeasureError("moving window lies outside the record")
+    c = np.concatenate([[0.0], np.cumsum(0.5 * (x[1:] + x[:-1]) * np.diff(t))])
+    k = np.nonzero(t >= t_from + window)[0]
+    ts = t[k] - window
+    i = np.searchsorted(t, ts, side="right") - 1
+    xs = x[i] + (x[i + 1] - x[i]) * (ts - t[i]) / (t[i + 1] - t[i])
+    c_start = c[i] + 0.5 * (x[i] + xs) * (ts - t[i])
+    return float(np.max((c[k] - c_start) / window))
+
+
 def settled_amplitude(tp: np.ndarray, vp: np.ndarray, t_from: float, t_to: float,
                       tol: float = 0.005) -> float:
     """Mean cycle peak over [t_from, t_to]; MeasureError unless every peak

@@ -20,8 +20,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from habiq_meas import (MeasureError, crossing_time, cycle_peaks, first_above,  # noqa: E402
                         frequency, inl_pct_span, load_wrdata, ordered,
-                        phase_margin, combine_tian, settled_amplitude, settling,
-                        tone, window_mean)
+                        moving_mean_max, phase_margin, combine_tian,
+                        settled_amplitude, settling, tone, window_mean)
 
 US = 1e-6
 
@@ -55,22 +55,6 @@ def emit(name: str, value: float) -> None:
     if not np.isfinite(value):
         raise MeasureError(f"{name} is not finite")
     print(f"{name} = {value:.6g}")
-
-
-def moving_mean_max(t: np.ndarray, x: np.ndarray, t_from: float, window: float) -> float:
-    """Largest mean of x over a window of length `window` lying wholly at or
-    after t_from (trapezoids on the raw steps, the window's start
-    interpolated in). Taken over one oscillation period it is the current
-    itself, without the per-cycle spikes."""
-    if not window > 0 or t_from < t[0] or t_from + window > t[-1]:
-        raise MeasureError("moving window lies outside the record")
-    c = np.concatenate([[0.0], np.cumsum(0.5 * (x[1:] + x[:-1]) * np.diff(t))])
-    k = np.nonzero(t >= t_from + window)[0]
-    ts = t[k] - window
-    i = np.searchsorted(t, ts, side="right") - 1
-    xs = x[i] + (x[i + 1] - x[i]) * (ts - t[i]) / (t[i + 1] - t[i])
-    c_start = c[i] + 0.5 * (x[i] + xs) * (ts - t[i])
-    return float(np.max((c[k] - c_start) / window))
 
 
 def bench_startup(d: Path, vdd: float) -> None:
