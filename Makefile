@@ -7,7 +7,7 @@ SHELL := /bin/bash
 PY ?= python3
 CONFIG := signoff/habiq.toml
 
-.PHONY: sim test pytest signoff pending coil bench clean gds extract layout-png rules crossings
+.PHONY: sim test pytest signoff pending coil bench clean gds extract layout-png rules crossings trim
 
 # signoff builds nothing: the core's layout is built and extracted first (its
 # extracted netlist is what every bench simulates).
@@ -49,6 +49,13 @@ pending:
 coil:
 	$(PY) model/coil.py
 
+# The one-point trim at typical (model/trim.toml, generated and committed):
+# the model bench at tt, then model/trim.py on what it printed. The model
+# bench applies the trim unchanged at every corner (trim_err_pct).
+trim: extract
+	signoff sim $(CONFIG) model --corner tt --out build/signoff/trim
+	$(PY) model/trim.py build/signoff/trim/spec/model/tt/command.log model/trim.toml
+
 # One bench at one corner while designing: make bench B=stab C=ss_cold
 B ?= readout
 C ?= tt
@@ -81,6 +88,14 @@ CROSSINGS := ss_cold_hv,ff_hot_lv,ss_hot_bcs,ff_cold_wcs,sf_hot_lv,fs_cold_lv
 crossings: extract
 	mkdir -p build
 	set -o pipefail; signoff sim benches/crossings.toml detector mirror bias_start readout --corner $(CROSSINGS) 2>&1 | tee build/crossings.log
+
+# The datasheet's figures (doc/*.png but the layout picture) and its rows
+# (doc/datasheet_rows.md), from the folders that `make signoff` leaves in
+# build/signoff; RUN names that run: make datasheet RUN="run G, clean clone of abc1234"
+.PHONY: datasheet
+datasheet:
+	@[ -n "$$RUN" ] || { echo 'make datasheet: name the run, e.g. make datasheet RUN="run G, clean clone of abc1234"' >&2; exit 2; }
+	$(PY) benches/post/datasheet.py --run "$$RUN"
 
 clean:
 	rm -rf build

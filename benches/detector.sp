@@ -16,6 +16,9 @@
 *   cm_shift_mv the shift of PKM caused by 30 mV of 2f0 common mode on both
 *               tank nodes, in the phase that deepens both valleys, referred
 *               to amplitude (divided by det_gain; positive: reads larger)
+*   pkr_slope   |dPKR/dVr| (V/V), and pkr_ref_mv, PKR at Vr = 210 mV: the
+*               replica's law, which the model (model/bench.py) takes with
+*               det_gain and vr_300_mv (information, no row)
 
 .include $ROOT/cells/habiq_core.sp
 
@@ -291,6 +294,10 @@ if $?failed = 0
   print det_gain
   print vr_300_mv
   print cm_shift_mv
+  let pkr_slope = abs(rslope)
+  let pkr_ref_mv = r2*1000
+  print pkr_slope
+  print pkr_ref_mv
 else
   echo detector: measurement failed, no figures printed
 end

@@ -28,11 +28,12 @@ class MeasureError(RuntimeError):
 
 # ---------------------------------------------------------------- records
 
-def load_wrdata(path: Path | str, names: list[str]) -> dict[str, np.ndarray]:
+def load_wrdata(path: Path | str, names: list[str], scale: str = "time") -> dict[str, np.ndarray]:
     """Read an ngspice `wrdata` file written with wr_singlescale and
     wr_vecnames: a header line of names, then rows of numbers. Returns the
-    named columns (and 'time'). Missing file, missing column, non-numeric
-    entries, too few rows or non-increasing time all raise MeasureError."""
+    named columns and the scale ('time', or 'frequency' for an AC record).
+    Missing file, missing column, non-numeric entries, too few rows or a
+    non-increasing scale all raise MeasureError."""
     p = Path(path)
     if not p.is_file():
         raise MeasureError(f"{p.name}: no such record")
@@ -40,7 +41,7 @@ def load_wrdata(path: Path | str, names: list[str]) -> dict[str, np.ndarray]:
     if len(lines) < 3:
         raise MeasureError(f"{p.name}: record is empty or truncated")
     header = lines[0].split()
-    want = ["time"] + list(names)
+    want = [scale] + list(names)
     col = {}
     for n in want:
         if n not in header:
@@ -55,8 +56,8 @@ def load_wrdata(path: Path | str, names: list[str]) -> dict[str, np.ndarray]:
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{p.name}: non-finite values")
     out = {n: data[:, col[n]] for n in want}
-    if np.any(np.diff(out["time"]) <= 0):
-        raise MeasureError(f"{p.name}: time does not increase")
+    if np.any(np.diff(out[scale]) <= 0):
+        raise MeasureError(f"{p.name}: {scale} does not increase")
     return out
 
 
