@@ -66,9 +66,13 @@ bench: extract
 # the kit's PCells). signoff builds nothing, so run this before its drc and lvs.
 KLPY ?= $(or $(PYTHON_EXE),python3)
 KLAYOUT_KIT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+# The kit's PCell library writes preprocessed modules into the temp folder
+# under fixed names, so two builds at once (two faults built side by side)
+# would read each other's half-written files: each build gets its own.
 gds:
 	mkdir -p build/gds
-	KLAYOUT_PATH=$(KLAYOUT_KIT) $(KLPY) layout/core.py build/gds/habiq_core.gds
+	tmp=$$(mktemp -d) && KLAYOUT_PATH=$(KLAYOUT_KIT) TMPDIR=$$tmp $(KLPY) layout/core.py build/gds/habiq_core.gds; \
+	rc=$$?; rm -rf "$$tmp"; exit $$rc
 
 # The netlist that the benches simulate: Magic's extraction of the GDS (by
 # signoff extract, which also runs the LVS match and fails on a mismatch),

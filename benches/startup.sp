@@ -4,30 +4,8 @@ Habiq start-up: EN step at 0.1 us from the state EN low holds; 8 us after it
 * vamp_peak_mv (largest cycle peak after enable) and idd_peak_ma (largest
 * supply current after enable, idd = -i(vsup), averaged over a moving window
 * of one oscillation period, so it is the supply current and not a cycle's
-* spike).
-* The only bench that starts from noise: a seeded trrandom current across the
-* tank, Gaussian, one value every 167 ps (a 3 GHz band), sigma from 4kTG*B
-* with G the coil's 1.63 mS plus the shunt's, at 300 K.
+* spike). 8 us: the settle row's 5 us limit, 3 us past it (R4).
 .param rsh=200
-.include $ROOT/cells/habiq_bias.sp
-.include $ROOT/cells/habiq_core.sp
-.include $ROOT/cells/habiq_ea.sp
-.include $ROOT/cells/habiq.sp
-.include $ROOT/coil/coil_ladder.sp
-.include $ROOT/benches/fixture.sp
-Ven en_src 0 PULSE(0 {vdd} 0.1u 1n 1n 1 2)
-Vgsh gsh 0 {1/rsh}
-Inoise tp tn dc 0 trrandom(2 167p 0 {sqrt(4*1.380649e-23*300*(1.63e-3+1/rsh)*3e9)} 0)
-xdut vdd 0 en tp tn iout habiq
-.control
-set num_threads=1
-save v(tp) v(tn) v(en) i(vsup)
-tran 10p 8.1u 0 20p
-let vd = v(tp) - v(tn)
-let ven = v(en)
-let idd = -i(vsup)
-set wr_singlescale
-set wr_vecnames
-wrdata startup.txt ven vd idd
-.endc
+.param tstop=8.1u
+.include $ROOT/benches/startup_circuit.sp
 .end

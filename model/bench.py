@@ -45,8 +45,11 @@ from habiq_meas import (MeasureError, cycle_peaks, load_wrdata, settled_amplitud
                         window_mean)
 
 F_RUN = 1.49e9          # Hz, the pair runs' drive (f_osc lies within 2 % of it)
-TSTOP = 0.6e-6          # s, each whole-circuit run
-WINDOW = 0.2e-6         # s, judged over the last WINDOW
+# Each whole-circuit run starts at the model's settled state: in the runs of
+# 0.6 us at the four corners, the mean over 0.3 to 0.45 us lay within 0.045 %
+# of the mean over 0.4 to 0.6 us, and its halves within 0.042 % of each other.
+TSTOP = 0.45e-6         # s, each whole-circuit run
+WINDOW = 0.15e-6        # s, judged over the last WINDOW
 SETTLED_PCT = 0.1       # %, IOUT's two window halves may differ by no more
 TRIM_FILE = HERE / "trim.toml"
 

@@ -23,13 +23,22 @@ def tran_stop(text: str) -> list[float]:
     return [spice_value(m.group(1)) for m in re.finditer(r"^tran\s+\S+\s+(\S+)", text, re.M)]
 
 
+def read_in(path):
+    """A deck with its `.include $ROOT/...` files read in, as signoff reads it."""
+    out = []
+    for ln in path.read_text().splitlines():
+        m = re.match(r"^\s*\.include\s+\$ROOT/(\S+)", ln, re.I)
+        out.append(read_in(ROOT / m.group(1)) if m else ln)
+    return "\n".join(out)
+
+
 def deck(name):
     return (ROOT / "benches" / f"{name}.sp").read_text()
 
 
 @pytest.mark.parametrize("path", DECKS, ids=lambda p: p.name)
 def test_deck_rules(path):
-    text = path.read_text()
+    text = read_in(path)
     if path.name == "fixture.sp" or path.name.startswith("settled"):
         return
     assert re.search(r"^set num_threads=1", text, re.M), "one thread per ngspice run"
@@ -97,7 +106,12 @@ def test_offset_deck_matches_post_script():
     assert tran_stop(deck("offset")) == pytest.approx([meas.OFFSET_TO])
 
 
-def test_startup_deck_runs_eight_us_past_enable():
-    text = deck("startup")
+@pytest.mark.parametrize("name, after", [("startup", 8e-6), ("startup_core", 5e-6)])
+def test_startup_decks_run_past_enable(name, after):
+    """8 us after enable for the settle row (5 us limit, 3 us past it), 5 us
+    for the core's start-up row (2 us limit, 3 us past it)."""
+    text = read_in(ROOT / "benches" / f"{name}.sp")
     en = re.search(r"^Ven\s+en_src\s+0\s+PULSE\(0\s+\S+\s+(\S+)", text, re.M).group(1)
-    assert tran_stop(text)[0] - spice_value(en) == pytest.approx(8e-6)
+    tstop = re.search(r"^\.param\s+tstop=(\S+)", text, re.M).group(1)
+    assert re.search(r"^tran\s+10p\s+\$&tstopc\s", text, re.M)
+    assert spice_value(tstop) - spice_value(en) == pytest.approx(after)

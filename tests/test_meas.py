@@ -347,6 +347,21 @@ def test_startup_script_sign_and_scale_of_supply(tmp_path, capsys):
     assert rc == 1 and "idd_peak_ma" not in out
 
 
+def test_startup_start_gives_no_settling_figure(tmp_path, capsys):
+    """The core's start-up row (benches/startup_core.sp, 5 us after enable):
+    the same t_start_us and peaks, no settling figure."""
+    rec = startup_record()
+    keep = rec["time"] <= START_EN + 5 * US
+    rec = {k: np.asarray(v)[keep] for k, v in rec.items()}
+    write_rec(tmp_path / "startup.txt", rec)
+    rc = meas.main(["startup_start", "--dir", str(tmp_path), "--vdd", "1.2"])
+    out = dict(l.split(" = ") for l in capsys.readouterr().out.splitlines() if " = " in l)
+    assert rc == 0
+    assert float(out["t_start_us"]) == pytest.approx(1.2 + 0.3 * 0.03 / 0.345 - 0.1, abs=2e-3)
+    assert float(out["idd_peak_ma"]) == pytest.approx(6.0, rel=1e-2)
+    assert "t_settle_us" not in out
+
+
 def test_startup_script_missing_or_garbled_record_fails(tmp_path, capsys):
     rc, out = run_startup_script(tmp_path, capsys, {"time": [0, 1e-9, 2e-9], "ven": [0, 0, 0],
                                                     "vd": [0, 0, 0], "idd": [0, 0, 0]})

@@ -29,3 +29,14 @@ def test_missing_records_fail(tmp_path, capsys):
     make_run(tmp_path, "readout", "tt", 1000, None)
     assert walltimes.main([str(tmp_path)]) == 1
     assert "runs" not in capsys.readouterr().out
+
+
+def test_command_bench_records(tmp_path):
+    d = tmp_path / "spec" / "model" / "tt"
+    d.mkdir(parents=True)
+    for name, t in (("command.log.cmd", 1000), ("command.log", 1420)):
+        (d / name).write_text("x\n")
+        os.utime(d / name, (t, t))
+    assert walltimes.bench_times(tmp_path) == {"model": [420]}
+    os.remove(d / "command.log")
+    assert walltimes.main([str(tmp_path)]) == 1

@@ -57,15 +57,16 @@ def emit(name: str, value: float) -> None:
     print(f"{name} = {value:.6g}")
 
 
-def bench_startup(d: Path, vdd: float) -> None:
+def bench_startup(d: Path, vdd: float, settle: bool = True) -> None:
     r = load_wrdata(d / "startup.txt", ["ven", "vd", "idd"])
     t = r["time"]
     t_en = crossing_time(t, r["ven"], vdd / 2)
     tp, vp = cycle_peaks(t, r["vd"])
     emit("t_start_us", first_above(tp, vp, t_en, START_LEVEL) / US)
-    s = settling(tp, vp, t_en, t[-1])
-    emit("t_settle_us", s.settle / US)
-    emit("vamp_final_mv", s.final * 1e3)
+    if settle:
+        s = settling(tp, vp, t_en, t[-1])
+        emit("t_settle_us", s.settle / US)
+        emit("vamp_final_mv", s.final * 1e3)
     after = tp >= t_en
     emit("vamp_peak_mv", float(np.max(vp[after])) * 1e3)
     # supply current: the deck writes idd = -i(vsup) (as the readout bench),
@@ -74,6 +75,12 @@ def bench_startup(d: Path, vdd: float) -> None:
         raise MeasureError("settled supply current is not positive (sign of idd swapped?)")
     period = 1.0 / frequency(t, r["vd"], t[-1] - START_FINAL, t[-1])
     emit("idd_peak_ma", moving_mean_max(t, r["idd"], t_en, period) * 1e3)
+
+
+def bench_startup_start(d: Path, vdd: float) -> None:
+    """The core's start-up row: t_start_us and the peaks, no settling figure
+    (benches/startup_core.sp runs 5 us after enable)."""
+    bench_startup(d, vdd, settle=False)
 
 
 def bench_readout(d: Path, vdd: float) -> None:
@@ -160,8 +167,9 @@ def bench_offset(d: Path, vdd: float) -> None:
     emit("iout_ua", window_mean(r["time"], r["iout"], OFFSET_FROM, OFFSET_TO) * 1e6)
 
 
-BENCHES = {"startup": bench_startup, "readout": bench_readout, "step": bench_step,
-           "stab": bench_stab, "offset": bench_offset}
+BENCHES = {"startup": bench_startup, "startup_start": bench_startup_start,
+           "readout": bench_readout, "step": bench_step, "stab": bench_stab,
+           "offset": bench_offset}
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -5,8 +5,9 @@
 For each RUN_DIR (e.g. build/signoff/habiq) every run folder
 RUN_DIR/spec/BENCH/RUN holds run.log.cmd, written as the run starts, and
 run.log, written to its end (post.log, where there is a post script, after
-that). A run's wall time is the last of those files' modification times less
-run.log.cmd's. Prints one line a bench: the runs, their summed and longest
+that); a command bench's folder holds command.log.cmd and command.log
+instead. A run's wall time is the last of the end files' modification times
+less the start file's. Prints one line a bench: the runs, their summed and longest
 wall time. A folder with no run, or a run without its start or end file,
 exits non-zero: a time that cannot be read is not printed as zero.
 """
@@ -18,11 +19,14 @@ from pathlib import Path
 
 
 def run_seconds(run: Path) -> float:
-    start = run / "run.log.cmd"
-    ends = [run / n for n in ("run.log", "post.log") if (run / n).is_file()]
-    if not start.is_file() or not ends:
-        raise ValueError(f"{run}: no start or end record")
-    return max(p.stat().st_mtime for p in ends) - start.stat().st_mtime
+    for start_name, end_names in (("run.log.cmd", ("run.log", "post.log")),
+                                  ("command.log.cmd", ("command.log",))):
+        start = run / start_name
+        if start.is_file():
+            ends = [run / n for n in end_names if (run / n).is_file()]
+            if ends:
+                return max(p.stat().st_mtime for p in ends) - start.stat().st_mtime
+    raise ValueError(f"{run}: no start or end record")
 
 
 def bench_times(run_dir: Path) -> dict[str, list[float]]:

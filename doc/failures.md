@@ -113,3 +113,18 @@ the start gets faster.
 | a maximum step of 40 ps read the amplitude 1 mV low and the frequency 0.6% low; no maximum step was slower (263 s for 2 us against 142 s) | trapezoidal integration with too few points a cycle; without a bound the step control chose many short steps | tran with a 20 ps maximum step (33 points a cycle): within 0.02 mV of the unbounded run |
 | a stab window of 2 us over tones at half-MHz steps cost 10 us of whole-circuit time a corner | the 0.5 MHz grid needs 2 us for whole periods | tones at whole MHz (1 to 20 MHz, nine tones) over a 1 us window |
 | stab read 72.9 deg at ss_hot 200 ohm (sign-off run of 2026-12-25, window 0.5 to 1.5 us) with a loop gain below 1 at 1 MHz and above 1 at 2 MHz, and -30 deg at 1 MHz at ss_cold | the benches start from typical's settled state, and at the other corners the loop was still settling (VT moving by 5 to 10 mV) inside the DFT window, which leaks into every bin, most into the low tones | window moved to 1.5 to 2.5 us (runs of 2.5 us, 5 us of whole-circuit time a corner and shunt): ss_hot 200 ohm reads 87.7 deg with a loop gain falling as 1/f (signoff sim, stab, ss_cold/ss_hot/tt at 200 ohm) |
+
+## The oscillator model (model/habiq.py, model/bench.py)
+
+| what failed | cause | fix |
+|---|---|---|
+| first cut: the model's readout gain 132.8 uA/mS at tt against the transistors' 134.2 (gain_err 1.04 %), its frequency 1.527 GHz at 200 ohm against the whole circuit's 1.49 (1.525 GHz at 600 ohm, 1.516 at 400 in the model bench's own whole-circuit runs) | f came from B_core + B_coil = 0 with the pair run's fundamental B alone. The tank's Q is only 4 to 5, so the pair's 3rd and 5th harmonic currents (I3/I1 about 0.1 in the pair run) leave harmonic voltages across a tank that is capacitive there; their reactive power, weighted by n, must be balanced by the fundamental (Groszkowski), which pulls f down, more at 200 ohm where I3 is larger. G_coil(f) falls with f, so the model read too little coil loss, and the more so the lower the shunt: a gain error | the pair run prints I3 and I5, the coil's AC run goes to 8 GHz, and f solves B_t(f) + sum n B_t(n f) abs(V_n/A)^2 = 0: 1.494 GHz at tt, 200 ohm; gain_err 0.10 % at tt, 0.11 to 0.50 % at the other corners (`signoff sim signoff/habiq.toml model`, all four corners, extracted core) |
+| the pair deck's loop over three tail currents stopped after the first point | ngspice's control-language vectors do not survive `reset` and a new analysis; the loop counter went with them | a `foreach` over string variables holding the three VT values |
+
+## Sign-off runs (Makefile, signoff/*.toml)
+
+| what failed | cause | fix |
+|---|---|---|
+| run G (`bash .ci/run`, clean clone of eede92e): SIGNOFF FAIL, the replica-leg fault's build stopped in `make gds` with a missing file of the kit's PCell library (pnpMPA_code.py), while the mirror-units fault built at the same time | the kit's PCell loader writes each preprocessed module into the temp folder under a fixed name and reads it back; two builds at once read each other's half-written files | `make gds` runs the layout script with a temp folder of its own (three builds at once then passed) |
+| run G: walltimes.py stopped on the model bench's folders ("no start or end record") | a command bench leaves command.log.cmd and command.log, not run.log.cmd and run.log | walltimes.py reads either pair (test added) |
+| run G took 3003 s for signoff/habiq.toml (about 51 minutes of CI), over the 45 minutes that the review of CI's cost (V5) allows | the model bench (4 corners, 422 s the longest) and its fault (the same four runs again, after every row) added about 56 core-minutes | the core's own start-up row (t_start_us only, limit 2 us) runs 5 us after enable instead of 8 (benches/startup_core.sp; 3 us past its limit, R4); the model's whole-circuit runs 0.45 us instead of 0.6 (every reading within 0.045 % of the longer run's, at all four corners) |
