@@ -460,10 +460,12 @@ def main(argv: Optional[list[str]] = None) -> int:
     except (ValueError, RuntimeError) as e:
         print(f"q.py: error: {' '.join(str(e).split())}", file=sys.stderr)
         return 2
-    form = "differential, P1-P2, SUB at AC ground" if diff else "single-ended, port 2 grounded"
+    form = ("differential, P1-P2, SUB at AC ground; q_theta is defined with port 2 grounded "
+            "only and is not given" if diff else "single-ended, port 2 grounded")
+    keys = ("q_conv", "q_bw", "q_ps") if diff else ("q_conv", "q_bw", "q_ps", "q_theta")
     for f, q in results:
         print(f"f = {f / 1e9:.9g} GHz ({form})")
-        for k in ("q_conv", "q_bw", "q_ps", "q_theta"):
+        for k in keys:
             print(f"{k} = {q[k]:.6g}")
     return 0
 

@@ -377,8 +377,9 @@ def test_startup_script_missing_or_garbled_record_fails(tmp_path, capsys):
 
 
 def test_startup_deck_writes_what_the_script_reads():
+    """benches/startup_circuit.sp, the run that startup.sp and startup_core.sp read in."""
     from conftest import ROOT
-    text = (ROOT / "benches" / "startup.sp").read_text()
+    text = (ROOT / "benches" / "startup_circuit.sp").read_text()
     assert re.search(r"^save\s+v\(tp\)\s+v\(tn\)\s+v\(en\)\s+i\(vsup\)\s*$", text, re.M)
     assert re.search(r"^let\s+idd\s*=\s*-i\(vsup\)\s*$", text, re.M), "idd = -i(vsup), as the readout bench"
     assert re.search(r"^wrdata\s+startup\.txt\s+ven\s+vd\s+idd\s*$", text, re.M)

@@ -238,11 +238,12 @@ def test_cli_good_run_parses(diff_arg):
     differential = diff_arg is not None
     pi = inductor_1()
     for b in blocks:
-        assert set(b) == {"f_ghz", "q_conv", "q_bw", "q_ps", "q_theta"}
+        # Q(theta) is defined with port 2 grounded: the differential form leaves it out
+        expect = {"f_ghz", "q_conv", "q_bw", "q_ps"} | (set() if differential else {"q_theta"})
+        assert set(b) == expect
         ref = q.q_figures(pi, b["f_ghz"] * 1e9, differential)
-        for k in ("q_conv", "q_bw", "q_ps"):
+        for k in expect - {"f_ghz"}:
             assert b[k] == pytest.approx(ref[k], rel=1e-5)
-        assert math.isnan(b["q_theta"]) if differential else b["q_theta"] == pytest.approx(ref["q_theta"], rel=1e-5)
 
 
 def test_cli_suffixes_are_case_insensitive():
