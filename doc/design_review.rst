@@ -11,10 +11,12 @@ a later stage is at risk, *low* where no row moves.
 
 Runs named here are listed in README.md ("Results"): run A is the whole
 sign-off of both configurations by .ci/run on a clean clone (extracted core,
-bias block and amplifier as schematics), and run F the same on the final
-commit, with the same figures; runs C, D and E are `signoff sim` runs of
-single benches made while designing. Figures say whether they come from
-the schematic or the extracted core.
+bias block and amplifier as schematics), and run F the same on a later
+commit, with the same figures; run H is .ci/run on a clean clone with the
+model, its bench and its fault in (the figures of run A's rows unchanged);
+runs C, D and E are `signoff sim` runs of single benches made while
+designing. Figures say whether they come from the schematic, the extracted
+core or the model.
 
 .. list-table::
    :header-rows: 1
@@ -33,7 +35,10 @@ the schematic or the extracted core.
        240u/0.2u at 25 uA); the detector bench prints the Vr for 300 mV and
        the detector gain at each corner
      - detector bench at every corner on the extracted core (run A,
-       vr_300_mv, det_gain; row replica_calibration); amplitude rows (run A)
+       vr_300_mv, det_gain; row replica_calibration); amplitude rows (run A);
+       the model takes A from that law (Vr, det_gain, the replica's slope):
+       model_a_mv within 1.5 % of the whole circuit's amplitude, and
+       model_agreement met at every corner (run H)
    * - R2 offset budget about 1.5 times too loose
      - offset row at tt, 30 samples: sigma(A) 4 to 5 mV against 3
      - high
@@ -65,8 +70,12 @@ the schematic or the extracted core.
      - the readout unit and the tail units each under a cascode unit on one
        gate VC, in one tail array (V2)
      - mirror bench (m4_600, m4_200, m4_4ma) at every crossing, 0.990 to
-       1.000 (run E); model_agreement waits for the model
-       (signoff/pending)
+       1.000 (run E); the model takes m as the design's 1/4 times the
+       readout unit's deviation with its drain where the fixture holds it
+       against its drain at the oscillating core's mean CS (benches/pair.sp),
+       so a wrong unit count is not absorbed: model_agreement at every corner
+       (run H), and the mirror-units fault (two readout units drawn) caught
+       by it
    * - R6 stab bench could not see the loop it judges
      - stab at every corner at the .op: nothing oscillates, the loop gain is
        near zero
@@ -150,12 +159,17 @@ the schematic or the extracted core.
      - medium
      - the pair's describing function falls with Vov/A; three recorded
        attempts (doc/failures.md): pair 200u, 240u, 280u at L = 0.13u;
-       kept 240u/0.13u ng=48, the tank MIM cut to match. The model of the
-       next stage carries the measured describing function
+       kept 240u/0.13u ng=48, the tank MIM cut to match. The model
+       (model/habiq.py) carries the describing function measured at the
+       corner (benches/pair.sp: the core driven at the model's amplitude,
+       three tail currents), not the x²/6 law
      - readout gain at every corner on the extracted core (run A): 133.9
        tt, 134.3 ss_hot, 129.3 ss_cold, 133.2 ff_cold: -3.5 % to +0.3 %
        after a trim at typical; 129.8 to 137.2 over the crossings (run E);
-       README.md prints each corner's gain
+       README.md prints each corner's gain. Model bench (run H): the
+       model's DF 1.10 to 1.16 over the corners, its gain within
+       model_agreement's 3 %, the one-point trim made with it at typical
+       within the stretch row's 5 % at every corner (trim_err_pct)
    * - V2 readout unit outside the tail it copies
      - 1 mV between the mirror's source and the tail's is 0.8 to 1 % of
        IOUT, which a capacitance-only extraction cannot see
@@ -206,9 +220,16 @@ the schematic or the extracted core.
        the margin is 0.11 mV); the core's extracted netlist with its fingers
        merged (layout/merge_fingers.py), which simulates no slower than the
        schematic
-     - runs A and F printed each bench's wall time (README.md): run F,
+     - runs A, F and H printed each bench's wall time (README.md): run F,
        alone on 8 cores, 2369 s in all (39.5 minutes, inside the 45
        allowed), signoff/habiq.toml 2352 s and signoff/habiq_core.toml
        1176 s beside it; run A, with another sign-off sharing the machine,
-       2835 s. `make sim` took 6.4 minutes, more than the few minutes
+       2835 s. With the model, its bench and its fault (run H, alone):
+       2847 s, 47.5 minutes, **over the 45** after cutting the core's own
+       start-up runs to 5 us after enable and the model's whole-circuit
+       runs to 0.45 us (doc/failures.md); about 119 minutes on a machine
+       2.5 times slower, against the hard 120: open in signoff/pending
+       (ci_time). `make sim` took 6.4 minutes, more than the few minutes
        aimed at: the readout's segments need their 1.5 us
+       (the 200 ohm segment leaves the 0.5 % band only 0.83 us after its
+       step)

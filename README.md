@@ -64,23 +64,29 @@ netlist (capacitance, Magic) and the bias block and error amplifier as
 schematics with estimated wire loads, unless a line says otherwise; signoff
 labels such rows "met on the schematic" because two blocks of the deck are
 not drawn. Each row's figure is the worst over its corners and shunts. The
-runs, all of 2026-12-25:
+runs, of 2026-12-25 (run H ended just after midnight):
 
-- **run A**: `bash .ci/run` on a clean clone of commit 19c73dc with an empty
-  HOME, 2835 s in all on 8 cores: 109 tests pass, the rules pass, `signoff
-  run signoff/habiq.toml` ends SIGNOFF OPEN (15 of 16 rows met, the
-  project's replica_calibration counted; the open row is model_agreement,
-  the next stage's, in signoff/pending; the stretch row trim is not
-  measured for the same reason; the replica-leg fault caught) and
-  `signoff run signoff/habiq_core.toml` ends SIGNOFF PASS (DRC zero, LVS
-  matched, start-up of the extracted core at every corner, the pair-finger
-  fault caught). A sign-off of the same project that another process ran with
-  two ngspice runs at a time shared the machine for about 30 of those
-  minutes.
-- **run F**: the same `bash .ci/run` on a clean clone of commit 1829913 (the
-  same circuits and benches as 19c73dc; documents and one test changed),
-  with nothing else running: 2369 s in all, exit 0, every figure equal to
-  run A's (spec/values.csv of both configurations compared).
+- **run H**: `bash .ci/run` on a clean clone of commit 5bb70c5 with an empty
+  HOME, nothing else running: exit 0 in 2847 s on 8 cores; 222 tests pass,
+  the rules pass, `signoff run signoff/habiq.toml` ends SIGNOFF PASS (16 of
+  16 rows met, the project's replica_calibration counted, the stretch row
+  trim met too; the replica-leg and mirror-units faults caught) and `signoff
+  run signoff/habiq_core.toml` ends SIGNOFF PASS (DRC zero, LVS matched,
+  start-up of the extracted core at every corner, the pair-finger fault
+  caught). Every figure of the rows that run A judged is equal to run A's.
+- **run G**: the same on commit eede92e, the model's first sign-off: every
+  row met (the same figures as run H but the model bench's, which ran 0.6 us
+  whole-circuit runs: gain_err_pct 0.10 to 0.50 %, trim_err_pct at most
+  2.44 %), but SIGNOFF FAIL: the replica-leg fault's build broke in the
+  kit's PCell loader while the mirror-units fault built beside it, and the
+  wall-time script could not read a command bench (doc/failures.md, both
+  fixed).
+- **run A**: `bash .ci/run` on a clean clone of commit 19c73dc, before the
+  model: 2835 s, signoff/habiq.toml SIGNOFF OPEN (15 of 16, model_agreement
+  not built), signoff/habiq_core.toml SIGNOFF PASS; another sign-off shared
+  the machine for about 30 minutes.
+- **run F**: the same on commit 1829913, nothing else running: 2369 s,
+  every figure equal to run A's.
 - **run C**: `signoff sim signoff/habiq.toml offset --samples 30` at tt with
   the core's schematic (no extraction yet), 2 us runs: sigma 1.905 mV; the
   same records over 0.7 to 1.2 us give 1.919 mV (the offset runs' length
@@ -92,34 +98,34 @@ runs, all of 2026-12-25:
 
 | row | figure | limit | margin | where | netlist | run |
 |---|---|---|---|---|---|---|
-| startup_time | 1.030 us | at most 2 us | 48 % | ss_hot, 200 ohm | extracted core | A |
-| startup_time_extracted (habiq_core.toml) | 1.030 us | at most 2 us | 48 % | ss_hot, 200 ohm | extracted core | A |
-| startup_settle | 2.343 us | at most 5 us | 53 % | ss_cold, 200 ohm | extracted core | A |
-| amplitude_low | 295.5 mV | at least 270 mV | 25.5 mV | ss_hot, 200 ohm | extracted core | A |
-| amplitude_high | 307.0 mV | at most 330 mV | 23.0 mV | ff_cold, 300 ohm | extracted core | A |
-| readout_ordered | 1 (ordered) | 1 | | every corner | extracted core | A |
-| linearity | 0.31 % of span | at most 3 % | 2.69 points | tt | extracted core | A |
-| supply | 3.64 mA | at most 9 mA | 5.36 mA | tt, 200 ohm | extracted core | A |
-| step_overshoot | 0.21 % | at most 25 % | 24.8 points | tt | extracted core | A |
-| step_settle | 0.69 us | at most 3 us | 77 % | ss_hot | extracted core | A |
-| stability | 78.1 deg (unit loop gain at 8.0 MHz) | at least 50 deg | 28.1 deg | ff_cold, 600 ohm | extracted core | A |
-| bias_startup | 0.64 us | at most 1 us | 36 % | ss_hot | schematic (bias block) | A |
-| bias_ramp | 1.000 | 0.95 to 1.05 | 0.05 | every corner | schematic (bias block) | A |
-| bias_dc | 1.000 | 0.95 to 1.05 | 0.05 | every corner | schematic (bias block) | A |
-| offset | 2.23 mV (sigma of 30 fixed-seed samples) | at most 3 mV | 0.77 mV | tt | extracted core | A |
+| startup_time | 1.030 us | at most 2 us | 48 % | ss_hot, 200 ohm | extracted core | A, H |
+| startup_time_extracted (habiq_core.toml) | 1.030 us | at most 2 us | 48 % | ss_hot, 200 ohm | extracted core | A, H (5 us runs) |
+| startup_settle | 2.343 us | at most 5 us | 53 % | ss_cold, 200 ohm | extracted core | A, H |
+| amplitude_low | 295.5 mV | at least 270 mV | 25.5 mV | ss_hot, 200 ohm | extracted core | A, H |
+| amplitude_high | 307.0 mV | at most 330 mV | 23.0 mV | ff_cold, 300 ohm | extracted core | A, H |
+| readout_ordered | 1 (ordered) | 1 | | every corner | extracted core | A, H |
+| linearity | 0.31 % of span | at most 3 % | 2.69 points | tt | extracted core | A, H |
+| supply | 3.64 mA | at most 9 mA | 5.36 mA | tt, 200 ohm | extracted core | A, H |
+| step_overshoot | 0.21 % | at most 25 % | 24.8 points | tt | extracted core | A, H |
+| step_settle | 0.69 us | at most 3 us | 77 % | ss_hot | extracted core | A, H |
+| stability | 78.1 deg (unit loop gain at 8.0 MHz) | at least 50 deg | 28.1 deg | ff_cold, 600 ohm | extracted core | A, H |
+| bias_startup | 0.64 us | at most 1 us | 36 % | ss_hot | schematic (bias block) | A, H |
+| bias_ramp | 1.000 | 0.95 to 1.05 | 0.05 | every corner | schematic (bias block) | A, H |
+| bias_dc | 1.000 | 0.95 to 1.05 | 0.05 | every corner | schematic (bias block) | A, H |
+| offset | 2.23 mV (sigma of 30 fixed-seed samples) | at most 3 mV | 0.77 mV | tt | extracted core | A, H |
 | offset at the lowest-gain corner (no row) | 2.57 mV (sigma of 30 samples) | (3 mV at tt) | | ss_hot | extracted core | D |
-| replica_calibration (the project's row) | 225.7 mV | 189 to 233 mV | 7.3 mV | ss_cold | extracted core alone | A |
-| model_agreement | not built (signoff/pending) | at most 3 % | | | | |
-| trim (stretch) | not measured (no model yet) | at most 5 % | | | | |
+| replica_calibration (the project's row) | 225.7 mV | 189 to 233 mV | 7.3 mV | ss_cold | extracted core alone | A, H |
+| model_agreement | 0.46 % | at most 3 % | 2.54 points | ss_cold | extracted core, model on block runs of it | H |
+| trim (stretch) | 2.41 % | at most 5 % | 2.59 points | ss_cold | extracted core, trim from the model at tt | H |
 
-At typical (what `make sim` prints; run A's readout at tt):
+At typical (what `make sim` prints; the readout at tt, runs A and H):
 
 | shunt | 600 ohm | 400 ohm | 300 ohm | 200 ohm |
 |---|---|---|---|---|
 | amplitude, mV | 301.4 | 301.7 | 301.8 | 301.3 |
 | IOUT, uA | 395.2 | 505.6 | 617.0 | 841.6 |
 
-Readout gain at every corner (run A; the one-point trim is the host's):
+Readout gain at every corner (readout bench, runs A and H; a trim at tt on these readings, for comparison with the model's trim below):
 
 | corner | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -132,36 +138,60 @@ Readout gain at every corner (run A; the one-point trim is the host's):
 
 The first cut read 146.1 uA/mS at tt and -5.5 % at ss_cold (doc/failures.md:
 three recorded attempts at the pair). The 2f0 common mode at the centre tap
-is 7.0 to 8.1 mV (run A), the detector's Vr for 300 mV 217.0 to 225.7 mV
+is 7.0 to 8.1 mV (runs A and H), the detector's Vr for 300 mV 217.0 to 225.7 mV
 against the bias block's 211.7 to 222.9, det_gain 0.385 to 0.411. The
 readout unit's random error over the 30 offset samples at tt: sigma/mean of
-IOUT 1.07 % (run A; 1.02 % at ss_hot, run D). The readout unit against the
+IOUT 1.07 % (runs A and H; 1.02 % at ss_hot, run D). The readout unit against the
 tail (mirror bench, no row) stays within 1 % of 1/4 up to 4 mA at every
 crossing (run E).
 
-Cost (run F, 8 cores, nothing else running, the two configurations side by
+The model against the transistors at every corner (run H, model bench;
+doc/datasheet.md has the whole table, with the noise estimate):
+
+| corner | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| model's amplitude (detector's law), mV | 298.1 | 293.2 | 295.2 | 303.3 |
+| model's DF (pair run) | 1.124 | 1.105 | 1.161 | 1.150 |
+| model's f at 200 ohm, GHz | 1.494 | 1.479 | 1.465 | 1.505 |
+| readout gain, uA/mS: model / transistors | 134.39 / 134.26 | 134.82 / 134.60 | 130.50 / 129.90 | 133.98 / 133.50 |
+| gain_err_pct (row model_agreement) | 0.09 | 0.16 | 0.46 | 0.35 |
+| trim_err_pct (stretch row trim) | 0.33 | 0.84 | 2.41 | 0.93 |
+
+The trim (model/trim.toml, `make trim`: the model's line at tt scaled through
+the transistors' 300 ohm reading at tt) is k = 133.54 uA/mS, G0 = 1.291 mS;
+it was generated from a model bench run at tt with 0.6 us whole-circuit runs
+(before they were cut to 0.45 us; the readings at tt moved by less than
+0.003 %). The model bench's own whole-circuit readings lie 0.0 to 0.38 %
+above the readout bench's (doc/datasheet.md: both end on a slow tail of the
+amplitude loop).
+
+Cost (run H, 8 cores, nothing else running, the two configurations side by
 side; `signoff run` takes as many ngspice runs at a time as there are cores,
 one thread each):
 
 | bench | runs | summed wall time | longest run |
 |---|---|---|---|
-| startup (habiq.toml) | 8 | 8647 s | 1143 s |
-| startup (habiq_core.toml) | 4 | 4508 s | 1171 s |
-| stab | 8 | 2697 s | 356 s |
-| offset | 30 | 2240 s | 76 s |
-| step | 4 | 1870 s | 492 s |
-| readout | 4 | 1728 s | 456 s |
-| detector | 4 | 420 s | 106 s |
-| bias_start | 4 | 23 s | 6 s |
+| startup (habiq.toml) | 8 | 7084 s | 925 s |
+| startup (habiq_core.toml, 5 us after enable) | 4 | 2539 s | 662 s |
+| stab | 8 | 2934 s | 391 s |
+| offset | 30 | 2450 s | 94 s |
+| step | 4 | 1978 s | 529 s |
+| readout | 4 | 1653 s | 438 s |
+| model | 4 | 1557 s | 397 s |
+| detector | 4 | 460 s | 117 s |
+| bias_start | 4 | 24 s | 6 s |
 
-CI took 2369 s (39.5 minutes, inside the 45 that the plan allows):
-signoff/habiq.toml 2352 s, signoff/habiq_core.toml 1176 s beside it; run A,
-with another sign-off sharing the machine, took 2835 s. A machine of the same
-kind 2.5 times slower would need about 100 minutes, inside CI's 120. A run
-simulates 225 us of the whole circuit (startup 12 x 8.1, readout 4 x 6, step
-4 x 7, stab 8 x 2 x 2.5, offset 30 x 1.2). `make sim` (the readout at tt,
-after `make extract`) took 6.4 minutes on this machine with two or three
-other simulations beside it.
+CI took 2847 s (47.5 minutes): signoff/habiq.toml 2815 s (its rows 2390 s,
+then the two circuit faults 423 s: the mirror-units fault reruns the model
+bench at four corners), signoff/habiq_core.toml 669 s beside it. That is over
+the 45 minutes that the review of CI's cost allows (V5, signoff/pending): a
+machine of the same kind 2.5 times slower would need about 119 minutes,
+against CI's hard 120. Runs F (2369 s) and A (2835 s, shared) were before the
+model. A run simulates about 228 us of the whole circuit (startup 8 x 8.1 and
+4 x 5.1, readout 4 x 6, step 4 x 7, stab 8 x 2 x 2.5, offset 30 x 1.2, model
+8 x 4 x 0.45 with its fault). `make sim` (the readout at tt, after `make
+extract`) took 6.4 minutes on this machine with two or three other
+simulations beside it.
 
 ## Tank capacitance (differential, at 1.5 GHz)
 
@@ -199,7 +229,8 @@ locked limits copies habiq.limits.toml and habiq_core.limits.toml, pending),
 tests/ (cases/, fixtures/ with typed-in figures and their citation, faults/
 with the planted faults), doc/ (design_review.rst: the review findings with
 their runs; failures.md: each design failure with cause and fix;
-crossings.md; the layout picture), Makefile, .ci/run.
+crossings.md; datasheet.md with its plots and the generated rows table
+datasheet_rows.md; the layout picture), Makefile, .ci/run.
 
 Logic: none. EN is a static CMOS-level input and the one-point trim is a gain
 constant applied by the host, so no logic configuration, flow or logic fault

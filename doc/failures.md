@@ -127,4 +127,4 @@ the start gets faster.
 |---|---|---|
 | run G (`bash .ci/run`, clean clone of eede92e): SIGNOFF FAIL, the replica-leg fault's build stopped in `make gds` with a missing file of the kit's PCell library (pnpMPA_code.py), while the mirror-units fault built at the same time | the kit's PCell loader writes each preprocessed module into the temp folder under a fixed name and reads it back; two builds at once read each other's half-written files | `make gds` runs the layout script with a temp folder of its own (three builds at once then passed) |
 | run G: walltimes.py stopped on the model bench's folders ("no start or end record") | a command bench leaves command.log.cmd and command.log, not run.log.cmd and run.log | walltimes.py reads either pair (test added) |
-| run G took 3003 s for signoff/habiq.toml (about 51 minutes of CI), over the 45 minutes that the review of CI's cost (V5) allows | the model bench (4 corners, 422 s the longest) and its fault (the same four runs again, after every row) added about 56 core-minutes | the core's own start-up row (t_start_us only, limit 2 us) runs 5 us after enable instead of 8 (benches/startup_core.sp; 3 us past its limit, R4); the model's whole-circuit runs 0.45 us instead of 0.6 (every reading within 0.045 % of the longer run's, at all four corners) |
+| run G took 3003 s for signoff/habiq.toml (about 51 minutes of CI), over the 45 minutes that the review of CI's cost (V5) allows | the model bench (4 corners, 422 s the longest) and its fault (the same four runs again, after every row) added about 56 core-minutes | the core's own start-up row (t_start_us only, limit 2 us) runs 5 us after enable instead of 8 (benches/startup_core.sp; 3 us past its limit, R4); the model's whole-circuit runs 0.45 us instead of 0.6 (every reading within 0.045 % of the longer run's, at all four corners). Run H: 2847 s, 47.5 minutes, still over the 45: the rest is the specification's own runs (start-up 3 us past its settle limit, 30 offset samples, the stability runs at two shunts) at about 64 to 75 s of one core per simulated microsecond; left open (signoff/pending, ci_time) |
