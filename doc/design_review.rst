@@ -225,10 +225,11 @@ core or the model.
        allowed), signoff/habiq.toml 2352 s and signoff/habiq_core.toml
        1176 s beside it; run A, with another sign-off sharing the machine,
        2835 s. With the model, its bench and its fault (run H, alone):
-       2847 s, 47.5 minutes, **over the 45** after cutting the core's own
+       2847 s, 47.5 minutes (run I, the same work: 2955 s), **over the
+       45** after cutting the core's own
        start-up runs to 5 us after enable and the model's whole-circuit
-       runs to 0.45 us (doc/failures.md); about 119 minutes on a machine
-       2.5 times slower, against the hard 120: open in signoff/pending
+       runs to 0.45 us (doc/failures.md); about 119 to 123 minutes on a
+       machine 2.5 times slower, against the hard 120: open in signoff/pending
        (ci_time). `make sim` took 6.4 minutes, more than the few minutes
        aimed at: the readout's segments need their 1.5 us
        (the 200 ohm segment leaves the 0.5 % band only 0.83 us after its

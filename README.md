@@ -74,6 +74,10 @@ runs, of 2026-12-25 (run H ended just after midnight):
   run signoff/habiq_core.toml` ends SIGNOFF PASS (DRC zero, LVS matched,
   start-up of the extracted core at every corner, the pair-finger fault
   caught). Every figure of the rows that run A judged is equal to run A's.
+- **run I**: the same on commit f0ac86d (run H's circuits, benches and
+  tests, with the datasheet and documents added): exit 0 in 2955 s, both
+  configurations SIGNOFF PASS, every fault caught, spec/values.csv of both
+  configurations equal to run H's. Later commits change documents only.
 - **run G**: the same on commit eede92e, the model's first sign-off: every
   row met (the same figures as run H but the model bench's, which ran 0.6 us
   whole-circuit runs: gain_err_pct 0.10 to 0.50 %, trim_err_pct at most
@@ -183,10 +187,11 @@ one thread each):
 
 CI took 2847 s (47.5 minutes): signoff/habiq.toml 2815 s (its rows 2390 s,
 then the two circuit faults 423 s: the mirror-units fault reruns the model
-bench at four corners), signoff/habiq_core.toml 669 s beside it. That is over
+bench at four corners), signoff/habiq_core.toml 669 s beside it; run I, the
+same work, 2955 s (49.3 minutes; its start-up runs took 14 % longer). That is over
 the 45 minutes that the review of CI's cost allows (V5, signoff/pending): a
-machine of the same kind 2.5 times slower would need about 119 minutes,
-against CI's hard 120. Runs F (2369 s) and A (2835 s, shared) were before the
+machine of the same kind 2.5 times slower would need about 119 to 123
+minutes, against CI's hard 120. Runs F (2369 s) and A (2835 s, shared) were before the
 model. A run simulates about 228 us of the whole circuit (startup 8 x 8.1 and
 4 x 5.1, readout 4 x 6, step 4 x 7, stab 8 x 2 x 2.5, offset 30 x 1.2, model
 8 x 4 x 0.45 with its fault). `make sim` (the readout at tt, after `make
