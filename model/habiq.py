@@ -122,7 +122,6 @@ class Prediction:
     df: float
     g_r: float
     m: float
-    dev: float
     it: dict[float, float]
     iout: dict[float, float]
     vt: dict[float, float]
@@ -202,8 +201,7 @@ def predict(det: Detector, vr: float, pts: list[PairPoint], coil: Coil, f_run: f
         res_vt[r] = float(np.polyval(cv, i_t))
     if 200.0 not in res_io or 600.0 not in res_io:
         raise ModelError("the model's gain needs the 200 and 600 ohm points")
-    span_g = 1 / 200 - 1 / 600
-    gain = (res_io[200.0] - res_io[600.0]) / span_g
+    gain = chord_gain(res_io)
     span_i = res_io[200.0] - res_io[600.0]
     bow = max(abs(res_io[r] - (res_io[600.0] + gain * (1 / r - 1 / 600))) for r in shunts) / span_i
     # DF from the chord of G_neg over the 600 to 200 ohm tail currents
@@ -213,7 +211,7 @@ def predict(det: Detector, vr: float, pts: list[PairPoint], coil: Coil, f_run: f
     g_r = slope * res_it[600.0] - g600
     dev_mid = float(np.interp(res_it[300.0] if 300.0 in res_it else np.mean(it), it, dev_pts))
     return Prediction(a=a, f=res_f[200.0], g_coil=coil.at(res_f[200.0]).real, df=df, g_r=g_r,
-                      m=M_DESIGN * dev_mid, dev=dev_mid, it=res_it, iout=res_io, vt=res_vt,
+                      m=M_DESIGN * dev_mid, it=res_it, iout=res_io, vt=res_vt,
                       gain=gain, bow_pct=100 * bow, gain_per_mv_pct=100 * 1e-3 / a)
 
 
@@ -230,14 +228,14 @@ def trim_error_pct(iout: dict[float, float], k: float, g0: float) -> float:
     return max(100 * abs(i - k * (1 / r + g0)) / i for r, i in iout.items())
 
 
-def trim_line(pred_tt: Prediction, i300_tt: float) -> tuple[float, float]:
+def trim_line(gain: float, iout_600: float, i300_tr: float) -> tuple[float, float]:
     """The one-point trim at typical: the model's line at typical, I = k (G +
-    G0), scaled by one gain constant so that it passes through the
-    transistors' 300 ohm reading. Returns (k scaled, G0)."""
-    k = pred_tt.gain
-    g0 = pred_tt.iout[600.0] / k - 1 / 600
-    c = i300_tt / (k * (1 / 300 + g0))
-    return c * k, g0
+    G0) with k its readout gain and G0 = I_model(600 ohm)/k - 1/600, scaled by
+    one gain constant so that it passes through the transistors' 300 ohm
+    reading i300_tr. SI units; returns (k scaled, G0)."""
+    g0 = iout_600 / gain - 1 / 600
+    c = i300_tr / (gain * (1 / 300 + g0))
+    return c * gain, g0
 
 
 def noise_estimate(en_ea: float, en_det: float, det_gain: float, g_total: float, df: float,

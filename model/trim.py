@@ -4,8 +4,8 @@ run at typical (`make trim`: signoff sim of bench `model` at tt, then this).
 The trim: the model's line at typical, I = k (G_shunt + G0) with k the
 model's readout gain and G0 = I_model(600 ohm)/k - 1/600 S, scaled by one
 gain constant so that it passes through the transistors' 300 ohm reading at
-typical (model/habiq.py, trim_line). The model bench applies the line
-unchanged at every corner and prints trim_err_pct.
+typical (model/habiq.py, trim_line, which this calls). The model bench
+applies the line unchanged at every corner and prints trim_err_pct.
 
     python3 model/trim.py RUN_LOG [OUT]
 """
@@ -19,6 +19,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
 import blockrun  # noqa: E402
+import habiq  # noqa: E402
 
 NEEDED = ["model_gain_ua_per_ms", "model_iout_600_ua", "model_iout_300_ua", "tr_iout_300_ua"]
 
@@ -26,12 +27,11 @@ NEEDED = ["model_gain_ua_per_ms", "model_iout_600_ua", "model_iout_300_ua", "tr_
 def trim_from_log(log: str) -> tuple[float, float, dict[str, float]]:
     """(k in uA/mS, G0 in mS, the figures used) from the bench's printed figures."""
     f = blockrun.figures(log, NEEDED, "model bench")
-    k = f["model_gain_ua_per_ms"]
-    if k <= 0:
+    if f["model_gain_ua_per_ms"] <= 0:
         raise blockrun.RunError("model bench: the model's gain is not positive")
-    g0 = f["model_iout_600_ua"] / k - 1e3 / 600          # mS
-    c = f["tr_iout_300_ua"] / (k * (1e3 / 300 + g0))
-    return c * k, g0, f
+    k, g0 = habiq.trim_line(f["model_gain_ua_per_ms"] * 1e-3, f["model_iout_600_ua"] * 1e-6,
+                            f["tr_iout_300_ua"] * 1e-6)
+    return k * 1e3, g0 * 1e3, f
 
 
 def text(k: float, g0: float, f: dict[str, float], source: str) -> str:

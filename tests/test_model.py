@@ -127,7 +127,7 @@ def test_two_equal_tail_currents_fail():
 
 def test_trim_line_passes_through_the_300_ohm_reading():
     pred = habiq.predict(DET, 0.220, ideal_points(0.3, 1.2, 0.2e-3), coil_flat(), 1.5e9)
-    k, g0 = habiq.trim_line(pred, 600e-6)
+    k, g0 = habiq.trim_line(pred.gain, pred.iout[600.0], 600e-6)
     assert k * (1 / 300 + g0) == pytest.approx(600e-6, rel=1e-12)
     # the model's own line keeps its offset: G0 = I(600)/k - 1/600
     assert g0 == pytest.approx(pred.iout[600.0] / pred.gain - 1 / 600, rel=1e-12)
