@@ -26,10 +26,12 @@
 * input pair: W*L = 315 um^2 each for the offset share (sigma about 0.3 mV
 * input-referred for the pair alone); W/L = 3.9 puts them in moderate
 * inversion (gm/Id about 10 at 22.5 uA), which keeps slew/UGF = I_tail/gm1
-* high enough for 2 V/us at 2.5 MHz; 7 fingers of 5 um keep each finger
-* inside the model's width range
-XM1 d1 INP tail VSS sg13_lv_nmos w=35u l=9u ng=7
-XM2 dm INN tail VSS sg13_lv_nmos w=35u l=9u ng=7
+* high enough for 2 V/us at 2.5 MHz; 14 fingers of 2.5 um (inside the
+* model's width range): each device is drawn as two equal halves of 7 fingers
+* in a cross-coupled quad (common centroid), which 7 fingers of 5 um, an odd
+* count, could not give
+XM1 d1 INP tail VSS sg13_lv_nmos w=35u l=9u ng=14
+XM2 dm INN tail VSS sg13_lv_nmos w=35u l=9u ng=14
 * mirror load: W/L = 60 keeps |Vgs| low (about 0.45 V at typical), which
 * leaves the input pair in saturation up to about 0.8 V common mode at
 * VDD 1.08 V and 85 C; W*L = 240 um^2 keeps its input-referred offset share
@@ -66,9 +68,6 @@ XRZ d1 x VSS rppd w=1u l=5.9u
 * UGF = gm1/(2 pi Cc) about 2.4 MHz at typical; bottom plate (MINUS) at OUT
 XCC1 x OUT cap_cmim w=70.5u l=70.5u
 XCC2 x OUT cap_cmim w=70.5u l=70.5u
-* estimated bottom-plate parasitic of the Miller caps (2 % of 14.9 pF), at
-* OUT where the load already dominates
-CBP OUT VSS 0.3p
 *
 * ---- enable ----
 * pull-down holding OUT at VSS while ENB is high, sized to discharge 2 pF
@@ -100,12 +99,4 @@ XMKV ks OUT VSS VSS sg13_lv_nmos w=8u l=0.5u ng=1
 * 0.1 us; the Miller cap pulls d1 back up as OUT rises, so OUT stops near the
 * sense's level; L = 0.5 um keeps its off leakage on d1 below 1 nA
 XMKD d1 ks VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
-*
-* ---- estimated wire loads ----
-* estimated wire load, OUT to the core's tail gates
-CWO OUT VSS 50f
-* estimated wire load, first-stage output d1 (to XM6 gates and XRZ)
-CWD1 d1 VSS 10f
-* estimated wire load, mirror node dm (XM3/XM4 gates)
-CWDM dm VSS 10f
 .ends habiq_ea
