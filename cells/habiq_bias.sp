@@ -51,7 +51,8 @@ XMN2 D2 NG RS VSS sg13_lv_nmos w=160u l=4u ng=16
 * MC2: cascode, same density as the NC stack's top unit (two 5u/2u units at 5 uA): MN2's drain sits near V_GS(NB), like MN1's
 XMC2 PG NC D2 VSS sg13_lv_nmos w=10u l=2u ng=2
 * RP: sets I_P = V(RS)/RP, about 5 uA; rppd like every resistor of the block
-XRP RS VSS VSS rppd w=1u l=62u
+* (62u drawn with the PCell's one bend: legs l=30.365u, b=1, the model's leff 62u)
+XRP RS VSS VSS rppd w=1u l=30.365u b=1
 * MP2 (diode) and MP1: 1:1 PMOS mirror, two 2.5 uA units each (W/L 4; PMOS drain conductance is low, about 4 %/V at L 4u)
 XMP2 PG PG VDD VDD sg13_lv_pmos w=32u l=4u ng=4
 XMP1 NG PG VDD VDD sg13_lv_pmos w=32u l=4u ng=4
@@ -77,13 +78,12 @@ XMA B A VSS VSS sg13_lv_nmos w=40u l=2u ng=4
 * MB: follower that holds A at V_GS(MA); wide so its V_GS leaves headroom at 1.08 V
 XMB PC B A VSS sg13_lv_nmos w=40u l=1u ng=4
 * RC: CTAT current, about 5.5 uA at 27 C; trims the PTAT/CTAT ratio (the slope of Vr)
-XRC A VSS VSS rppd w=1u l=115u
+* (115u drawn with the PCell's three bends: legs l=27.8u, b=3, the model's leff 115u)
+XRC A VSS VSS rppd w=1u l=27.8u b=3
 * MPC: PMOS diode of I_C, two CTAT units (same unit geometry as the PTAT units)
 XMPC PC PC VDD VDD sg13_lv_pmos w=32u l=4u ng=4
 * CB: compensates the MA-MB loop (dominant pole at B, below the pole of MA's gate capacitance at A)
 XCB VSS B cap_cmim w=20u l=20u
-* estimated bottom-plate parasitic of XCB (bottom plate on B, about 3 %)
-CCBP B VSS 18f
 
 * ---- 4. string current and NB -------------------------------------------
 * I_J: two PTAT units (about 5 uA) into VRP: the PTAT part of Vr
@@ -94,23 +94,27 @@ XMPF T PG VDD VDD sg13_lv_pmos w=64u l=4u ng=8
 * QA: npn13G2 with four emitters, V_BE about 0.69 V (0.78 V at -40 C), leaving 0.3 V on the PMOS at 1.08 V
 XQA T T VSS VSS npn13G2 Nx=4
 * RA: sets the V_BE share of Vr against I_J*RA (the slope of Vr over T)
-XRA T VRP VSS rppd w=1u l=163u
+* (163u drawn with the PCell's five bends: legs l=26.11u, b=5, the model's leff 163u)
+XRA T VRP VSS rppd w=1u l=26.11u b=5
 * R1 upper and lower halves: set the level of Vr (about 216 mV); equal so VB sits mid-way.
 * 52.3u (50.6u before, Vr 211 mV): with the 240u rectifiers the detector bench
 * needs 216 mV for 300 mV at tt, and 50.6u left the amplitude at 289 to 300 mV
 * over the corners (Vr moves 0.76 % for 1 % of R1)
-XR1P VRP VB VSS rppd w=1u l=52.3u
-XR1N VB VRN VSS rppd w=1u l=52.3u
+* Each half drawn as two equal series pieces, so the four interleave with a
+* common centroid (R1P R1N R1N R1P): l=26.015u is 52.3u/2 less the model's end
+* resistance of the added pair of ends (about 70 ohm, 0.136u), the same total
+* value (within 0.01 % at tt and ss, 0.1 % at ff_cold)
+XR1P1 VRP R1PM VSS rppd w=1u l=26.015u
+XR1P2 R1PM VB VSS rppd w=1u l=26.015u
+XR1N1 VB R1NM VSS rppd w=1u l=26.015u
+XR1N2 R1NM VRN VSS rppd w=1u l=26.015u
 * R0: sets VRN (about 0.345 V) and so VB about 0.45 V
-XR0 VRN VSS VSS rppd w=1u l=165u
+* (165u drawn with the PCell's five bends: legs l=26.445u, b=5, the model's leff 165u)
+XR0 VRN VSS VSS rppd w=1u l=26.445u b=5
 * decoupling of VB, VRP, VRN (about 1.9 pF each): the rectifier gates couple 1.5 GHz in through resistors
 XCVB VSS VB cap_cmim w=36u l=36u
 XCVP VSS VRP cap_cmim w=36u l=36u
 XCVN VSS VRN cap_cmim w=36u l=36u
-* estimated bottom-plate parasitics of XCVB, XCVP, XCVN (bottom plate on the signal node, about 3 %)
-CCVBP VB VSS 58f
-CCVPP VRP VSS 58f
-CCVNP VRN VSS 58f
 
 * NB: one PTAT unit plus one CTAT unit (about 5 uA) into the unit NMOS diode
 XMNP NB PG VDD VDD sg13_lv_pmos w=16u l=4u ng=2
@@ -144,9 +148,8 @@ XMVP VC PD VDD VDD sg13_lv_pmos w=48u l=1u ng=8
 * replica of the tail cascode: W=1.5u L=0.13u is 1/32 of a unit (48u); at 10 uA it stands for about 0.32 mA a unit
 XMCR VC VC X VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 * RX: its drop stands for the tail unit's drain voltage (plus the V_GS step from 0.32 mA to the high-current end)
-XRX X VSS VSS rppd w=1u l=116u
-* estimated wire load on VC inside the block (route to the core and the mirror)
-CVCW VC VSS 50f
+* (116u drawn with the PCell's three bends: legs l=28.05u, b=3, the model's leff 116u)
+XRX X VSS VSS rppd w=1u l=28.05u b=3
 
 * ---- 1b. EN-low clamps ----------------------------------------------------
 * minimum devices: they only hold nodes (no current flows once EN is low)
