@@ -1,7 +1,8 @@
 * habiq_core: LC loss-readout oscillator core (IHP SG13G2), the drawn block
 * (layout/core.py). Cross-coupled NMOS pair, cascoded tail (four unit stacks)
 * with the readout unit as a fifth stack (habiq_mirror), cap_cmim tank, main
-* rectifier (AC-coupled to the tank) and its replica (driven by VRP/VRN).
+* rectifier (AC-coupled to the tank) and its replica (driven by VRP/VRN),
+* and the IP's own VDD decoupling (thin-oxide MOS capacitors, a damped branch).
 * No estimated wire loads: the extraction of the drawn core supplies them.
 *
 * habiq_rect: PMOS valley detector. Two source followers, each in its own
@@ -43,8 +44,10 @@ XMOC IOUT VC mo VSS sg13_lv_nmos w=48u l=0.13u ng=8 $ identical to one cascode u
 XM1 TP TN CS VSS sg13_lv_nmos w=240u l=0.13u ng=48 $ W=240u (Vov about 75 mV at 0.8 mA a side): the pair's describing function falls with Vov/A, and at 120u the readout gain moved from 138 (ss_cold) to 150 uA/mS (ss_hot); at 240u 130 to 136 (doc/failures.md); about 0.32 pF differential, the tank MIM takes the rest; 5 um fingers
 XM2 TN TP CS VSS sg13_lv_nmos w=240u l=0.13u ng=48 $ matched to XM1
 * ---- tail: four unit stacks (current unit under cascode unit); the readout
-* unit (habiq_mirror, a fifth identical stack) sits in the same array, its
-* source at the tail's source centroid, so no return drop lies between them ----
+* unit (habiq_mirror, a fifth identical stack) sits in the same array at its
+* centre; every unit's source goes up to the VSS plane by its own two equal
+* via stacks, so each unit sees the same return and the plane's drop, nearly
+* linear across the array, cancels about the centre ----
 XMT1 D1 VT VSS VSS sg13_lv_nmos w=64u l=0.5u ng=8 $ tail unit: L=0.5u for output resistance and matching with the mirror, V_DSAT <= 0.15 V at 0.9 mA
 XMT2 D2 VT VSS VSS sg13_lv_nmos w=64u l=0.5u ng=8 $ tail unit 2 of 4
 XMT3 D3 VT VSS VSS sg13_lv_nmos w=64u l=0.5u ng=8 $ tail unit 3 of 4
@@ -67,4 +70,27 @@ XRBN GN VB VSS rhigh w=0.5u l=7.75u $ matched to XRBP
 XRM VDD VSS GP GN PKM PB habiq_rect $ main rectifier
 * ---- replica rectifier: identical subcircuit, gates driven by the string ----
 XRR VDD VSS VRP VRN PKR PB habiq_rect $ replica: VRN = VB - Vr/2 conducts, VRP = VB + Vr/2 is off
+* ---- VDD decoupling: VDD comes through a bond wire (1 nH, 0.2 ohm) and
+* feeds the coil's centre tap. Ca = 20 pF directly, plus Cb = 40 pF in
+* series with Rb = 4 ohm (two equal halves, 20 pF + 8 ohm each): the
+* package resonance near 0.7 GHz (below f0/2) peaks at about 10 ohm (Q about
+* 2.5), and VDD's impedance at 2f0 = 3 GHz is about 2.2 ohm, 13 times below
+* the coil's 29 ohm common-mode impedance (with these devices' kit models:
+* 10.6 ohm at 0.70 GHz, 2.19 ohm at 3 GHz). Thin-oxide NMOS in inversion,
+* L = 2u (channel RC far above 3 GHz), 7 um fingers: 4.94 pF a row at 1.2 V
+* (kit model, 12.6 fF/um^2), gate leakage 0.31 uA a row at 1.32 V, 27 C ----
+XCA1 VSS VDD VSS VSS sg13_lv_nmos w=196u l=2u ng=28 $ Ca row 1 of 4 (4 x 4.94 pF = 19.8 pF, the direct branch); gate on VDD, source, drain, bulk on VSS
+XCA2 VSS VDD VSS VSS sg13_lv_nmos w=196u l=2u ng=28 $ Ca row 2 of 4
+XCA3 VSS VDD VSS VSS sg13_lv_nmos w=196u l=2u ng=28 $ Ca row 3 of 4
+XCA4 VSS VDD VSS VSS sg13_lv_nmos w=196u l=2u ng=28 $ Ca row 4 of 4
+XCB1 VSS DB1 VSS VSS sg13_lv_nmos w=196u l=2u ng=28 $ Cb row 1 of 8 (8 x 4.94 pF = 39.5 pF, the damped branch; left half, gates on DB1)
+XCB2 VSS DB1 VSS VSS sg13_lv_nmos w=196u l=2u ng=28 $ Cb row 2 of 8 (left half)
+XCB3 VSS DB1 VSS VSS sg13_lv_nmos w=196u l=2u ng=28 $ Cb row 3 of 8 (left half)
+XCB4 VSS DB1 VSS VSS sg13_lv_nmos w=196u l=2u ng=28 $ Cb row 4 of 8 (left half)
+XCB5 VSS DB2 VSS VSS sg13_lv_nmos w=196u l=2u ng=28 $ Cb row 5 of 8 (right half, gates on DB2)
+XCB6 VSS DB2 VSS VSS sg13_lv_nmos w=196u l=2u ng=28 $ Cb row 6 of 8 (right half)
+XCB7 VSS DB2 VSS VSS sg13_lv_nmos w=196u l=2u ng=28 $ Cb row 7 of 8 (right half)
+XCB8 VSS DB2 VSS VSS sg13_lv_nmos w=196u l=2u ng=28 $ Cb row 8 of 8 (right half)
+XRB1 VDD DB1 VSS rsil w=5u l=4.4u $ Rb half: 7.94 ohm at tt (kit model, 7 ohm/sq + heads); with XRB2 3.97 ohm in series with Cb, the damping that sets Q about 2.5
+XRB2 VDD DB2 VSS rsil w=5u l=4.4u $ Rb half of the right half, matched to XRB1
 .ends habiq_core

@@ -2,19 +2,25 @@
 
 Run: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout $PYTHON_EXE layout/core.py OUT.gds
 (`make gds`). Every device is one of the kit's PCells (library SG13_dev),
-placed one at a time; the wiring is explicit rectangles on Metal1..Metal5 and
-TopMetal1 (the MIM top plates) with the vias drawn here. Schematic:
-cells/habiq_core.sp.
+placed one at a time; the wiring is explicit rectangles on Metal1..Metal5,
+TopMetal1 (the MIM top plates) and TopMetal2 (the TP, TN and VDD pads) with
+the vias drawn here. Schematic: cells/habiq_core.sp.
 
 Floorplan, bottom to top (x = 0 is the pair's axis):
-  VSS rail (ptap) | tail array D T1 T2 O T3 T4 D (tail units under cascodes,
-  the readout stack O in the middle) | pair row D A B B A D (XM1 = A, XM2 = B)
+  VDD bar (Metal5) | decap, two halves of three row pairs (thin-oxide MOS
+  capacitors between ptap strips: the Ca pair at the bottom, the two Cb
+  pairs above it, Rb at each outer end), the port lines VT, IOUT, VC going
+  down between the halves | VSS bar (Metal5) | VSS rail (ptap) | tail array
+  D T1 T2 O T3 T4 D (tail units under cascodes, the readout stack O in the
+  middle) | pair row D A B B A D (XM1 = A, XM2 = B)
   | ptap strip, TN and TP lines (Metal4) | tank MIMs XCT2 (left) and XCT1
   (right), point-symmetric | rhigh XRBP (left), XRBN (right), VB between them
   | main rectifier row (n-well at PKM) | replica rectifier row (n-well at PKR)
   | current sources (n-well at VDD).
   Left and right columns, mirror images: XCCP / XCCN beside the tail and
   pair, hold caps (main left, replica right) beside the rectifier rows.
+  A TopMetal2 spine at x = 0 joins the VDD bar to the current sources; TP
+  and TN go up to TopMetal2 pads at their lines' ends.
 Computed from the size constants below (with Activ widths and MIM top-plate
 insets read from the PCells): every device position, the rows' widths and
 heights, the buses, lines, straps and spines, the MIM placements and so the
@@ -27,6 +33,8 @@ from draw import (Mos, bar_tap, box, label, mim, new, pcell, place, ptap, ntap,
                   shapes_of, stack, um, via_fill, width, write)
 
 # ---- device sizes, equal to cells/habiq_core.sp (um) ----
+DEC_W, DEC_L, DEC_NG = 7, 2, 28          # finger width, L, fingers of one decap row (XCA*, XCB*)
+RB_SW, RB_SL = 5, 4.4                    # XRB1, XRB2 (rsil)
 PAIR_W, PAIR_L, PAIR_NG = 240, 0.13, 48  # XM1, XM2; each drawn as two halves (ABBA)
 TAIL_W, TAIL_L, TAIL_NG = 64, 0.5, 8     # XMT1..4 and XMO (habiq_mirror)
 CASC_W, CASC_L, CASC_NG = 48, 0.13, 8    # XMC1..4 and XMOC (habiq_mirror)
@@ -47,6 +55,7 @@ LINE_W = 1.5    # TP / TN lines (Metal4)
 GLINE_W = 0.8   # rectifier gate lines (Metal4)
 GAP_CAP = 2.4   # between the two tank MIMs
 SIDE = 3.0      # between the centre column and the side MIMs
+X_DG = 7.0      # inner edge of each decap half (the port lines run between)
 
 for n in (PAIR_NG, RECT_NG):
     assert n % 2 == 0, 'pair and rectifier devices are drawn as two equal halves'
@@ -93,9 +102,16 @@ for nm, xc, t, c in cols:
     c.gate_bar('top')
 vt_bar = box('m1', cols[0][2].gates[0][0], -0.46, cols[-1][2].gates[-1][1], -0.20)
 vc_bar = box('m1', cols[0][3].gates[0][0], y_ctop + 0.20, cols[-1][3].gates[-1][1], y_ctop + 0.46)
-# tail sources: one Metal2 bus over the five units, tied to the rail only at
-# its centre, where the readout unit O sits (the tail's source centroid)
+# tail sources: one Metal2 bus over the five units; every unit, the readout
+# unit O as each tail unit, goes up from it to the VSS plane (Metal5, drawn
+# with the VSS bar below) by its own two equal via stacks at xc -/+ STRAP_DX,
+# so each unit sees the same return; the plane's drop along the array is
+# nearly linear and cancels about the centre, where O sits
 box('m2', cols[0][2].x0, 0.54, cols[-1][2].x1, TF - 0.54)
+STRAP_DX = 2.2
+for nm, xc, t, c in cols:
+    for sx in (-1, 1):
+        stack(xc + sx * STRAP_DX - 0.8, 0.54, xc + sx * STRAP_DX + 0.8, TF - 0.54, 'm2', 'm5')
 
 for xc, t, c in dcols:                             # dummies: every terminal on VSS
     t.extend(None, TF, y_link)
@@ -170,27 +186,92 @@ for xp in (-X_PT - 0.78, X_PT):                  # sides, apart from the strips,
     ptap(xp, RAIL_Y + 1.5, 0.78, y_ptp - RAIL_Y - 2.0)
     box('m1', xp, RAIL_Y + 0.5, xp + 0.78, y_ptp + 0.3)
 
-# VSS from the tail source bus to the rail: one strap at the centre (Metal3)
-box('m3', -1.0, RAIL_Y + 0.1, 1.0, 0.54 + 2.0)
-via_fill('v2', -0.94, 0.6, 0.94, 0.54 + 1.94)
-stack(-1.0, RAIL_Y + 0.1, 1.0, RAIL_Y + 0.9, 'm1', 'm3')
+# the rail under the VSS plane: the same pair of stacks under every unit,
+# one under each dummy
+for nm, xc, t, c in cols:
+    for sx in (-1, 1):
+        stack(xc + sx * STRAP_DX - 0.8, RAIL_Y + 0.1, xc + sx * STRAP_DX + 0.8, RAIL_Y + 0.9, 'm1', 'm5')
+for xc, t, c in dcols:
+    stack(xc - 0.8, RAIL_Y + 0.1, xc + 0.8, RAIL_Y + 0.9, 'm1', 'm5')
+
+# ---- decap rows (XCA*, XCB*) below the rail: each half three row pairs;
+# a pair is a ptap strip, row A (gates at its bottom), the shared gate bar,
+# row B (gates at its top), the next ptap strip; sources and drains of each
+# row go to the ptap beside it in Metal1 ----
+PP = 3.8 + 2 * DEC_W                        # pitch of the row pairs
+yP = [RAIL_Y - 3.0 - k * PP for k in range(4)]   # bottoms of the four ptap strips
+yA = [y - 0.6 for y in yP[:3]]              # row A Activ tops
+yB = [y - DEC_W - 1.6 for y in yA]          # row B Activ tops
+y_bot = yP[3] - 1.0                         # bottom edge of the core (VDD bar)
+y_vss0, y_vss1 = yA[0] - 4.0, RAIL_Y - 1.8  # VSS bar (Metal5)
+y_vdd1 = yB[2] - DEC_W + 4.0                # top of the VDD bar (Metal5)
+
+# ports down between the decap halves: jogs at y_j to x = -/+ pitch_t/2
+y_j = RAIL_Y - 1.0
+X_VTO, X_VCO = -pitch_t / 2, pitch_t / 2
 # IOUT: the readout cascode's drain bus down to the bottom edge (Metal4)
-box('m4', -0.8, RAIL_Y - 1.4, 0.8, y_ctop - 0.44)
+box('m4', -0.8, y_bot, 0.8, y_ctop - 0.44)
 via_fill('v2', -0.74, y_c0 + 0.5, 0.74, y_ctop - 0.5)
 box('m3', -0.8, y_c0 + 0.44, 0.8, y_ctop - 0.44)
 via_fill('v3', -0.74, y_c0 + 0.5, 0.74, y_ctop - 0.5)
-label('IOUT', 'm4', -0.8, RAIL_Y - 1.4, 0.8, RAIL_Y - 0.6)
+label('IOUT', 'm4', -0.8, y_bot, 0.8, y_bot + 0.8)
 # VT: tail gate bar down to the bottom edge (Metal2), between T2 and O
 x_vt = -pitch_t / 2
 bar_tap(x_vt, vt_bar, 'm2', w=0.6)
-box('m2', x_vt - 0.3, RAIL_Y - 1.4, x_vt + 0.3, vt_bar[3])
-label('VT', 'm2', x_vt - 0.3, RAIL_Y - 1.4, x_vt + 0.3, RAIL_Y - 0.6)
+box('m2', x_vt - 0.3, y_j, x_vt + 0.3, vt_bar[3])
+box('m2', min(x_vt, X_VTO) - 0.3, y_j, max(x_vt, X_VTO) + 0.3, y_j + 0.6)
+box('m2', X_VTO - 0.3, y_bot, X_VTO + 0.3, y_j + 0.6)
+label('VT', 'm2', X_VTO - 0.3, y_bot, X_VTO + 0.3, y_bot + 0.8)
 # VC: cascode gate bar down to the bottom edge (Metal3), between T1 and T2
 x_vc = -1.5 * pitch_t
 bar_tap(x_vc, vc_bar, 'm3', w=0.6)
-box('m3', x_vc - 0.3, RAIL_Y - 1.4, x_vc + 0.3, vc_bar[3])
-label('VC', 'm3', x_vc - 0.3, RAIL_Y - 1.4, x_vc + 0.3, RAIL_Y - 0.6)
-label('VSS', 'm1', X_PT - 6, RAIL_Y + 0.2, X_PT - 2, RAIL_Y + 0.8)
+box('m3', x_vc - 0.3, y_j, x_vc + 0.3, vc_bar[3])
+box('m3', min(x_vc, X_VCO) - 0.3, y_j, max(x_vc, X_VCO) + 0.3, y_j + 0.6)
+box('m3', X_VCO - 0.3, y_bot, X_VCO + 0.3, y_j + 0.6)
+label('VC', 'm3', X_VCO - 0.3, y_bot, X_VCO + 0.3, y_bot + 0.8)
+
+dw = width('nmos', DEC_W * DEC_NG, DEC_L, DEC_NG)   # width of a decap row
+p_s = (dw - 1.0) / 6                                # strap pitch: six VSS and six gate straps a half
+for sx in (-1, 1):
+    x0 = X_DG if sx > 0 else -X_DG - dw             # the half's left edge
+    for y in yP:
+        ptap(x0, y, dw, 1.0)
+    planes = []
+    for k in range(3):
+        a = Mos('nmos', DEC_W * DEC_NG, DEC_L, DEC_NG, x0, yA[k] - DEC_W)
+        b = Mos('nmos', DEC_W * DEC_NG, DEC_L, DEC_NG, x0, yB[k] - DEC_W)
+        a.gate_bar('bot')
+        b.gate_bar('top')
+        gx0, gx1 = a.gates[0][0], a.gates[-1][1]
+        box('poly', gx0, a.y0 - 1.5, gx1, a.y0 - 0.1)     # the shared gate bar
+        box('m1', gx0, a.y0 - 1.4, gx1, a.y0 - 0.2)
+        via_fill('v1', gx0 + 0.1, a.y0 - 1.34, gx1 - 0.1, a.y0 - 0.26)
+        box('m1', a.x0, a.y1 - 0.25, a.x1, yP[k] + 0.5)   # sources and drains to the ptaps
+        box('m1', b.x0, yP[k + 1] + 0.5, b.x1, b.y0 + 0.25)
+        planes.append(box('m2', a.x0, b.y0, a.x1, a.y1))  # the pair's gate plane (Metal2)
+    for j in range(6):
+        xs = x0 + 0.5 + p_s * (j + 0.25) if sx > 0 else x0 + dw - 0.5 - p_s * (j + 0.25)
+        xg = xs + sx * p_s / 2
+        # VSS strap: every ptap strip up to the VSS bar (Metal3)
+        box('m3', xs - 1.5, yP[3], xs + 1.5, yP[0] + 1.0)
+        for y in yP:
+            stack(xs - 1.5, y, xs + 1.5, y + 1.0, 'm1', 'm3')
+        stack(xs - 1.5, y_vss0, xs + 1.5, yP[0] + 1.0, 'm3', 'm5')
+        # gate strap: pairs 0 and 1 (Cb, DB) joined in Metal3; pair 2 (Ca)
+        # up to the VDD bar
+        box('m3', xg - 1.0, planes[1][1] + 0.5, xg + 1.0, planes[0][3] - 0.5)
+        for k in (0, 1):
+            via_fill('v2', xg - 0.94, planes[k][1] + 0.56, xg + 0.94, planes[k][3] - 0.56)
+        stack(xg - 1.0, planes[2][1], xg + 1.0, y_vdd1 - 0.2, 'm2', 'm5')
+    # Rb at the half's outer end: DB (pair 1's plane) to VDD (pair 2's plane)
+    xr0 = x0 + dw + 1.5 if sx > 0 else x0 - 1.5 - RB_SW
+    yr = yP[2] + 0.5 - RB_SL / 2                     # the body centred on the ptap strip
+    place(pcell('rsil', w=um(RB_SW), l=um(RB_SL), b='0'), xr0, yr)
+    xe0, xe1 = (x0 + dw - 0.5, xr0 + RB_SW + 0.2) if sx > 0 else (xr0 - 0.2, x0 + 0.5)
+    box('m2', xe0, yr + RB_SL - 0.2, xe1, planes[1][1] + 3.0)
+    box('m2', xe0, planes[2][3] - 3.0, xe1, yr + 0.2)
+    stack(xr0 + 0.02, yr + RB_SL + 0.07, xr0 + RB_SW - 0.02, yr + RB_SL + 0.33, 'm1', 'm2', iy=0.03)
+    stack(xr0 + 0.02, yr - 0.33, xr0 + RB_SW - 0.02, yr - 0.07, 'm1', 'm2', iy=0.03)
 
 # =====================================================================
 # Tank MIMs: XCT2 (left, PLUS = TN) and XCT1 (right, PLUS = TP); each
@@ -224,8 +305,14 @@ via_fill('tv1', t1[0], sy1 + 0.42, t1[2] - 0.42, sy2 - 0.42)
 box('tm1', t1[0], t1[1] + 1.0, t1[2], rot(sy2))
 box('tm1', t2[0], rot(sy2), t1[2], rot(sy1))
 via_fill('tv1', t2[0] + 0.42, rot(sy2) + 0.42, t2[2], rot(sy1) - 0.42)
-label('TP', 'm4', -x_line, y_tp, -x_line + 1.5, y_tp + LINE_W)
-label('TN', 'm4', x_line - 1.5, y_tn, x_line, y_tn + LINE_W)
+# TP (left) and TN (right): each line's end up to a TopMetal2 pad (Via4,
+# the side's Metal5 plate, TopVia1, TopMetal1, TopVia2), mirror images
+for net, sx, yl in (('TP', -1, y_tp), ('TN', 1, y_tn)):
+    xa, xb = sorted((sx * (x_line - 3.0), sx * (x_line + 1.0)))
+    xi, xo = sorted((sx * (x_line - 2.94), sx * (x_line - 0.06)))
+    via_fill('v4', xi, yl + 0.06, xo, yl + LINE_W - 0.06)
+    stack(xa, y_tn - 0.2, xb, y_tp + LINE_W + 0.2, 'm5', 'tm2')
+    label(net, 'tm2', xa, y_tn - 0.2, xb, y_tp + LINE_W + 0.2)
 
 # =====================================================================
 # Gate-bias resistors: XRBP (left) and XRBN (right), mirror images, VB
@@ -357,7 +444,6 @@ for sx in (-1, 1):
     box('m3', x - 0.6, yt_lo, x + 0.6, yt_hi + 1.0)
     for yy in (bands['a']['VDD'], bands['b']['VDD']):
         via_fill('v2', x - 0.54, yy[0], x + 0.54, yy[1])
-label('VDD', 'm3', X_VDD - 0.6, yt_hi, X_VDD + 0.6, yt_hi + 1.0)
 for net, sx in (('PKM', -1), ('PKR', 1)):
     for row in 'ab':
         yy = bands[row][net]
@@ -406,4 +492,19 @@ for sx in (-1, 1):
     stack(xp - 1.2, yc - 1.2, xp + 1.2, yc + 1.2, 'm3', 'm5')
     box('tm1', th[2] if sx < 0 else th[0], yc - 1.2, xp - sx * 1.2, yc + 1.2)
     via_fill('tv1', min(xp + sx * 1.1, xp - sx * 0.78), yc - 0.78, max(xp + sx * 1.1, xp - sx * 0.78), yc + 0.78)
+
+# =====================================================================
+# VSS bar (Metal5) above the decap, joined to the VSS plane over the tail;
+# VDD bar (Metal5) along the bottom edge; both reach the core's sides. A
+# TopMetal2 spine at x = 0 takes VDD up to the current sources' plate.
+# =====================================================================
+X_E = x_cc + COUP_S + 0.6                     # half width of the core
+box('m5', -X_E, y_vss0, X_E, y_vss1)
+box('m5', -X_PT - 0.78, y_vss0, X_PT + 0.78, TF - 0.54)
+box('m5', -X_E, y_bot, X_E, y_vdd1)
+label('VSS', 'm5', X_E - 5.0, y_vss0, X_E, y_vss1)
+label('VDD', 'm5', X_E - 5.0, y_bot, X_E, y_vdd1)
+stack(-2.0, y_bot + 0.5, 2.0, y_vdd1 - 0.5, 'm5', 'tm2')
+stack(-2.0, bands['b']['VDD'][0] - 0.06, 2.0, yt_hi + 1.0, 'm2', 'tm2')
+box('tm2', -1.0, y_bot + 0.5, 1.0, yt_hi + 1.0)
 write(sys.argv[1])
