@@ -20,7 +20,7 @@ xdut vdd 0 en tp tn iout habiq
 .control
 set num_threads=1
 save v(tp) v(tn) i(vload)
-tran 10p 1.2u 0 20p
+tran 10p 1.2u 0 30p
 let vd = v(tp) - v(tn)
 let iout = -i(vload)
 set wr_singlescale

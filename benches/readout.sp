@@ -17,7 +17,7 @@ xdut vdd 0 en tp tn iout habiq
 .control
 set num_threads=1
 save v(tp) v(tn) i(vsup) i(vload)
-tran 10p 6u 0 20p
+tran 10p 6u 0 30p
 let vd = v(tp) - v(tn)
 let vcm = (v(tp) + v(tn))/2
 let iout = -i(vload)

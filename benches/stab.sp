@@ -53,7 +53,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(j) v(vt) i(vx) i(vinj1)
-tran 10p 2.5u 0 20p
+tran 10p 2.5u 0 30p
 let vx = v(j)
 let vy = v(vt)
 wrdata stab_v.txt vx vy
@@ -61,7 +61,7 @@ alterparam kv=0
 alterparam ki=1
 reset
 save v(j) v(vt) i(vx) i(vinj1)
-tran 10p 2.5u 0 20p
+tran 10p 2.5u 0 30p
 let ix = -i(vx)
 let iy = i(vinj1)
 wrdata stab_i.txt ix iy

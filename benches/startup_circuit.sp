@@ -17,12 +17,13 @@ Inoise tp tn dc 0 trrandom(2 167p 0 {sqrt(4*1.380649e-23*300*(1.63e-3+1/rsh)*3e9
 xdut vdd 0 en tp tn iout habiq
 .control
 set num_threads=1
-save v(tp) v(tn) v(en) i(vsup)
-tran 10p $&tstopc 0 20p
+save v(tp) v(tn) v(en) i(vsup) v(xdut.xcore.cs) v(xdut.xcore.gp) v(xdut.xcore.gn) v(xdut.pkm) v(xdut.pkr) v(xdut.vrp) v(xdut.vrn)
+tran 10p $&tstopc 0 30p
 let vd = v(tp) - v(tn)
 let ven = v(en)
 let idd = -i(vsup)
+.include $ROOT/benches/stress_vectors.sp
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt ven vd idd
+wrdata startup.txt ven vd idd vtp vtn vcs vgp vgn vpkm vpkr vvrp vvrn
 .endc

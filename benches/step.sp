@@ -1,5 +1,10 @@
-Habiq step: settled at 600 ohm, step to 200 ohm at 1 us (10 ns ramp), run to 7 us
-* Figures (benches/post/meas.py step): overshoot_pct, settle_us.
+Habiq step: settled at 600 ohm, step to 200 ohm at 1 us, back to 600 ohm at 6 us (10 ns ramps), run to 7 us
+* Figures (benches/post/meas.py step): overshoot_pct and settle_us of the
+* step to 200 ohm (judged up to 6 us: a 3 us settle keeps its 2 us of band
+* hold), vamp_rev_peak_mv and overshoot_rev_pct of the step back (a target
+* leaving; figures, no row), and the largest gate-source, drain-source,
+* gate-drain and gate-bulk voltages of the pair and the rectifiers over the
+* run (pair_*_max_v, rect_*_max_v), against the kit's rating.
 .include $ROOT/cells/habiq_bias.sp
 .include $ROOT/cells/habiq_core.sp
 .include $ROOT/cells/habiq_ea.sp
@@ -7,17 +12,18 @@ Habiq step: settled at 600 ohm, step to 200 ohm at 1 us (10 ns ramp), run to 7 u
 .include $ROOT/coil/coil_ladder.sp
 .include $ROOT/benches/fixture.sp
 Ven en_src 0 {vdd}
-Vgsh gsh 0 PWL(0 {1/600} 1u {1/600} 1.01u {1/200})
+Vgsh gsh 0 PWL(0 {1/600} 1u {1/600} 1.01u {1/200} 6u {1/200} 6.01u {1/600})
 xdut vdd 0 en tp tn iout habiq
 .param rsh_ic=600
 .include $ROOT/benches/settled.sp
 .control
 set num_threads=1
-save v(tp) v(tn)
-tran 10p 7u 0 20p
+save v(tp) v(tn) v(xdut.xcore.cs) v(xdut.xcore.gp) v(xdut.xcore.gn) v(xdut.pkm) v(xdut.pkr) v(xdut.vrp) v(xdut.vrn)
+tran 10p 7u 0 30p
 let vd = v(tp) - v(tn)
+.include $ROOT/benches/stress_vectors.sp
 set wr_singlescale
 set wr_vecnames
-wrdata step.txt vd
+wrdata step.txt vd vtp vtn vcs vgp vgn vpkm vpkr vvrp vvrn
 .endc
 .end

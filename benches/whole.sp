@@ -22,7 +22,7 @@ Ikick tp tn PULSE(0 200u 0.2n 0.1n 0.1n 1n 1)
 .control
 set num_threads=1
 save v(tp) v(tn) i(vload) v(xdut.vt)
-tran 10p $&tstopc 0 20p
+tran 10p $&tstopc 0 30p
 let vd = v(tp) - v(tn)
 let iout = -i(vload)
 let vt = v(xdut.vt)

@@ -39,7 +39,7 @@ def deck(name):
 @pytest.mark.parametrize("path", DECKS, ids=lambda p: p.name)
 def test_deck_rules(path):
     text = read_in(path)
-    if path.name == "fixture.sp" or path.name.startswith("settled"):
+    if path.name in ("fixture.sp", "stress_vectors.sp") or path.name.startswith("settled"):  # read-in fragments
         return
     assert re.search(r"^set num_threads=1", text, re.M), "one thread per ngspice run"
     assert not re.search(r"^\s*\.lib\b", text, re.M | re.I), "signoff supplies the models"
@@ -84,9 +84,11 @@ def test_readout_deck_matches_post_script():
 def test_step_deck_matches_post_script():
     text = deck("step")
     pwl = re.search(r"^Vgsh\s+gsh\s+0\s+PWL\((.*)\)", text, re.M).group(1).split()
-    assert spice_value(pwl[2]) == pytest.approx(meas.STEP_AT)
-    assert pwl[1] == "{1/600}" and pwl[-1] == "{1/200}"
+    pts = [(spice_value(t), v) for t, v in zip(pwl[0::2], pwl[1::2])]
+    assert [v for _, v in pts] == ["{1/600}", "{1/600}", "{1/200}", "{1/200}", "{1/600}"]
+    assert pts[1][0] == pytest.approx(meas.STEP_AT) and pts[3][0] == pytest.approx(meas.STEP_BACK)
     assert tran_stop(text) == pytest.approx([meas.STEP_END])
+    assert re.search(r"^wrdata\s+step\.txt\s+vd\s+" + r"\s+".join(meas.STRESS_NODES) + r"\s*$", text, re.M)
 
 
 def test_stab_deck_matches_post_script():
@@ -106,10 +108,10 @@ def test_offset_deck_matches_post_script():
     assert tran_stop(deck("offset")) == pytest.approx([meas.OFFSET_TO])
 
 
-@pytest.mark.parametrize("name, after", [("startup", 8e-6), ("startup_core", 5e-6)])
+@pytest.mark.parametrize("name, after", [("startup", 7e-6), ("startup_core", 2.2e-6)])
 def test_startup_decks_run_past_enable(name, after):
-    """8 us after enable for the settle row (5 us limit, 3 us past it), 5 us
-    for the core's start-up row (2 us limit, 3 us past it)."""
+    """7 us after enable for the settle row (5 us limit and the 2 us band
+    hold), 2.2 us for the core's start-up row (2 us limit)."""
     text = read_in(ROOT / "benches" / f"{name}.sp")
     en = re.search(r"^Ven\s+en_src\s+0\s+PULSE\(0\s+\S+\s+(\S+)", text, re.M).group(1)
     tstop = re.search(r"^\.param\s+tstop=(\S+)", text, re.M).group(1)

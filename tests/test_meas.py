@@ -33,6 +33,14 @@ def write_rec(path, cols):
             fh.write(" ".join(f"{x:.12e}" for x in r) + "\n")
 
 
+def stress_columns(t, vtp=0.9, vtn=0.9, vcs=0.3):
+    """Node voltages for the device-stress figures: constant levels of known
+    difference unless given as arrays."""
+    c = {"vtp": vtp, "vtn": vtn, "vcs": vcs, "vgp": 0.45, "vgn": 0.45, "vpkm": 0.68,
+         "vpkr": 0.68, "vvrp": 0.56, "vvrn": 0.35}
+    return {k: np.broadcast_to(np.asarray(v, float), t.shape).copy() for k, v in c.items()}
+
+
 # ---------------------------------------------------------------- peaks
 
 def test_cycle_peaks_known_amplitude_and_frequency():
@@ -43,6 +51,21 @@ def test_cycle_peaks_known_amplitude_and_frequency():
     # a factor of two in amplitude is seen
     _, vp2 = hm.cycle_peaks(t, osc(t, 0.6))
     assert np.mean(vp2) == pytest.approx(0.6, rel=1e-3)
+
+
+@pytest.mark.parametrize("step", [20e-12, 30e-12, 40e-12])
+def test_cycle_peaks_do_not_hinge_on_where_the_samples_fall(step):
+    """A tank voltage with a 3rd and 5th harmonic: its true cycle peak is
+    known; sampled on uneven steps of 20 to 40 ps (17 to 33 samples a cycle)
+    every cycle reads it within 0.05 %, whatever the steps' phase."""
+    t = uneven_time(0.1 * US, step=step, seed=int(step * 1e12))
+    w = 2 * np.pi * F0
+    v = 0.3 * np.sin(w * t) - 0.012 * np.sin(3 * w * t) + 0.004 * np.sin(5 * w * t + 0.4)
+    tf = np.linspace(0, 2 / F0, 200001)
+    vf = 0.3 * np.sin(w * tf) - 0.012 * np.sin(3 * w * tf) + 0.004 * np.sin(5 * w * tf + 0.4)
+    _, vp = hm.cycle_peaks(t, v)
+    assert len(vp) > 0.9 * 0.1 * US * F0
+    assert np.max(np.abs(vp / vf.max() - 1)) < 5e-4
 
 
 def test_cycle_peaks_refuses_no_oscillation():
@@ -254,11 +277,57 @@ def test_missing_and_garbled_records_fail(tmp_path, capsys):
 def test_step_script_on_synthetic_record(tmp_path, capsys):
     t = uneven_time(meas.STEP_END, step=60e-12)
     env = envelope_ringing(t, meas.STEP_AT, 0.3, 0.39, 0.15 * US, 0.0)
-    write_rec(tmp_path / "step.txt", {"time": t, "vd": osc(t, env)})
+    # the step back at STEP_BACK: a 660 mV peak decaying to 300 mV
+    back = t > meas.STEP_BACK
+    env = np.where(back, 0.3 + 0.36 * np.exp(-(t - meas.STEP_BACK) / (0.1 * US)), env)
+    vd = osc(t, env)
+    write_rec(tmp_path / "step.txt", {"time": t, "vd": vd,
+                                      **stress_columns(t, vtp=0.9 + vd / 2, vtn=0.9 - vd / 2)})
     assert meas.main(["step", "--dir", str(tmp_path), "--vdd", "1.2"]) == 0
     out = dict(l.split(" = ") for l in capsys.readouterr().out.splitlines() if " = " in l)
     assert float(out["overshoot_pct"]) == pytest.approx(30.0, abs=0.5)
+    # the forward step is judged before the step back, which does not count
     assert float(out["settle_us"]) == pytest.approx(0.15 * math.log(0.3 / 0.02), abs=0.01)
+    assert float(out["vamp_final_mv"]) == pytest.approx(300.0, rel=2e-3)
+    assert float(out["vamp_rev_peak_mv"]) == pytest.approx(660.0, rel=5e-3)
+    assert float(out["overshoot_rev_pct"]) == pytest.approx(120.0, abs=1.0)
+    # pair: V_GD is the differential swing; V_DS the drain over CS (0.3 V);
+    # V_GB the gate over the substrate
+    assert float(out["pair_vgd_max_v"]) == pytest.approx(0.66, rel=5e-3)
+    assert float(out["pair_vds_max_v"]) == pytest.approx(0.9 + 0.33 - 0.3, rel=5e-3)
+    assert float(out["pair_vgb_max_v"]) == pytest.approx(0.9 + 0.33, rel=5e-3)
+    assert float(out["rect_vgs_max_v"]) == pytest.approx(0.68 - 0.35, abs=1e-6)
+    assert float(out["rect_vds_max_v"]) == pytest.approx(0.68, abs=1e-6)
+
+
+def test_step_script_without_reverse_or_stress_fails(tmp_path, capsys):
+    t = uneven_time(meas.STEP_BACK + 0.002 * US, step=60e-12)
+    env = envelope_ringing(t, meas.STEP_AT, 0.3, 0.39, 0.15 * US, 0.0)
+    write_rec(tmp_path / "step.txt", {"time": t, "vd": osc(t, env), **stress_columns(t)})
+    assert meas.main(["step", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1  # too short
+    t = uneven_time(meas.STEP_END, step=60e-12)
+    env = envelope_ringing(t, meas.STEP_AT, 0.3, 0.39, 0.15 * US, 0.0)
+    cols = stress_columns(t)
+    del cols["vgn"]
+    write_rec(tmp_path / "step.txt", {"time": t, "vd": osc(t, env), **cols})
+    assert meas.main(["step", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1  # a node missing
+    assert "stress" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_mos_stress_picks_the_worst_device_and_sign(order):
+    t = np.linspace(0, 1e-9, 101)
+    v = {"a": 1.0 + 0.5 * np.sin(2 * np.pi * 3e9 * t), "b": np.full_like(t, 0.2), "c": np.full_like(t, -0.4)}
+    devs = [("a", "b", "0", "0"), ("0", "c", "b", "b")][::order]
+    s = hm.mos_stress(v, devs)
+    assert s["vds"] == pytest.approx(1.5, rel=1e-3)       # a over ground
+    assert s["vgs"] == pytest.approx(0.6, rel=1e-9)       # |c - b|, negative
+    assert s["vgd"] == pytest.approx(1.3, rel=1e-3)       # |b - a| at a's peak
+    assert s["vgb"] == pytest.approx(0.6, rel=1e-9)
+    with pytest.raises(hm.MeasureError):
+        hm.mos_stress(v, [("a", "x", "0", "0")])
+    with pytest.raises(hm.MeasureError):
+        hm.mos_stress({**v, "a": np.full_like(t, np.nan)}, devs)
 
 
 @pytest.mark.parametrize("amps_mv", [[300.0, 296.0, 304.0, 290.0], [290.0, 304.0, 296.0, 300.0]])
@@ -313,7 +382,8 @@ def startup_record(step=20e-12):
     vd = osc(t, env) + 1e-6
     bump = np.interp(t, [0, 1.25 * US, 1.3 * US, 1.4 * US, 1.45 * US, 9 * US], [0, 0, 3e-3, 3e-3, 0, 0])
     idd = np.where(t < START_EN, 0.1e-3, 3e-3) + bump + 8e-3 * env / 0.3 * np.cos(2 * np.pi * 2 * F0 * t)
-    return {"time": t, "ven": ven, "vd": vd, "idd": idd}
+    return {"time": t, "ven": ven, "vd": vd, "idd": idd,
+            **stress_columns(t, vtp=1.0 + vd / 2, vtn=1.0 - vd / 2)}
 
 
 def run_startup_script(tmp_path, capsys, rec):
@@ -334,6 +404,9 @@ def test_startup_script_peaks_known_answer(tmp_path, capsys):
     assert out["vamp_peak_mv"] == pytest.approx(345.0, rel=5e-3)
     # the 6 mA plateau, not the spikes (over 12 mA) nor the settled 3 mA
     assert out["idd_peak_ma"] == pytest.approx(6.0, rel=1e-2)
+    # device voltages: the pair's drain at 1 V + 172.5 mV over CS at 0.3 V
+    assert out["pair_vds_max_v"] == pytest.approx(1.0 + 0.1725 - 0.3, rel=5e-3)
+    assert out["pair_vgd_max_v"] == pytest.approx(0.345, rel=5e-3)
 
 
 def test_startup_script_sign_and_scale_of_supply(tmp_path, capsys):
@@ -348,10 +421,10 @@ def test_startup_script_sign_and_scale_of_supply(tmp_path, capsys):
 
 
 def test_startup_start_gives_no_settling_figure(tmp_path, capsys):
-    """The core's start-up row (benches/startup_core.sp, 5 us after enable):
+    """The core's start-up row (benches/startup_core.sp, 2.2 us after enable):
     the same t_start_us and peaks, no settling figure."""
     rec = startup_record()
-    keep = rec["time"] <= START_EN + 5 * US
+    keep = rec["time"] <= START_EN + 2.2 * US
     rec = {k: np.asarray(v)[keep] for k, v in rec.items()}
     write_rec(tmp_path / "startup.txt", rec)
     rc = meas.main(["startup_start", "--dir", str(tmp_path), "--vdd", "1.2"])
@@ -380,9 +453,11 @@ def test_startup_deck_writes_what_the_script_reads():
     """benches/startup_circuit.sp, the run that startup.sp and startup_core.sp read in."""
     from conftest import ROOT
     text = (ROOT / "benches" / "startup_circuit.sp").read_text()
-    assert re.search(r"^save\s+v\(tp\)\s+v\(tn\)\s+v\(en\)\s+i\(vsup\)\s*$", text, re.M)
+    assert re.search(r"^save\s+v\(tp\)\s+v\(tn\)\s+v\(en\)\s+i\(vsup\)\s", text, re.M)
     assert re.search(r"^let\s+idd\s*=\s*-i\(vsup\)\s*$", text, re.M), "idd = -i(vsup), as the readout bench"
-    assert re.search(r"^wrdata\s+startup\.txt\s+ven\s+vd\s+idd\s*$", text, re.M)
+    assert re.search(r"^wrdata\s+startup\.txt\s+ven\s+vd\s+idd\s+" + r"\s+".join(meas.STRESS_NODES) + r"\s*$",
+                     text, re.M)
+    assert "$ROOT/benches/stress_vectors.sp" in text
     en = re.search(r"^Ven\s+en_src\s+0\s+PULSE\(0\s+\S+\s+(\S+)", text, re.M).group(1)
     assert en == "0.1u" and START_EN == pytest.approx(0.1e-6)
 
@@ -407,3 +482,42 @@ def test_offset_deck_writes_what_the_script_reads():
     from conftest import ROOT
     text = (ROOT / "benches" / "offset.sp").read_text()
     assert re.search(r"^wrdata offset\.txt vd iout$", text, re.M)
+
+
+# ---------------------------------------------------------------- reverse
+
+def reverse_record(tr=100e-9, peak=0.39, step=25e-12):
+    """Settled at 300 mV; the shunt's conductance falls from 5 mS to 1.667 mS
+    over tr from REVERSE_AT; the amplitude swells to `peak` and decays."""
+    t0 = meas.REVERSE_AT
+    t = uneven_time(t0 + tr + 1.2 * US, step=step)
+    t = np.union1d(t, [t0, t0 + tr])
+    g = np.interp(t, [0, t0, t0 + tr, 1], [5e-3, 5e-3, 1 / 600, 1 / 600])
+    x = np.clip(t - t0, 0, None)
+    env = 0.3 + (peak - 0.3) * (x / (0.1 * US)) * np.exp(1 - x / (0.1 * US))
+    vd = osc(t, env)
+    return {"time": t, "vd": vd, "gsh": g, **stress_columns(t, vtp=1.0 + vd / 2, vtn=1.0 - vd / 2)}
+
+
+@pytest.mark.parametrize("tr, peak", [(100e-9, 0.39), (1e-6, 0.33)])
+def test_reverse_script_known_answer(tmp_path, capsys, tr, peak):
+    write_rec(tmp_path / "reverse.txt", reverse_record(tr, peak))
+    assert meas.main(["reverse", "--dir", str(tmp_path), "--vdd", "1.2"]) == 0
+    out = {k: float(v) for k, v in (l.split(" = ") for l in capsys.readouterr().out.splitlines() if " = " in l)}
+    assert out["vamp_before_mv"] == pytest.approx(300.0, rel=2e-3)
+    assert out["vamp_rev_peak_mv"] == pytest.approx(peak * 1e3, rel=3e-3)
+    assert out["overshoot_rev_pct"] == pytest.approx((peak / 0.3 - 1) * 100, abs=0.5)
+    assert out["rate_ms_per_us"] == pytest.approx((5e-3 - 1 / 600) * 1e3 / (tr / US), rel=1e-3)
+    assert out["pair_vgd_max_v"] == pytest.approx(peak, rel=3e-3)
+
+
+def test_reverse_script_refuses_a_rising_shunt_or_a_short_run(tmp_path, capsys):
+    rec = reverse_record()
+    rec["gsh"] = rec["gsh"][::-1].copy()
+    write_rec(tmp_path / "reverse.txt", rec)
+    assert meas.main(["reverse", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1
+    rec = reverse_record()
+    keep = rec["time"] < meas.REVERSE_AT + 0.5 * US
+    write_rec(tmp_path / "reverse.txt", {k: v[keep] for k, v in rec.items()})
+    assert meas.main(["reverse", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1
+    assert "=" not in capsys.readouterr().out

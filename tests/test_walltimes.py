@@ -40,3 +40,19 @@ def test_command_bench_records(tmp_path):
     assert walltimes.bench_times(tmp_path) == {"model": [420]}
     os.remove(d / "command.log")
     assert walltimes.main([str(tmp_path)]) == 1
+
+
+def test_fault_reruns_and_the_total(tmp_path, capsys):
+    make_run(tmp_path, "readout", "tt", 1000, 1500)
+    d = tmp_path / "faults" / "mirror_units" / "spec" / "model" / "ss_hot"
+    d.mkdir(parents=True)
+    for name, t in (("command.log.cmd", 2000), ("command.log", 2300)):
+        (d / name).write_text("x\n")
+        os.utime(d / name, (t, t))
+    assert walltimes.fault_times(tmp_path) == {"mirror_units/model": [300]}
+    assert walltimes.main([str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "fault mirror_units/model" in out
+    assert "summed run time of every simulation: 800 s over 2 runs" in out
+    os.remove(d / "command.log")
+    assert walltimes.main([str(tmp_path)]) == 1

@@ -69,29 +69,47 @@ def rising_crossings(t: np.ndarray, v: np.ndarray) -> np.ndarray:
     return t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
 
 
+HARMONICS = 5      # harmonics of each cycle's fit (cycle_peaks)
+PEAK_GRID = 64     # points a cycle on which the fitted cycle is searched
+
+
 def cycle_peaks(t: np.ndarray, v: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
     """The positive peak of v in each cycle between rising zero crossings.
 
-    Around the highest sample, three samples are fitted with a*cos(w t) +
-    b*sin(w t) + c at the cycle's own frequency w, which is exact for a sine
-    on uneven steps; the peak is c + sqrt(a^2 + b^2)."""
+    Every sample of the cycle is fitted (least squares) with a Fourier series
+    through the fifth harmonic at the cycle's own frequency, so the peak does
+    not hinge on where the adaptive time steps fall: a fit of the few samples
+    around the highest one read the tank's harmonics differently with each
+    step size (the peaks of a settled run spread 0.63 % at a 30 ps maximum
+    step, 0.02 to 0.17 % with this fit). The peak is the maximum of the
+    fitted cycle on a grid of PEAK_GRID points, refined by a parabola through
+    the grid's highest three. A cycle sampled too coarsely for the fifth
+    harmonic (fewer than 2*HARMONICS + 2 samples, or a step longer than half
+    that harmonic's period) is fitted through the harmonics its samples
+    resolve; one of fewer than four samples (a noise crossing before the
+    oscillation) gives no peak."""
     tc = rising_crossings(t, v)
     if len(tc) < 3:
         raise MeasureError("fewer than three cycles: no oscillation")
     idx = np.searchsorted(t, tc)
+    pg = 2 * np.pi * np.arange(PEAK_GRID) / PEAK_GRID
     tp, vp = [], []
     for j, (a, b) in enumerate(zip(idx[:-1], idx[1:])):
         if b - a < 4:
             continue
-        k = a + int(np.argmax(v[a:b]))
-        w = 2 * np.pi / (tc[j + 1] - tc[j])
-        lo, hi = max(k - 2, 0), min(k + 3, len(t))
-        x = t[lo:hi] - t[k]
-        m = np.column_stack([np.cos(w * x), np.sin(w * x), np.ones_like(x)])
-        (ca, cb, cc), *_ = np.linalg.lstsq(m, v[lo:hi], rcond=None)
-        amp = math.hypot(ca, cb)
-        tp.append(t[k] + math.atan2(cb, ca) / w)
-        vp.append(cc + amp)
+        period = tc[j + 1] - tc[j]
+        gap = float(np.max(np.diff(t[a - 1:b + 1] if a > 0 else t[a:b + 1])))
+        n = np.arange(1, max(1, min(HARMONICS, (b - a - 2) // 2, int(period / (2 * gap)))) + 1)
+        ph = 2 * np.pi * (t[a:b] - tc[j]) / period
+        m = np.column_stack([np.ones_like(ph), np.cos(np.outer(ph, n)), np.sin(np.outer(ph, n))])
+        c, *_ = np.linalg.lstsq(m, v[a:b], rcond=None)
+        yg = c[0] + np.cos(np.outer(pg, n)) @ c[1:len(n) + 1] + np.sin(np.outer(pg, n)) @ c[len(n) + 1:]
+        k = int(np.argmax(yg))
+        y0, y1, y2 = yg[k - 1], yg[k], yg[(k + 1) % PEAK_GRID]
+        den = y0 - 2 * y1 + y2
+        d = 0.5 * (y0 - y2) / den if den < 0 else 0.0
+        tp.append(tc[j] + (k + d) / PEAK_GRID * period)
+        vp.append(y1 - 0.25 * (y0 - y2) * d)
     if len(tp) < 2:
         raise MeasureError("cycles too short to find peaks")
     return np.array(tp), np.array(vp)
@@ -201,6 +219,34 @@ def settled_amplitude(tp: np.ndarray, vp: np.ndarray, t_from: float, t_to: float
     if dev > tol:
         raise MeasureError(f"segment not settled: peaks spread {100*dev:.2f}% (limit {100*tol:.1f}%)")
     return a
+
+
+# ---------------------------------------------------------------- stress
+
+def mos_stress(v: dict[str, np.ndarray], devices: list[tuple[str, str, str, str]]) -> dict[str, float]:
+    """Largest |V_GS|, |V_DS|, |V_GD| and |V_GB| over every sample and every
+    device. Each device is (drain, gate, source, bulk), names of node-voltage
+    columns of v; "0" is ground. A missing or non-finite column raises
+    MeasureError."""
+    if not devices:
+        raise MeasureError("no devices to judge")
+    n = None
+    for name in {x for d in devices for x in d} - {"0"}:
+        if name not in v:
+            raise MeasureError(f"node voltage {name!r} missing from the record")
+        if not np.all(np.isfinite(v[name])):
+            raise MeasureError(f"node voltage {name!r} is not finite")
+        n = len(v[name])
+
+    def node(name):
+        return np.zeros(n or 1) if name == "0" else np.asarray(v[name], float)
+
+    out = {"vgs": 0.0, "vds": 0.0, "vgd": 0.0, "vgb": 0.0}
+    for d, g, s, b in devices:
+        vd, vg, vs, vb = node(d), node(g), node(s), node(b)
+        for key, x in (("vgs", vg - vs), ("vds", vd - vs), ("vgd", vg - vd), ("vgb", vg - vb)):
+            out[key] = max(out[key], float(np.max(np.abs(x))))
+    return out
 
 
 # ---------------------------------------------------------------- readout

@@ -20,7 +20,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from habiq_meas import (MeasureError, crossing_time, cycle_peaks, first_above,  # noqa: E402
                         frequency, inl_pct_span, load_wrdata, ordered,
-                        moving_mean_max, phase_margin, combine_tian,
+                        mos_stress, moving_mean_max, phase_margin, combine_tian,
                         settled_amplitude, settling, tone, window_mean)
 
 US = 1e-6
@@ -30,9 +30,21 @@ READOUT_SHUNTS = [600, 400, 300, 200]
 READOUT_SEGMENT = 1.5 * US
 READOUT_WINDOW = 0.5 * US
 
-# step: 600 -> 200 ohm at STEP_AT, run to STEP_END (benches/step.sp)
+# step: 600 -> 200 ohm at STEP_AT, back to 600 ohm at STEP_BACK (a target
+# leaving; figures, no row), run to STEP_END (benches/step.sp). The forward
+# step is judged up to STEP_BACK: 5 us after it, so that a settle time of
+# 3 us (the row's limit) still has its 2 us of band hold inside the record.
 STEP_AT = 1.0 * US
+STEP_BACK = 6.0 * US
 STEP_END = 7.0 * US
+
+# device voltages of the pair and the rectifiers against the kit's rating:
+# the node voltages each start-up and step record holds, and the devices as
+# (drain, gate, source, bulk) of cells/habiq_core.sp
+STRESS_NODES = ["vtp", "vtn", "vcs", "vgp", "vgn", "vpkm", "vpkr", "vvrp", "vvrn"]
+PAIR = [("vtp", "vtn", "vcs", "0"), ("vtn", "vtp", "vcs", "0")]        # XM1, XM2
+RECTIFIERS = [("0", "vgp", "vpkm", "vpkm"), ("0", "vgn", "vpkm", "vpkm"),  # XRM: XMR1, XMR2
+              ("0", "vvrp", "vpkr", "vpkr"), ("0", "vvrn", "vpkr", "vpkr")]  # XRR: XMR1, XMR2
 
 # startup: enable edge level is half the supply
 START_LEVEL = 0.030  # 10% of the 300 mV target (limits file, startup_time)
@@ -57,8 +69,15 @@ def emit(name: str, value: float) -> None:
     print(f"{name} = {value:.6g}")
 
 
+def emit_stress(r: dict[str, np.ndarray]) -> None:
+    """Largest device voltages of the pair and the rectifiers over the run (V)."""
+    for group, devices in (("pair", PAIR), ("rect", RECTIFIERS)):
+        for key, value in mos_stress(r, devices).items():
+            emit(f"{group}_{key}_max_v", value)
+
+
 def bench_startup(d: Path, vdd: float, settle: bool = True) -> None:
-    r = load_wrdata(d / "startup.txt", ["ven", "vd", "idd"])
+    r = load_wrdata(d / "startup.txt", ["ven", "vd", "idd"] + STRESS_NODES)
     t = r["time"]
     t_en = crossing_time(t, r["ven"], vdd / 2)
     tp, vp = cycle_peaks(t, r["vd"])
@@ -75,11 +94,12 @@ def bench_startup(d: Path, vdd: float, settle: bool = True) -> None:
         raise MeasureError("settled supply current is not positive (sign of idd swapped?)")
     period = 1.0 / frequency(t, r["vd"], t[-1] - START_FINAL, t[-1])
     emit("idd_peak_ma", moving_mean_max(t, r["idd"], t_en, period) * 1e3)
+    emit_stress(r)
 
 
 def bench_startup_start(d: Path, vdd: float) -> None:
     """The core's start-up row: t_start_us and the peaks, no settling figure
-    (benches/startup_core.sp runs 5 us after enable)."""
+    (benches/startup_core.sp ends shortly after the row's 2 us limit)."""
     bench_startup(d, vdd, settle=False)
 
 
@@ -123,15 +143,26 @@ def bench_readout(d: Path, vdd: float) -> None:
 
 
 def bench_step(d: Path, vdd: float) -> None:
-    r = load_wrdata(d / "step.txt", ["vd"])
+    r = load_wrdata(d / "step.txt", ["vd"] + STRESS_NODES)
     t = r["time"]
     if t[-1] < STEP_END * 0.999:
         raise MeasureError("step run shorter than planned")
     tp, vp = cycle_peaks(t, r["vd"])
-    s = settling(tp, vp, STEP_AT, t[-1])
+    fwd = tp <= STEP_BACK
+    s = settling(tp[fwd], vp[fwd], STEP_AT, STEP_BACK)
     emit("overshoot_pct", s.overshoot_pct)
     emit("settle_us", s.settle / US)
     emit("vamp_final_mv", s.final * 1e3)
+    # the reverse step (200 -> 600 ohm): its highest cycle peak, and that
+    # peak's excess over the regulated amplitude (the forward step's final
+    # value; the loop holds it within 1 % at every shunt)
+    back = tp > STEP_BACK
+    if np.count_nonzero(back) < 5:
+        raise MeasureError("too few cycle peaks after the reverse step")
+    peak = float(np.max(vp[back]))
+    emit("vamp_rev_peak_mv", peak * 1e3)
+    emit("overshoot_rev_pct", (peak - s.final) / s.final * 100.0)
+    emit_stress(r)
 
 
 def stab_loop(d: Path) -> tuple[np.ndarray, np.ndarray]:
@@ -167,7 +198,40 @@ def bench_offset(d: Path, vdd: float) -> None:
     emit("iout_ua", window_mean(r["time"], r["iout"], OFFSET_FROM, OFFSET_TO) * 1e6)
 
 
-BENCHES = {"startup": bench_startup, "startup_start": bench_startup_start,
+# reverse: the shunt's ramp starts at REVERSE_AT (benches/reverse.sp)
+REVERSE_AT = 1.2 * US
+REVERSE_BEFORE = 0.5 * US
+
+
+def bench_reverse(d: Path, vdd: float) -> None:
+    """A target leaving at a given rate (outside CI, `make reverse`)."""
+    r = load_wrdata(d / "reverse.txt", ["vd", "gsh"] + STRESS_NODES)
+    t, g = r["time"], r["gsh"]
+    if t[-1] < REVERSE_AT + 1.0 * US:
+        raise MeasureError("reverse run shorter than 1 us past the ramp's start")
+    g0, g1 = float(g[0]), float(g[-1])
+    if not g0 > g1 >= 0:
+        raise MeasureError("the shunt's conductance does not fall")
+    # the ramp: from the last sample at g0 to the first at g1
+    t0 = float(t[np.nonzero(g >= g0 - 1e-6 * (g0 - g1))[0][-1]])
+    t1 = float(t[np.nonzero(g <= g1 + 1e-6 * (g0 - g1))[0][0]])
+    if abs(t0 - REVERSE_AT) > 1e-9 or t1 <= t0:
+        raise MeasureError("the ramp is not where the deck puts it")
+    tp, vp = cycle_peaks(t, r["vd"])
+    before = (tp >= REVERSE_AT - REVERSE_BEFORE) & (tp <= REVERSE_AT)
+    after = tp > REVERSE_AT
+    if np.count_nonzero(before) < 5 or np.count_nonzero(after) < 5:
+        raise MeasureError("too few cycle peaks around the ramp")
+    ref = float(np.mean(vp[before]))
+    peak = float(np.max(vp[after]))
+    emit("vamp_before_mv", ref * 1e3)
+    emit("vamp_rev_peak_mv", peak * 1e3)
+    emit("overshoot_rev_pct", (peak - ref) / ref * 100.0)
+    emit("rate_ms_per_us", (g0 - g1) * 1e3 / ((t1 - t0) / US))
+    emit_stress({k: v[t > REVERSE_AT] for k, v in r.items()})
+
+
+BENCHES = {"startup": bench_startup, "reverse": bench_reverse, "startup_start": bench_startup_start,
            "readout": bench_readout, "step": bench_step, "stab": bench_stab,
            "offset": bench_offset}
 

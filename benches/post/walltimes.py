@@ -6,9 +6,13 @@ For each RUN_DIR (e.g. build/signoff/habiq) every run folder
 RUN_DIR/spec/BENCH/RUN holds run.log.cmd, written as the run starts, and
 run.log, written to its end (post.log, where there is a post script, after
 that); a command bench's folder holds command.log.cmd and command.log
-instead. A run's wall time is the last of the end files' modification times
-less the start file's. Prints one line a bench: the runs, their summed and longest
-wall time. A folder with no run, or a run without its start or end file,
+instead. A planted fault reruns its benches in a copy, and their run folders
+lie under RUN_DIR/faults/FAULT/. A run's wall time is the last of the end
+files' modification times less the start file's. Prints one line a bench
+(the faults' reruns apart, under the fault's name): the runs, their summed
+and longest wall time; then the summed wall time of every run of every
+RUN_DIR. With no more runs at once than cores, that sum is the simulations'
+CPU time. A folder with no run, or a run without its start or end file,
 exits non-zero: a time that cannot be read is not printed as zero.
 """
 
@@ -39,19 +43,36 @@ def bench_times(run_dir: Path) -> dict[str, list[float]]:
     return out
 
 
+def fault_times(run_dir: Path) -> dict[str, list[float]]:
+    """The faults' reruns: 'FAULT/BENCH' -> wall times of its run folders."""
+    out: dict[str, list[float]] = {}
+    faults = run_dir / "faults"
+    for start in sorted(faults.rglob("*.cmd")) if faults.is_dir() else []:
+        if start.name not in ("run.log.cmd", "command.log.cmd"):
+            continue
+        run = start.parent
+        parts = run.relative_to(faults).parts
+        key = f"{parts[0]}/{run.parent.name}"
+        out.setdefault(key, []).append(run_seconds(run))
+    return out
+
+
 def main(argv: list[str]) -> int:
     if not argv:
         print("usage: walltimes.py RUN_DIR [RUN_DIR ...]", file=sys.stderr)
         return 2
+    total, runs = 0.0, 0
     try:
         for d in argv:
             times = bench_times(Path(d))
             print(f"wall time by bench, {d}:")
-            for name, t in times.items():
+            for name, t in list(times.items()) + [(f"fault {k}", v) for k, v in fault_times(Path(d)).items()]:
                 print(f"  {name:<12} {len(t):3d} runs  sum {sum(t):8.0f} s  longest {max(t):7.0f} s")
+                total, runs = total + sum(t), runs + len(t)
     except (ValueError, OSError) as e:
         print(f"walltimes.py: {e}", file=sys.stderr)
         return 1
+    print(f"summed run time of every simulation: {total:.0f} s over {runs} runs")
     return 0
 
 
