@@ -19,6 +19,10 @@
 *   pkr_slope   |dPKR/dVr| (V/V), and pkr_ref_mv, PKR at Vr = 210 mV: the
 *               replica's law, which the model (model/bench.py) takes with
 *               det_gain and vr_300_mv (information, no row)
+* Each transient runs with a 10 ps maximum step (67 points a cycle): against
+* 5 ps, at tt on the extracted core, det_gain moved 0.05 % (0.39422 against
+* 0.39443) and vr_300_mv 0.03 mV (218.05 against 218.08), in 161 s against
+* 374 s.
 
 .include $ROOT/cells/habiq_core.sp
 
@@ -83,7 +87,7 @@ reset
 alterparam amp = 0.27
 alterparam vcm2 = 0
 reset
-tran 2p 300n 0 5p
+tran 2p 300n 0 10p
 let vd = v(tp) - v(tn)
 let vmx = -99
 let vmn = 99
@@ -127,7 +131,7 @@ set s_pr1 = "$&pr"
 alterparam amp = 0.3
 alterparam vcm2 = 0
 reset
-tran 2p 300n 0 5p
+tran 2p 300n 0 10p
 let vd = v(tp) - v(tn)
 let vmx = -99
 let vmn = 99
@@ -171,7 +175,7 @@ set s_pr2 = "$&pr"
 alterparam amp = 0.33
 alterparam vcm2 = 0
 reset
-tran 2p 300n 0 5p
+tran 2p 300n 0 10p
 let vd = v(tp) - v(tn)
 let vmx = -99
 let vmn = 99
@@ -215,7 +219,7 @@ set s_pr3 = "$&pr"
 alterparam amp = 0.3
 alterparam vcm2 = 0.03
 reset
-tran 2p 300n 0 5p
+tran 2p 300n 0 10p
 let vd = v(tp) - v(tn)
 let vmx = -99
 let vmn = 99

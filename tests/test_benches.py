@@ -39,7 +39,7 @@ def deck(name):
 @pytest.mark.parametrize("path", DECKS, ids=lambda p: p.name)
 def test_deck_rules(path):
     text = read_in(path)
-    if path.name in ("fixture.sp", "stress_vectors.sp") or path.name.startswith("settled"):  # read-in fragments
+    if path.name in ("fixture.sp", "stress_vectors.sp", "startup_noise.sp") or path.name.startswith("settled"):  # read-in fragments
         return
     assert re.search(r"^set num_threads=1", text, re.M), "one thread per ngspice run"
     assert not re.search(r"^\s*\.lib\b", text, re.M | re.I), "signoff supplies the models"
@@ -108,10 +108,10 @@ def test_offset_deck_matches_post_script():
     assert tran_stop(deck("offset")) == pytest.approx([meas.OFFSET_TO])
 
 
-@pytest.mark.parametrize("name, after", [("startup", 7e-6), ("startup_core", 2.2e-6)])
+@pytest.mark.parametrize("name, after", [("startup", 5.6e-6), ("startup_core", 2.2e-6)])
 def test_startup_decks_run_past_enable(name, after):
-    """7 us after enable for the settle row (5 us limit and the 2 us band
-    hold), 2.2 us for the core's start-up row (2 us limit)."""
+    """5.6 us after enable for the settle row (a settle of up to 3.6 us with
+    its 2 us band hold), 2.2 us for the core's start-up row (2 us limit)."""
     text = read_in(ROOT / "benches" / f"{name}.sp")
     en = re.search(r"^Ven\s+en_src\s+0\s+PULSE\(0\s+\S+\s+(\S+)", text, re.M).group(1)
     tstop = re.search(r"^\.param\s+tstop=(\S+)", text, re.M).group(1)

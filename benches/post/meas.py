@@ -32,11 +32,11 @@ READOUT_WINDOW = 0.5 * US
 
 # step: 600 -> 200 ohm at STEP_AT, back to 600 ohm at STEP_BACK (a target
 # leaving; figures, no row), run to STEP_END (benches/step.sp). The forward
-# step is judged up to STEP_BACK: 5 us after it, so that a settle time of
-# 3 us (the row's limit) still has its 2 us of band hold inside the record.
+# step is judged up to STEP_BACK, so a settle time of up to 1.5 us has its
+# 2 us of band hold inside the record; a later one gives no figure.
 STEP_AT = 1.0 * US
-STEP_BACK = 6.0 * US
-STEP_END = 7.0 * US
+STEP_BACK = 4.5 * US
+STEP_END = 5.5 * US
 
 # device voltages of the pair and the rectifiers against the kit's rating:
 # the node voltages each start-up and step record holds, and the devices as
