@@ -194,6 +194,12 @@ def write_readout(tree, corner, vdd, amp=None, iout=None):
     return d
 
 
+def stress(t):
+    """The node voltages that meas.py's device-stress figures read, held
+    constant (the datasheet does not read them)."""
+    return {n: 0.5 + 0 * t for n in meas.STRESS_NODES}
+
+
 def write_startup(tree, name, vdd, tau):
     """Logistic growth from 1 mV to 300 mV after an enable at 0.1 us; 30 mV
     is reached tau ln(299/9) after the enable."""
@@ -204,17 +210,17 @@ def write_startup(tree, name, vdd, tau):
     write_rec(d / "startup.txt", {
         "time": t, "ven": vdd * np.clip((t - 0.1 * US) / 1e-9 + 0.5, 0, 1),
         "vd": env * np.sin(2 * np.pi * F0 * t),
-        "idd": 3.5e-3 * env / 0.3 * (1 + 0.05 * np.sin(4 * np.pi * F0 * t))})
+        "idd": 3.5e-3 * env / 0.3 * (1 + 0.05 * np.sin(4 * np.pi * F0 * t)), **stress(t)})
     post(d, "startup", vdd)
     return d
 
 
 def write_step(tree, vdd=1.2):
     d = run_folder(tree, "step", "tt")
-    t = time_axis(7.0 * US)
+    t = time_axis(meas.STEP_END)
     x = np.maximum(t - meas.STEP_AT, 0)
     env = np.where(t < meas.STEP_AT, 0.3, 0.3 * (1 + 0.2 * np.exp(-x / (0.2 * US))))
-    write_rec(d / "step.txt", {"time": t, "vd": env * np.sin(2 * np.pi * F0 * t)})
+    write_rec(d / "step.txt", {"time": t, "vd": env * np.sin(2 * np.pi * F0 * t), **stress(t)})
     post(d, "step", vdd)
     return d
 

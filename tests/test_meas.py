@@ -277,9 +277,12 @@ def test_missing_and_garbled_records_fail(tmp_path, capsys):
 def test_step_script_on_synthetic_record(tmp_path, capsys):
     t = uneven_time(meas.STEP_END, step=60e-12)
     env = envelope_ringing(t, meas.STEP_AT, 0.3, 0.39, 0.15 * US, 0.0)
-    # the step back at STEP_BACK: a 660 mV peak decaying to 300 mV
-    back = t > meas.STEP_BACK
-    env = np.where(back, 0.3 + 0.36 * np.exp(-(t - meas.STEP_BACK) / (0.1 * US)), env)
+    # the step back at STEP_BACK: a swell to about 660 mV within some 20 ns,
+    # decaying to 300 mV
+    x = np.clip(t - meas.STEP_BACK, 0, None)
+    env = np.where(t > meas.STEP_BACK, 0.3 + 0.4 * (1 - np.exp(-x / 5e-9)) * np.exp(-x / (0.1 * US)), env)
+    peak = float(np.max(env[t > meas.STEP_BACK]))
+    assert 0.6 < peak < 0.7
     vd = osc(t, env)
     write_rec(tmp_path / "step.txt", {"time": t, "vd": vd,
                                       **stress_columns(t, vtp=0.9 + vd / 2, vtn=0.9 - vd / 2)})
@@ -289,13 +292,13 @@ def test_step_script_on_synthetic_record(tmp_path, capsys):
     # the forward step is judged before the step back, which does not count
     assert float(out["settle_us"]) == pytest.approx(0.15 * math.log(0.3 / 0.02), abs=0.01)
     assert float(out["vamp_final_mv"]) == pytest.approx(300.0, rel=2e-3)
-    assert float(out["vamp_rev_peak_mv"]) == pytest.approx(660.0, rel=5e-3)
-    assert float(out["overshoot_rev_pct"]) == pytest.approx(120.0, abs=1.0)
+    assert float(out["vamp_rev_peak_mv"]) == pytest.approx(peak * 1e3, rel=5e-3)
+    assert float(out["overshoot_rev_pct"]) == pytest.approx((peak / 0.3 - 1) * 100, abs=1.0)
     # pair: V_GD is the differential swing; V_DS the drain over CS (0.3 V);
     # V_GB the gate over the substrate
-    assert float(out["pair_vgd_max_v"]) == pytest.approx(0.66, rel=5e-3)
-    assert float(out["pair_vds_max_v"]) == pytest.approx(0.9 + 0.33 - 0.3, rel=5e-3)
-    assert float(out["pair_vgb_max_v"]) == pytest.approx(0.9 + 0.33, rel=5e-3)
+    assert float(out["pair_vgd_max_v"]) == pytest.approx(peak, rel=5e-3)
+    assert float(out["pair_vds_max_v"]) == pytest.approx(0.9 + peak / 2 - 0.3, rel=5e-3)
+    assert float(out["pair_vgb_max_v"]) == pytest.approx(0.9 + peak / 2, rel=5e-3)
     assert float(out["rect_vgs_max_v"]) == pytest.approx(0.68 - 0.35, abs=1e-6)
     assert float(out["rect_vds_max_v"]) == pytest.approx(0.68, abs=1e-6)
 

@@ -64,7 +64,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import meas  # noqa: E402  (the benches' timing)
 import spread  # noqa: E402
 from habiq_meas import (MeasureError, crossing_time, cycle_peaks, first_above,  # noqa: E402
-                        load_wrdata, settled_amplitude, settling, window_mean)
+                        load_wrdata, settled_amplitude, window_mean)
 
 US = 1e-6
 CONFIGS = ["signoff/habiq.toml", "signoff/habiq_core.toml"]
@@ -637,7 +637,7 @@ def step_data(tree: Tree, corner: str = "tt") -> StepRun:
         if t[-1] < meas.STEP_END * 0.999:
             raise MeasureError("step run shorter than planned")
         tp, vp = cycle_peaks(t, r["vd"])
-        return tp, vp, settling(tp, vp, meas.STEP_AT, t[-1], band=STEP_BAND)
+        return tp, vp, meas.forward_step(tp, vp, band=STEP_BAND)
     tp, vp, s = _measure(folder, go)
     printed = read_post_log(folder / "post.log")
     _agree(printed, "overshoot_pct", s.overshoot_pct, folder)

@@ -142,14 +142,20 @@ def bench_readout(d: Path, vdd: float) -> None:
     emit("vcm_2f_mv", max(vcm2) * 1e3)
 
 
+def forward_step(tp: np.ndarray, vp: np.ndarray, band: float = 0.02):
+    """Settling of the step to 200 ohm, judged on the cycle peaks up to the
+    step back (STEP_BACK)."""
+    fwd = tp <= STEP_BACK
+    return settling(tp[fwd], vp[fwd], STEP_AT, STEP_BACK, band=band)
+
+
 def bench_step(d: Path, vdd: float) -> None:
     r = load_wrdata(d / "step.txt", ["vd"] + STRESS_NODES)
     t = r["time"]
     if t[-1] < STEP_END * 0.999:
         raise MeasureError("step run shorter than planned")
     tp, vp = cycle_peaks(t, r["vd"])
-    fwd = tp <= STEP_BACK
-    s = settling(tp[fwd], vp[fwd], STEP_AT, STEP_BACK)
+    s = forward_step(tp, vp)
     emit("overshoot_pct", s.overshoot_pct)
     emit("settle_us", s.settle / US)
     emit("vamp_final_mv", s.final * 1e3)
