@@ -17,6 +17,8 @@ Floorplan, bottom to top:
   D MP2 MP1 MPA MSP MPF MNP MNC MCP MCC MPC D (8u/4u fingers), MPB, MPD, MVP;
   n-well tap strip (VDD) on top | MIMs XCB, XCVB, XCVP, XCVN (top plates on
   VSS, bottom plates on the node).
+Ports on the block's left edge (for layout/top.py): the Metal4 tracks of
+EN, ENB, NB, PB, VC, VB, VRP, VRN, VSS and VDD run on to x = X_LE.
 NMOS gates face up (bar on top), PMOS gates face down; sources on the rail
 run along the finger strips to the rail, other sources to a Metal1 bar
 under the device; drains on a Metal2 band over the fingers. Computed from
@@ -240,7 +242,6 @@ box('m2', -1.6, Y_NT + 0.09, X_P + 1.0, Y_NT + 0.91)
 box('nwell', -2.2, YP - 1.1, X_P + 1.6, Y_NT + 1.6)
 stack(-0.9 - RIS / 2, Y_NT + 0.09, -0.9 + RIS / 2, Y_NT + 0.91, 'm2', 'm3', iy=0.1)   # VDD riser (odd column)
 tap('VDD', -0.9, Y_NT + 0.9)
-label('VDD', 'm2', 2.0, Y_NT + 0.15, 6.0, Y_NT + 0.85)
 
 # =====================================================================
 # HBT QA (collector and base on T, emitter on VSS), ptap ring around it
@@ -339,7 +340,6 @@ box('m1', -2.4, RAIL[0] + 0.1, X_Q, RAIL[1] - 0.1)
 for xv in (-1.8, X_N + 1.8):                     # even columns
     stack(xv - RIS / 2, RAIL[0] + 0.1, xv + RIS / 2, RAIL[1] - 0.1, 'm1', 'm3', iy=0.1)
     tap('VSS', xv, RAIL[0] + 0.1)
-label('VSS', 'm1', 2.0, RAIL[0] + 0.2, 6.0, RAIL[1] - 0.2)
 
 # =====================================================================
 # MIMs above the n-well: top plates (TopMetal1) on VSS, bottom plates
@@ -386,7 +386,10 @@ for net, xr, y in m5taps:
 for net in NETS:
     xa, xb = min(xs_net[net]) - 0.5, max(xs_net[net]) + 0.5
     box('m4', xa, track[net], xb, track[net] + TW)
-for net in ('EN', 'ENB', 'NB', 'PB', 'VC', 'VB', 'VRP', 'VRN'):
-    xa = min(xs_net[net]) - 0.5
-    label(net, 'm4', xa, track[net], xa + 0.4, track[net] + TW)
+# ports: the tracks of the port nets run on to the block's left edge
+# (x = X_LE, the TopMetal1 strap's), where the level above wires them
+X_LE = -3.6
+for net in ('EN', 'ENB', 'NB', 'PB', 'VC', 'VB', 'VRP', 'VRN', 'VSS', 'VDD'):
+    box('m4', X_LE, track[net], min(xs_net[net]) - 0.5, track[net] + TW)
+    label(net, 'm4', X_LE, track[net], X_LE + 0.4, track[net] + TW)
 write(sys.argv[1])

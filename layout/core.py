@@ -324,7 +324,6 @@ rb = pcell('rhigh', w=um(RB_W), l=um(RB_L), b='0')
 place(rb, -XR_IN, y_rb, rot=1)            # body from -XR_IN - RB_L to -XR_IN
 place(rb, XR_IN, y_rb + RB_W, rot=3)      # body from XR_IN to XR_IN + RB_L
 head = (y_rb + 0.02, y_rb + RB_W - 0.02)  # the heads' Metal1, rotated
-label('VB', 'm1', -XR_IN - 0.41, head[0], XR_IN + 0.41, head[1])
 x_rbo = XR_IN + RB_L + 0.28               # centre of each outer head
 
 # =====================================================================
@@ -388,8 +387,6 @@ def rect_row(ry, side):
 la_m, lb_m, yo_m = rect_row(ry_m, -1)   # G1 = GP, G2 = GN, OUT = PKM
 ry_r = ry_m + ROW_P
 la_r, lb_r, yo_r = rect_row(ry_r, 1)    # G1 = VRP, G2 = VRN, OUT = PKR
-label('VRP', 'm4', -X_GL - 1.2, la_r, -X_GL, la_r + GLINE_W)
-label('VRN', 'm4', X_GL, lb_r, X_GL + 1.2, lb_r + GLINE_W)
 assert abs(la_m - gl1) < 1e-6
 # resistor outer heads to GP (lower line) and GN (upper line), Metal3
 for sx, yl in ((-1, la_m), (1, lb_m)):
@@ -430,7 +427,6 @@ for row, y in (('a', ya), ('b', yb)):
             box('m1', cx - 0.105, band[0] - 0.05, cx + 0.105, band[1] + 0.05)
             via_fill('v1', cx - 0.095, band[0], cx + 0.095, band[1])
 box('m1', units[0][0], ya + SRC_W + 0.20, units[-1][2], yb - 0.20)
-label('PB', 'm1', -0.6, ya + SRC_W + 0.20, 0.6, yb - 0.20)
 yt_lo, yt_hi = ya - 1.9, yb + SRC_W + 0.9          # n-well taps below and above
 for yt in (yt_lo, yt_hi):
     ntap(-X_S, yt, 2 * X_S, 1.0)
@@ -452,8 +448,6 @@ for net, sx in (('PKM', -1), ('PKR', 1)):
 # PK spines (Metal3): current sources down to their row's OUT bus
 box('m3', -X_PK - 0.6, yo_m[0] - 0.06, -X_PK + 0.6, bands['b']['PKM'][1] + 0.06)
 box('m3', X_PK - 0.6, yo_r[0] - 0.06, X_PK + 0.6, bands['b']['PKR'][1] + 0.06)
-label('PKM', 'm3', -X_PK - 0.6, bands['a']['PKM'][1] + 0.4, -X_PK + 0.6, bands['b']['PKM'][0] - 0.4)
-label('PKR', 'm3', X_PK - 0.6, bands['a']['PKR'][1] + 0.4, X_PK + 0.6, bands['b']['PKR'][0] - 0.4)
 
 # =====================================================================
 # Side columns: coupling caps XCCP (left, PLUS = GP, MINUS = TP) and XCCN
@@ -507,4 +501,30 @@ label('VDD', 'm5', X_E - 5.0, y_bot, X_E, y_vdd1)
 stack(-2.0, y_bot + 0.5, 2.0, y_vdd1 - 0.5, 'm5', 'tm2')
 stack(-2.0, bands['b']['VDD'][0] - 0.06, 2.0, yt_hi + 1.0, 'm2', 'tm2')
 box('tm2', -1.0, y_bot + 0.5, 1.0, yt_hi + 1.0)
+# =====================================================================
+# Ports at the core's edges, where the level above wires them: PKM and
+# PKR up to the top edge (their spines, Metal3); VB (from the resistors'
+# inner heads), VRP (down a step from its line's right end, clear of VRN),
+# VRN (its line) and PB (from its bar's right end) out to the right edge
+# (Metal4, under the replica's hold cap); IOUT, VT, VC, VDD and VSS as above
+# =====================================================================
+y_top = y_top_vss + 0.6                       # the top edge (the hold caps' VSS plates)
+for net, sx in (('PKM', -1), ('PKR', 1)):
+    box('m3', sx * X_PK - 0.6, bands['b'][net][1], sx * X_PK + 0.6, y_top)
+    label(net, 'm3', sx * X_PK - 0.6, y_top - 1.0, sx * X_PK + 0.6, y_top)
+box('m1', -XR_IN - 0.41, head[0], XR_IN + 0.41, head[1])   # the inner heads joined
+stack(-0.6, head[0], 0.6, head[1], 'm1', 'm4')
+box('m4', -0.6, head[0], X_E, head[1])
+label('VB', 'm4', X_E - 1.0, head[0], X_E, head[1])
+y_vrp = la_r - 4.0                            # VRP's step down, under the hold cap
+box('m4', X_R - 0.8, y_vrp, X_R, la_r + GLINE_W)
+box('m4', X_R - 0.8, y_vrp, X_E, y_vrp + GLINE_W)
+label('VRP', 'm4', X_E - 1.0, y_vrp, X_E, y_vrp + GLINE_W)
+box('m4', X_GL + 1.2, lb_r, X_E, lb_r + GLINE_W)
+label('VRN', 'm4', X_E - 1.0, lb_r, X_E, lb_r + GLINE_W)
+x_pb = units[-1][2] - 0.4                     # on the last unit's gate bar of row a
+assert x_pb + 0.4 < X_VDD - 0.6 - 0.3
+stack(x_pb - 0.4, ya + SRC_W + 0.20, x_pb + 0.4, ya + SRC_W + 0.46, 'm1', 'm4', iy=0.03)
+box('m4', x_pb - 0.4, ya + SRC_W + 0.20, X_E, yb - 0.20)
+label('PB', 'm4', X_E - 1.0, ya + SRC_W + 0.20, X_E, yb - 0.20)
 write(sys.argv[1])

@@ -179,3 +179,47 @@ def mim(side, x, y):
 
 def write(path):
     ly.write(path)
+
+
+# ---- helpers of the IP's top level (layout/top.py) and its LEF (layout/lef.py) ----
+
+def pins(layout, cell):
+    """Ports of a cell: {net: (metal, DBox)} from the texts on the pin layers
+    (n/2) of its top cell and the pin shape under each text."""
+    out = {}
+    for m in METALS:
+        li = layout.find_layer(LAYERS[m][0], 2)
+        if li is None:
+            continue
+        shapes = list(cell.shapes(li).each())
+        boxes = [s.dbbox() for s in shapes if not s.is_text()]
+        for s in shapes:
+            if s.is_text():
+                p = db.DPoint(s.dtext.x, s.dtext.y)
+                hit = [b for b in boxes if b.contains(p)]
+                assert hit and s.text_string not in out, (s.text_string, m)
+                out[s.text_string] = (m, hit[0])
+    return out
+
+
+def block(path):
+    """A block's GDS copied into the layout as a cell of its own (with its
+    hierarchy); returns the cell, its bounding box and its ports (pins)."""
+    src = db.Layout()
+    src.read(path)
+    sc = src.top_cell()
+    c = ly.create_cell(sc.name)
+    c.copy_tree(sc)
+    return c, sc.dbbox(), pins(src, sc)
+
+
+def wire(pts, layers, w):
+    """A Manhattan wire of width w through the points, segment k on
+    layers[k]; a via stack (w x w) joins two segments of different metals."""
+    for k, (a, b) in enumerate(zip(pts, pts[1:])):
+        assert a[0] == b[0] or a[1] == b[1], (a, b)
+        box(layers[k], min(a[0], b[0]) - w / 2, min(a[1], b[1]) - w / 2,
+            max(a[0], b[0]) + w / 2, max(a[1], b[1]) + w / 2)
+        if k and layers[k] != layers[k - 1]:
+            lo, hi = sorted((layers[k - 1], layers[k]), key=METALS.index)
+            stack(a[0] - w / 2, a[1] - w / 2, a[0] + w / 2, a[1] + w / 2, lo, hi)

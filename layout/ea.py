@@ -21,6 +21,10 @@ Inputs: INP and INN are two equal full-width Metal4 lines; each half of the
 quad has its gate tap and drain strap at the mirror image of the other
 side's, so the two inputs see the same wiring but for one line pitch (1.8 um
 of Metal3) more on each INN tap.
+Ports on the block's edges (for layout/top.py): INP and INN drop from their
+lines to the bottom edge (Metal5, at -/+ X_DROP), NB (Metal4), ENB (Metal3)
+and VDD (the Metal2 plate) reach the right edge, OUT (Metal5) the left edge,
+VSS is the rail along the bottom edge.
 Layers: Metal2 source/drain bands, Metal3 vertical straps, Metal4 long lines,
 Metal5 the OUT spine and the MIM bottom plates, TopMetal1 the top plates (x).
 """
@@ -121,7 +125,6 @@ for m in (xm7c, xmt, xm7):
     m2band(m.x0, m.x1, bh)
     m.gate_bar('bot')
 box('m1', xm7c.gates[0][0], -0.46, xm7.gates[-1][1], -0.20)
-label('NB', 'm1', -8, -0.46, -4, -0.20)
 for d in (dn1, dn2):                      # dummies: every terminal on VSS
     d.gate_bar('bot')
     box('m1', d.x0, RAIL_Y + 0.5, d.x1, 0.25)
@@ -173,8 +176,6 @@ y_line = {n: y_p2 + 0.78 + 0.8 + k * LINE_P for k, n in enumerate(('INP', 'INN',
 X_IN = xr + hw                            # INP / INN lines' half length
 for n in ('INP', 'INN'):
     box('m4', -X_IN, y_line[n], X_IN, y_line[n] + LINE_W)
-label('INP', 'm4', -X_IN, y_line['INP'], -X_IN + 2, y_line['INP'] + LINE_W)
-label('INN', 'm4', X_IN - 2, y_line['INN'], X_IN, y_line['INN'] + LINE_W)
 # straps of each half at fixed offsets from its centre, mirror images
 # (gate taps at 22, drains at 8, the tail at 0)
 xcl, xcr = xl + hw / 2, xr + hw / 2
@@ -246,7 +247,6 @@ X_NT = min(xm6.x0, -X_M)
 ntap(X_NT, y_nt, X_M - X_NT, 1.0)
 via_fill('v1', X_NT + 0.4, y_nt + 0.15, X_M - 0.4, y_nt + 0.85)
 box('m2', X_NT - 0.6, mh[0] - 0.06, X_M + 0.6, ol[1] + 0.06)
-label('VDD', 'm2', X_M - 3, y_nt, X_M, y_nt + 1.0)
 y_well = y6 + OUT_W / OUT_NG + 1.0        # top of the n-well
 box('nwell', X_NT - 0.6, ym - 0.8, X_M + 0.6, y_well)
 # d1: line up to XM6's gate bar and on to the small devices' d1 line
@@ -336,8 +336,6 @@ stack(x_rz, y_rz + RZ_L + 0.13, x_rz + RZ_W, y_rz + RZ_L + 0.73, 'm1', 'm5')
 for (side, n), (a, b) in spans.items():
     y = (low if side == 'low' else up)[n]
     box('m3', a - 0.3, y, b + 0.3, y + SL_W)
-label('ENB', 'm3', spans[('up', 'ENB')][0] - 0.3, up['ENB'], spans[('up', 'ENB')][0] + 1.0,
-      up['ENB'] + SL_W)
 # NMOS group: ptap strip out to the right side column
 X_PT = max(X_P, -dn1.x0, dn2.x1) + 1.2    # inner edge of the side ptap columns
 x_n0 = x_rz + RZ_W + 2.0
@@ -359,7 +357,6 @@ box('m5', x_rz - 0.5, y_rz + RZ_L + 0.13, x_rz + RZ_W + 0.5, y_x)
 box('m5', x_rz - 0.5, y_x - 2.0, x_rz + RZ_W + 1.5, y_x)
 box('tm1', x_rz - 0.5, y_x - 2.0, x_rz + RZ_W + 1.5, y_mim + 1.0)
 via_fill('tv1', x_rz - 0.5 + 0.42, y_x - 2.0 + 0.42, x_rz + RZ_W + 1.5 - 0.42, y_x - 0.42)
-label('OUT', 'm5', X_OUT - 1.0, 10.0, X_OUT + 1.0, 12.0)
 
 # =====================================================================
 # Substrate ties: the rail below, the strips under and above the pair, the
@@ -374,4 +371,32 @@ for xp, top_y in ((-X_PT - 0.78, y_p2 + 0.78), (X_PT, y_tap + 1.0)):
         ptap(xp, y1 + 0.5, 0.78, y2 - y1 - 1.0)
     box('m1', xp, RAIL_Y + 0.5, xp + 0.78, top_y - 0.3)
 label('VSS', 'm1', X_PT - 6, RAIL_Y + 0.2, X_PT - 2, RAIL_Y + 0.8)
+# =====================================================================
+# Ports at the block's edges, where the level above wires them: INP and
+# INN down to the bottom edge (Metal5, mirror images at -/+ X_DROP), NB
+# and ENB out to the right edge (Metal4, Metal3), VDD (the Metal2 plate)
+# to the right edge, OUT (Metal5) to the left edge; VSS is the rail along
+# the bottom edge (Metal1)
+# =====================================================================
+X_E = X_PT + 0.78                         # the block's side edges
+X_DROP = 33.9                             # INP, INN drops
+for net, sx in (('INP', -1), ('INN', 1)):
+    x, y = sx * X_DROP, y_line[net]
+    assert X_DROP + 0.6 < X_IN
+    via_fill('v4', x - 0.54, y + 0.06, x + 0.54, y + LINE_W - 0.06)
+    box('m5', x - 0.6, RAIL_Y, x + 0.6, y + LINE_W)
+    label(net, 'm5', x - 0.6, RAIL_Y, x + 0.6, RAIL_Y + 1.0)
+nb_bar = (xm7c.gates[0][0], -0.46, xm7.gates[-1][1], -0.20)
+x_nb = nb_bar[2] - 0.4
+assert x_nb - 0.4 > xm7.xc + 15 + 0.5 + 0.3       # clear of the last VSS strap (Metal2)
+bar_tap(x_nb, nb_bar, 'm4', w=0.8)
+box('m4', x_nb - 0.4, -0.66, X_E, 0.0)
+label('NB', 'm4', X_E - 1.0, -0.66, X_E, 0.0)
+x_enb = spans[('up', 'ENB')][1] + 0.3
+box('m3', x_enb, up['ENB'], X_E, up['ENB'] + SL_W)
+label('ENB', 'm3', X_E - 1.0, up['ENB'], X_E, up['ENB'] + SL_W)
+box('m2', X_M + 0.6, mh[0] - 0.06, X_E, ol[1] + 0.06)
+label('VDD', 'm2', X_E - 1.0, mh[0] - 0.06, X_E, ol[1] + 0.06)
+box('m5', -X_E, 10.0, X_OUT - 1.0, 12.0)
+label('OUT', 'm5', -X_E, 10.0, -X_E + 1.0, 12.0)
 write(sys.argv[1])
