@@ -1,16 +1,17 @@
 # Habiq: LC loss-readout oscillator IP on IHP SG13G2.
 # `make sim`  the whole circuit at typical: amplitude and readout current for each shunt
 # `make test` what CI runs: the project's tests, the pending list, the drawn
-#             core and its rule measurements, then the whole sign-off of both
-#             configurations with each bench's wall time
+#             blocks and the whole IP with their rule measurements and the
+#             IP's LEF, then the whole sign-off of every configuration with
+#             each bench's wall time and the summed run time
 SHELL := /bin/bash
 PY ?= python3
 CONFIG := signoff/habiq.toml
 
-.PHONY: sim test pytest signoff pending coil bench clean gds extract layout-png rules crossings trim
+.PHONY: sim test pytest signoff pending coil bench clean gds extract lef layout-png rules crossings trim reverse noise
 
-# signoff builds nothing: the core's layout is built and extracted first (its
-# extracted netlist is what every bench simulates).
+# signoff builds nothing: the blocks' layouts are built and extracted first
+# (their extracted netlists are what every bench simulates).
 sim: extract
 	signoff sim $(CONFIG) readout --corner tt
 
@@ -19,28 +20,42 @@ test: pytest pending signoff
 pytest:
 	$(PY) -m pytest -q tests
 
-# The whole sign-off of each configuration; the last line of each is its
-# verdict (only SIGNOFF PASS is signed off). The two run side by side, so
-# that the core's four start-up runs fill the cores the long runs of
-# habiq.toml leave idle; the core's output is printed after habiq.toml's.
-# The target fails if either ends SIGNOFF FAIL or ERROR, or if a wall time
-# or the readout spread cannot be read.
-signoff: extract rules
-	@rc=0; start=$$(date +%s); rm -f build/signoff_core.rc; \
-	( signoff run signoff/habiq_core.toml > build/signoff_core.log 2>&1; echo $$? > build/signoff_core.rc; \
-	  echo "signoff/habiq_core.toml: $$(( $$(date +%s) - start )) s of wall time" >> build/signoff_core.log ) & \
-	signoff run signoff/habiq.toml || rc=1; \
-	echo "signoff/habiq.toml: $$(( $$(date +%s) - start )) s of wall time"; \
-	wait; cat build/signoff_core.log; \
-	[ "$$(cat build/signoff_core.rc 2>/dev/null)" = 0 ] || rc=1; \
-	$(PY) benches/post/walltimes.py build/signoff/habiq build/signoff/habiq_core || rc=1; \
+# The whole sign-off of every configuration; the last line of each is its
+# verdict (only SIGNOFF PASS is signed off). Two lanes side by side, with no
+# more ngspice runs at once than the machine has cores (so that the summed
+# wall time of the runs is their CPU time): signoff/habiq.toml, the long
+# whole-circuit rows at every corner, takes all cores but one; the drawn
+# blocks' own configurations (core, whole IP, amplifier, bias block) take
+# the last core one after the other. Each configuration's output is printed
+# when the lanes are done. The target fails if any ends SIGNOFF FAIL or
+# ERROR, or if a wall time or the readout spread cannot be read.
+CORES := $(shell nproc)
+LANE_B := 1
+LANE_A := $(shell n=$(CORES); echo $$(( n > 1 ? n - $(LANE_B) : 1 )))
+BLOCK_CONFIGS = habiq_core habiq_top habiq_ea habiq_bias
+signoff: extract rules lef
+	@rc=0; start=$$(date +%s); mkdir -p build; rm -f build/signoff_*.rc build/signoff_*.log; \
+	( for c in $(BLOCK_CONFIGS); do \
+	    signoff run signoff/$$c.toml -j $(LANE_B) > build/signoff_$$c.log 2>&1; echo $$? > build/signoff_$$c.rc; \
+	    echo "signoff/$$c.toml: done $$(( $$(date +%s) - start )) s after the start" >> build/signoff_$$c.log; \
+	  done ) & \
+	signoff run signoff/habiq.toml -j $(LANE_A) || rc=1; \
+	echo "signoff/habiq.toml: $$(( $$(date +%s) - start )) s of wall time on $(LANE_A) cores"; \
+	wait; \
+	for c in $(BLOCK_CONFIGS); do \
+	  cat build/signoff_$$c.log; [ "$$(cat build/signoff_$$c.rc 2>/dev/null)" = 0 ] || rc=1; \
+	done; \
+	echo "sign-off wall time: $$(( $$(date +%s) - start )) s on $(CORES) cores"; \
+	$(PY) benches/post/walltimes.py build/signoff/habiq $(addprefix build/signoff/,$(BLOCK_CONFIGS)) || rc=1; \
 	$(PY) benches/post/spread.py build/signoff/habiq offset iout_ua || rc=1; \
 	exit $$rc
 
-# The kit's latch-up (LU.b) and wide-metal spacing rules measured on the
-# drawn core by the project's own script.
+# The kit's latch-up (LU.b) and wide-metal spacing rules measured on each
+# drawn block and on the whole IP by the project's own script.
 rules: gds
-	$(PY) layout/rules.py build/gds/habiq_core.gds --cell habiq_core
+	@for c in habiq_core habiq_ea habiq_bias habiq; do \
+	  $(PY) layout/rules.py build/gds/$$c.gds --cell $$c || exit 1; \
+	done
 
 pending:
 	@echo "== signoff/pending: open items =="
@@ -48,6 +63,11 @@ pending:
 
 coil:
 	$(PY) model/coil.py
+
+# The start-up bench's seeded noise waveform (benches/startup_noise.sp,
+# generated and committed beside its generator)
+noise:
+	$(PY) benches/noise_pwl.py
 
 # The one-point trim at typical (model/trim.toml, generated and committed):
 # the model bench at tt, then model/trim.py on what it printed. The model
@@ -62,29 +82,48 @@ C ?= tt
 bench: extract
 	signoff sim $(CONFIG) $(B) --corner $(C)
 
-# The drawn core: build/gds/habiq_core.gds from layout/core.py (klayout.db and
-# the kit's PCells). signoff builds nothing, so run this before its drc and lvs.
+# The drawn blocks: build/gds/CELL.gds from layout/core.py, layout/ea.py and
+# layout/bias.py (klayout.db and the kit's PCells, helpers in layout/draw.py),
+# then the whole IP, build/gds/habiq.gds, from layout/top.py, which places
+# the three and wires them. signoff builds nothing, so run this before its
+# drc and lvs.
 KLPY ?= $(or $(PYTHON_EXE),python3)
 KLAYOUT_KIT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+BLOCKS = core:habiq_core ea:habiq_ea bias:habiq_bias top:habiq
 # The kit's PCell library writes preprocessed modules into the temp folder
 # under fixed names, so two builds at once (two faults built side by side)
 # would read each other's half-written files: each build gets its own.
 gds:
 	mkdir -p build/gds
-	tmp=$$(mktemp -d) && KLAYOUT_PATH=$(KLAYOUT_KIT) TMPDIR=$$tmp $(KLPY) layout/core.py build/gds/habiq_core.gds; \
-	rc=$$?; rm -rf "$$tmp"; exit $$rc
+	@for b in $(BLOCKS); do \
+	  tmp=$$(mktemp -d); echo "layout/$${b%%:*}.py -> build/gds/$${b#*:}.gds"; \
+	  KLAYOUT_PATH=$(KLAYOUT_KIT) TMPDIR=$$tmp $(KLPY) layout/$${b%%:*}.py build/gds/$${b#*:}.gds; \
+	  rc=$$?; rm -rf "$$tmp"; [ $$rc = 0 ] || exit $$rc; \
+	done
 
-# The netlist that the benches simulate: Magic's extraction of the GDS (by
-# signoff extract, which also runs the LVS match and fails on a mismatch),
-# each transistor's fingers then merged into one device
-# (layout/merge_fingers.py); the configurations name it as `extracted`.
+# The netlists that the benches simulate: Magic's extraction of each block's
+# GDS and of the whole IP's (by signoff extract, which also runs each LVS
+# match and fails on a mismatch), each transistor's fingers then merged into
+# one device (layout/merge_fingers.py); the configurations name them as
+# `extracted`.
 extract: gds
-	signoff extract layout/extract.toml habiq_core
-	$(PY) layout/merge_fingers.py build/extracted/habiq_core.spice build/extracted/habiq_core.merged.spice
+	signoff extract layout/extract.toml habiq_core habiq_ea habiq_bias
+	signoff extract layout/extract_top.toml habiq
+	@for c in habiq_core habiq_ea habiq_bias habiq; do \
+	  $(PY) layout/merge_fingers.py build/extracted/$$c.spice build/extracted/$$c.merged.spice || exit 1; \
+	done
 
-# A picture of the drawn core, 800 px wide
+# The whole IP's abstract for an integrator, build/lef/habiq.lef, written
+# from its GDS by layout/lef.py (built, not committed); signoff's lef check
+# judges it (signoff/habiq_top.toml).
+lef: gds
+	mkdir -p build/lef
+	KLAYOUT_PATH=$(KLAYOUT_KIT) $(KLPY) layout/lef.py build/gds/habiq.gds build/lef/habiq.lef
+
+# Pictures of the drawn core and of the whole IP, 800 px wide
 layout-png: gds
 	KLAYOUT_PATH=$(KLAYOUT_KIT) $(KLPY) layout/png.py build/gds/habiq_core.gds doc/habiq_core_layout.png 800
+	KLAYOUT_PATH=$(KLAYOUT_KIT) $(KLPY) layout/png.py build/gds/habiq.gds doc/habiq_layout.png 800
 
 # Each block's shortest bench once at the crossings (benches/crossings.toml),
 # outside CI; the results are recorded in doc/crossings.md.
@@ -92,6 +131,17 @@ CROSSINGS := ss_cold_hv,ff_hot_lv,ss_hot_bcs,ff_cold_wcs,sf_hot_lv,fs_cold_lv
 crossings: extract
 	mkdir -p build
 	set -o pipefail; signoff sim benches/crossings.toml detector mirror bias_start readout --corner $(CROSSINGS) 2>&1 | tee build/crossings.log
+
+# A target leaving (the shunt released from 200 to 600 ohm, and from 100 ohm
+# to open) at ramp times from 10 ns to 1 us, outside CI
+# (benches/reverse.toml); the results are recorded in doc/datasheet.md.
+REVERSE_TR := 10n,100n,300n,1u
+reverse: extract
+	mkdir -p build
+	set -o pipefail; signoff sim benches/reverse.toml reverse --corner tt,ff_cold --at tr=$(REVERSE_TR) \
+	  --out build/reverse/in_range 2>&1 | tee build/reverse_in_range.log
+	set -o pipefail; signoff sim benches/reverse.toml reverse --corner tt,ff_cold --at tr=10n,1u \
+	  --at rsh_from=100 --at rsh_to=1e9 --out build/reverse/out_of_range 2>&1 | tee build/reverse_out_of_range.log
 
 # The datasheet's figures (doc/*.png but the layout picture) and its rows
 # (doc/datasheet_rows.md), from the folders that `make signoff` leaves in

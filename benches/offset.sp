@@ -1,11 +1,15 @@
-Habiq offset: readout at 400 ohm for 1.2 us, one mismatch sample a run
+Habiq offset: readout at 400 ohm for 1.0 us, one mismatch sample a run
 * Figures (benches/post/meas.py offset): vamp_mv, the settled amplitude over
 * the last 0.5 us, whose sigma over the samples is the offset row; iout_ua,
 * the readout current over the same window (its sigma/mean over the samples
 * is the readout unit's random error, a figure that no row judges).
 * Run length: the 30 samples of 2026-12-25 (schematic) gave sigma 1.905 mV
 * over 1.5 to 2.0 us and 1.919 mV over 0.7 to 1.2 us, no sample moving by more
-* than 0.16 mV: a tenth of the row's margin is 0.11 mV of sigma.
+* than 0.16 mV: a tenth of the row's margin is 0.11 mV of sigma. The 30
+* samples of 2026-12-26 at tt (every block extracted, bond-wire fixture, 30 ps
+* maximum step, 1.2 us runs) gave 2.275 mV over 0.7 to 1.2 us and 2.303 mV
+* over 0.5 to 1.0 us, no sample moving by more than 0.15 mV: a tenth of the
+* margin is 0.07 mV of sigma, so the runs end at 1.0 us.
 .include $ROOT/cells/habiq_bias.sp
 .include $ROOT/cells/habiq_core.sp
 .include $ROOT/cells/habiq_ea.sp
@@ -20,7 +24,7 @@ xdut vdd 0 en tp tn iout habiq
 .control
 set num_threads=1
 save v(tp) v(tn) i(vload)
-tran 10p 1.2u 0 30p
+tran 10p 1.0u 0 30p
 let vd = v(tp) - v(tn)
 let iout = -i(vload)
 set wr_singlescale

@@ -58,9 +58,9 @@ STAB_TONES = [1.0e6, 2.0e6, 3.0e6, 4.0e6, 5.0e6, 7.0e6, 10.0e6, 14.0e6, 20.0e6]
 STAB_FROM = 1.5 * US
 STAB_TO = 2.5 * US
 
-# offset: amplitude judged over the last 0.5 us of a 1.2 us run (benches/offset.sp)
-OFFSET_FROM = 0.7 * US
-OFFSET_TO = 1.2 * US
+# offset: amplitude judged over the last 0.5 us of a 1.0 us run (benches/offset.sp)
+OFFSET_FROM = 0.5 * US
+OFFSET_TO = 1.0 * US
 
 
 def emit(name: str, value: float) -> None:
