@@ -21,17 +21,22 @@ pytest:
 	$(PY) -m pytest -q tests
 
 # The whole sign-off of every configuration; the last line of each is its
-# verdict (only SIGNOFF PASS is signed off). Two lanes side by side, with no
-# more ngspice runs at once than the machine has cores (so that the summed
-# wall time of the runs is their CPU time): signoff/habiq.toml, the long
-# whole-circuit rows at every corner, takes all cores but one; the drawn
-# blocks' own configurations (core, whole IP, amplifier, bias block) take
-# the last core one after the other. Each configuration's output is printed
-# when the lanes are done. The target fails if any ends SIGNOFF FAIL or
-# ERROR, or if a wall time or the readout spread cannot be read.
+# verdict (only SIGNOFF PASS is signed off). Two lanes side by side:
+# signoff/habiq.toml, the long whole-circuit rows at every corner and then
+# its two circuit faults, takes as many runs at once as the machine has
+# cores (each fault reruns its bench with half of them); the drawn blocks'
+# own configurations (core, whole IP, amplifier, bias block) take one more,
+# one after the other, for about the first half of the run. So while they
+# run, one simulation more than there are cores shares the machine, and
+# each run's wall time then overstates its CPU time by up to an eighth on
+# 8 cores (run J, with one core left to them instead, took 7351 s: the
+# faults' reruns at 3 runs at once made a long tail). Each configuration's
+# output is printed when the lanes are done. The target fails if any ends
+# SIGNOFF FAIL or ERROR, or if a wall time or the readout spread cannot be
+# read.
 CORES := $(shell nproc)
 LANE_B := 1
-LANE_A := $(shell n=$(CORES); echo $$(( n > 1 ? n - $(LANE_B) : 1 )))
+LANE_A := $(CORES)
 BLOCK_CONFIGS = habiq_core habiq_top habiq_ea habiq_bias
 signoff: extract rules lef
 	@rc=0; start=$$(date +%s); mkdir -p build; rm -f build/signoff_*.rc build/signoff_*.log; \

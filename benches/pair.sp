@@ -11,6 +11,10 @@ Habiq pair: the core's conductance and susceptance at a held amplitude, against 
 * rectifiers and the pair's own output conductance take. B = Im Y is the core's
 * capacitance times w. I_T is the mean of i(Vp) + i(Vn) (the rectifiers are
 * AC-coupled: no mean current).
+* Each transient at a 10 ps maximum step (67 points a cycle): against 5 ps,
+* the model bench at tt read DF 1.1237 against 1.1242, its gain 134.53
+* against 134.47 uA/mS and gain_err_pct 0.12 against 0.08 (every block
+* extracted, 2026-12-26), with the pair runs in half the time.
 * Three tail currents: a .dc sweep of VT with the tank at rest finds the VT for
 * I_T = 1.2, 2.3 and 3.6 mA (the 600 ohm point lies above the first, the
 * 200 ohm point below the last at every corner); each is then run in transient.
@@ -74,7 +78,7 @@ foreach vtv $s_vt1 $s_vt2 $s_vt3
   alterparam vio = 0.6
   alterparam rl = 100
   reset
-  tran 5p $&tend 0 5p
+  tran 5p $&tend 0 10p
   let w = 2*pi*f0c
   let idf = (i(vp) - i(vn))/2
   let pin = idf*sin(w*time)
@@ -124,7 +128,7 @@ foreach vtv $s_vt1 $s_vt2 $s_vt3
   alterparam vio = $s_cs
   alterparam rl = 1m
   reset
-  tran 5p $&tend2 0 5p
+  tran 5p $&tend2 0 10p
   let itt = i(vp) + i(vn)
   let iot = -i(vload)
   let yit = -99

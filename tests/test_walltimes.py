@@ -44,11 +44,16 @@ def test_command_bench_records(tmp_path):
 
 def test_fault_reruns_and_the_total(tmp_path, capsys):
     make_run(tmp_path, "readout", "tt", 1000, 1500)
-    d = tmp_path / "faults" / "mirror_units" / "spec" / "model" / "ss_hot"
+    f = tmp_path / "faults" / "mirror_units"
+    d = f / "run" / "spec" / "model" / "ss_hot"
     d.mkdir(parents=True)
     for name, t in (("command.log.cmd", 2000), ("command.log", 2300)):
         (d / name).write_text("x\n")
         os.utime(d / name, (t, t))
+    # the fault's own log of the whole rerun: not a simulation, not counted
+    for name, t in (("run.log.cmd", 1990), ("run.log", 2310)):
+        (f / name).write_text("x\n")
+        os.utime(f / name, (t, t))
     assert walltimes.fault_times(tmp_path) == {"mirror_units/model": [300]}
     assert walltimes.main([str(tmp_path)]) == 0
     out = capsys.readouterr().out

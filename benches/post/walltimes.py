@@ -7,7 +7,7 @@ RUN_DIR/spec/BENCH/RUN holds run.log.cmd, written as the run starts, and
 run.log, written to its end (post.log, where there is a post script, after
 that); a command bench's folder holds command.log.cmd and command.log
 instead. A planted fault reruns its benches in a copy, and their run folders
-lie under RUN_DIR/faults/FAULT/. A run's wall time is the last of the end
+lie under RUN_DIR/faults/FAULT/run/spec/. A run's wall time is the last of the end
 files' modification times less the start file's. Prints one line a bench
 (the faults' reruns apart, under the fault's name): the runs, their summed
 and longest wall time; then the summed wall time of every run of every
@@ -44,16 +44,18 @@ def bench_times(run_dir: Path) -> dict[str, list[float]]:
 
 
 def fault_times(run_dir: Path) -> dict[str, list[float]]:
-    """The faults' reruns: 'FAULT/BENCH' -> wall times of its run folders."""
+    """The faults' reruns: 'FAULT/BENCH' -> wall times of its run folders,
+    RUN_DIR/faults/FAULT/run/spec/BENCH/RUN. The fault's own folder holds
+    the log of the whole rerun (run.log.cmd, run.log), which is not a
+    simulation and is not counted."""
     out: dict[str, list[float]] = {}
     faults = run_dir / "faults"
-    for start in sorted(faults.rglob("*.cmd")) if faults.is_dir() else []:
-        if start.name not in ("run.log.cmd", "command.log.cmd"):
-            continue
-        run = start.parent
-        parts = run.relative_to(faults).parts
-        key = f"{parts[0]}/{run.parent.name}"
-        out.setdefault(key, []).append(run_seconds(run))
+    for fault in sorted(p for p in faults.iterdir() if p.is_dir()) if faults.is_dir() else []:
+        spec = fault / "run" / "spec"
+        for bench in sorted(p for p in spec.iterdir() if p.is_dir()) if spec.is_dir() else []:
+            runs = [r for r in sorted(bench.iterdir()) if r.is_dir()]
+            if runs:
+                out[f"{fault.name}/{bench.name}"] = [run_seconds(r) for r in runs]
     return out
 
 

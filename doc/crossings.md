@@ -1,5 +1,12 @@
 # Crossings
 
+Not rerun on the hard IP: run E below was made before the error amplifier
+and the bias block were drawn, with their schematics and estimated wire
+loads, and before the IP's own decoupling and the bond-wire fixture.
+benches/crossings.toml now names all three blocks' extracted netlists, so
+`make crossings` would run the current circuit; the W2 offset corners
+(ff_hot_lv, sf_hot_lv, ss_hot_bcs) are the next stage's.
+
 Each block's shortest bench run once at the crossings that the
 specification's ranges allow beyond the four sign-off corners, outside CI
 (`make crossings`, configuration benches/crossings.toml), on the extracted
