@@ -2,8 +2,10 @@ Habiq design review
 ===================
 
 The findings of the design reviews and how each is answered: R1 to R15 from
-the two readings of the plan, S1 from the review of the stability bench, and
-V1 to V5 from the review of the first whole circuit. Each line gives the
+the two readings of the plan, S1 from the review of the stability bench, V1
+to V5 from the review of the first whole circuit, and W1 to W7 from the
+review of the drawn core, the model and the datasheet (W1, W2 and W4 are the
+next stage's, and stand open here). Each line gives the
 failing case, its severity, the fix (or the reason for none) and the test or
 run that covers it, with its result. Severity: *high* where a row of the
 specification fails or could fail unseen, *medium* where a margin, a cost or
@@ -15,8 +17,11 @@ bias block and amplifier as schematics), and run F the same on a later
 commit, with the same figures; run H is .ci/run on a clean clone with the
 model, its bench and its fault in (the figures of run A's rows unchanged);
 runs C, D and E are `signoff sim` runs of single benches made while
-designing. Figures say whether they come from the schematic, the extracted
-core or the model.
+designing. Run J is .ci/run on a clean clone of the hard IP (every block
+drawn and extracted, the whole IP drawn, the bond-wire fixture); runs K, L
+and M are `signoff sim` runs of single benches on that circuit (README.md
+lists them). Figures say whether they come from the schematic, the extracted
+core, every block extracted, or the model.
 
 .. list-table::
    :header-rows: 1
@@ -234,3 +239,110 @@ core or the model.
        aimed at: the readout's segments need their 1.5 us
        (the 200 ohm segment leaves the 0.5 % band only 0.83 us after its
        step)
+   * - W1 trim error quoted in IOUT, not in the conductance read
+     - run H's ss_cold readings are -2.96 to -3.44 % of shunt conductance
+       where trim_err_pct says 2.41 %; the readout unit's random error is
+       1.35 to 1.9 % of shunt conductance at one sigma
+     - medium
+     - open: the next stage (the trim as a per-part calibration,
+       trim_err_pct in % of shunt conductance, a mismatch-trim run)
+     - none yet; the stretch row trim is still judged in % of IOUT (run J)
+   * - W2 offset shown at typical only, the hot corner over the V3 test
+     - 30 samples at ss_hot: sigma 2.575 mV (run D), one-sided 90 % bound
+       3.12 mV, over the 3 mV limit; det_gain lower still at ff_hot_lv,
+       sf_hot_lv and ss_hot_bcs
+     - high
+     - open: the next stage (sigma at most 2.4 mV at ss_hot and ff_hot_lv
+       by design, recorded with 30 samples)
+     - none yet; the offset row at tt: 2.30 mV (run J, every block
+       extracted)
+   * - W3 no package and no decoupling on the supply
+     - VDD fed from an ideal source through 0.5 ohm; behind a 1 nH bond
+       wire with no on-chip decoupling the centre tap's 2f0 current swells
+       the common mode and reaches the amplifier and bias block: at tt the
+       readout bench read 289.7 to 292.0 mV (301.3 to 301.8 before) and a
+       2f0 common mode of 16.9 mV (7.0 before) (run O, every block
+       extracted, no decoupling)
+     - high
+     - the fixture feeds VDD through 1 nH in series with 0.2 ohm in every
+       whole-circuit bench; habiq_core carries the IP's decoupling, Ca
+       19.8 pF of thin-oxide MOS directly and Cb 39.5 pF through Rb
+       3.97 ohm of rsil (kit models): the package resonance damped near
+       0.70 GHz (10.6 ohm peak, Q about 2.5, below f0/2), 2.19 ohm at 2f0,
+       13 times below the coil's 29 ohm common-mode impedance; gate leakage
+       2.1 to 5.5 uA at 1.32 V over temperature. The datasheet states what
+       the IP needs outside it
+     - readout at tt with the decoupling: 300.8 to 301.2 mV, 2f0 common
+       mode 5.85 mV (run O); every whole-circuit row with the bond-wire
+       fixture at every corner (run J)
+   * - W4 the model agreement leans towards the model
+     - the model bench starts its whole-circuit runs at the model's own VT
+       and judges them on the loop's slow tail: against the readout bench
+       the agreement is 0.37 to 0.93 %, not 0.09 to 0.46 %
+     - medium
+     - open: the next stage (start from a state the model does not set,
+       refuse a reading unsettled to 0.1 %)
+     - none yet; model_agreement as before (run J)
+   * - W5 tail source bus tied to VSS under the readout unit only
+     - the four tail units' currents ran along the Metal2 bus to one strap
+       at x = 0 under the readout unit: their sources 0.11 to 0.24 mV above
+       its own, a readout 0.1 to 0.2 % high, growing with G; the comment
+       claimed the opposite
+     - low
+     - every unit (T1, T2, O, T3, T4) strapped from the bus to a Metal5 VSS
+       plane by its own two equal via stacks (3 via levels, 84 vias, about
+       0.32 ohm each, the same for every unit, so its drop is common); the
+       comments say so. By hand (Metal2 to 5 0.088 ohm/sq typical, 0.103
+       high): the plane's drop across the array, nearly linear, cancels
+       about the centre; the residual V_O - mean(V_T) is at most
+       (5/4)·I_u·(R□/H)·d = 0.047 mV (0.055 mV at high sheet resistance;
+       I_u 0.85 mA, plane height H 17.7 um, unit pitch d 8.84 um), and a
+       1-D ladder of bus, plane and stacks gives -0.009 mV (0.01 % of the
+       readout) where the old layout gives 0.138 to 0.234 mV
+     - the layout (layout/core.py) and the hand estimate above; DRC zero,
+       LVS matched (run J)
+   * - W6 a target leaving overshoots far past the regulated amplitude
+     - 200 to 600 ohm in 10 ns: 668 mV at tt and 661 mV at ff_cold, v(TP)
+       1.50 and 1.62 V; 100 ohm to open 1.71 V, v(TP) 2.0 to 2.1 V
+     - medium
+     - the step bench steps back to 600 ohm at 4.5 us and prints the peak
+       and the largest gate-source, drain-source, gate-drain and gate-bulk
+       voltages of the pair and the rectifiers (the start-up bench too);
+       the reverse sweep (`make reverse`, benches/reverse.toml) gives the
+       rate the loop follows: a fall of 3.33 mS in 10 ns, 100 ns, 300 ns
+       and 1 us overshoots 121, 52, 21.6 and 7.3 % at tt and 115, 33, 13.0
+       and 4.1 % at ff_cold, so falls up to about 11 mS/us stay within
+       25 % (rises at any rate: the forward step overshoots at most
+       0.20 %). Largest device voltage at the 10 ns fall: the pair's gate
+       over the substrate, 1.63 V at ff_cold (1.51 V at tt), under the
+       kit's 1.65 V
+       (process specification, sections 2.1 and 2.2: V_GS at most 1.65 V at
+       125 C; BV_DSS at least 2.0 V); a target moving mechanically changes
+       the conductance far slower (about 0.3 mS/us for 3.3 mS in 10 us), so
+       no device is overstressed at a realistic rate and no amplitude limit
+       was added
+     - run P (reverse sweep at tt and ff_cold, every block extracted); the
+       step bench's reverse figures at every corner (run J): 654 to 667 mV
+       (115 to 125 % over the regulated amplitude), the pair's gate over
+       the substrate at most 1.63 V (ff_cold), its drain-source voltage at
+       most 0.75 V, the rectifiers' terminals at most 0.88 V apart
+   * - W7 CI over its 30-minute aim and over 12,000 s of runs
+     - CI 3370 s on 8 cores, about 23,000 core-seconds: on 2 cores it would
+       not land
+     - high
+     - cuts, each shown to move no figure by a tenth of its margin: a cycle
+       peak fitted over every sample of the cycle frees the maximum step
+       from 20 to 30 ps (12 % a run; run K); the start-up noise ends 2.25 us
+       after enable (18 % a start-up run; run N); run lengths to what each
+       row can pass (start-up 5.6 us, the core's start-up 2.2 us, step
+       5.5 us, offset 1.0 us: runs M and J), the detector at 10 ps (57 % a
+       detector run; run Q); dummies on one net left out of the extracted
+       netlists; the two lanes of the sign-off never run more simulations
+       than cores. A shorter stability window was refused (run L)
+     - run J: 7351 s of wall time (over even CI's hard 120 minutes) and
+       43,674 s of summed run time on 8 cores: **unmet**; this machine
+       simulates about 2.2 times slower than the one that recorded run H.
+       After run J, not run through a whole CI: all cores to habiq.toml so
+       that its faults rerun in one wave, the model bench's pair runs at
+       10 ps (expected about 100 minutes). Open in signoff/pending (ci_time,
+       ci_two_cores); each bench's time in README.md

@@ -8,22 +8,26 @@ senses the tank, so the detector's offset and drift cancel), and its output
 current is proportional to the tank's parallel conductance: a target near the
 coil reads as added loss across shunts of 200 to 600 ohm.
 
-Every block is built on transistors of the kit (sg13_lv MOS, npn13G2,
-cap_cmim, rppd, rhigh). The core (pair, tail array with the readout unit,
-tank and coupling MIMs, both rectifiers) is drawn by layout/core.py, passes
-the kit's DRC and the LVS match, and every bench simulates its extracted
-netlist; the bias block and the error amplifier are schematics with estimated
-wire loads. A Python model (model/habiq.py) predicts the readout line at each
-corner from block runs of the same netlists and is compared with the whole
-circuit (row model_agreement); the one-point trim it gives holds at every
-corner (stretch row trim). The datasheet is doc/datasheet.md.
+Habiq is a hard IP: every block is built on transistors of the kit (sg13_lv
+MOS, npn13G2, cap_cmim, rppd, rsil, rhigh) and drawn from the kit's PCells by
+a short klayout.db script (the core by layout/core.py, the error amplifier
+by layout/ea.py, the bias block by layout/bias.py), and layout/top.py places
+and wires the three into the whole IP, which carries its own supply
+decoupling. Each drawn block and the whole IP pass the kit's DRC and the LVS
+match; every whole-circuit row is judged with all three blocks extracted
+(Magic, capacitance), and the main function at typical also on the whole
+IP's extraction, wiring between the blocks included. A Python model
+(model/habiq.py) predicts the readout line at each corner from block runs of
+the same netlists and is compared with the whole circuit (row
+model_agreement); the one-point trim it gives is judged at every corner
+(stretch row trim). The datasheet is doc/datasheet.md.
 
 ## Block diagram
 
 ```
-   VDD ──────────────┬─────────── coil centre tap (bench)
+   supply ── bond wire 1 nH, 0.2 ohm (bench) ── VDD ──┬── coil centre tap (bench)
         coil ladder, halves coupled (bench, outside the IP; coil/coil_ladder.sp)
-   TP ───────────────┴─────────── TN         shunt conductance across TP-TN (bench)
+   TP ───────────────────────────────────────────────┴── TN   shunt across TP-TN (bench)
    │  habiq_core (drawn: layout/core.py)  │
    ├── cap_cmim tank ─────────────────────┤
    ├── M1 ╳ M2 cross-coupled pair 240u/0.13u
@@ -32,173 +36,240 @@ corner (stretch row trim). The datasheet is doc/datasheet.md.
    ├─Cc── main rectifier habiq_rect (PMOS valley detector, gates at VB) ── PKM
    └─Cc──┘
           replica habiq_rect, gates at VRN = VB - Vr/2, VRP = VB + Vr/2 ── PKR
-   habiq_bias: NB, PB, VC, VB, VRP, VRN, ENB  (EN in)
-   habiq_ea (two-stage Miller): INP = PKM, INN = PKR → VT
+          VDD decoupling: Ca 19.8 pF, Cb 39.5 pF through Rb 3.97 ohm (MOS caps, rsil)
+   habiq_bias (drawn: layout/bias.py): NB, PB, VC, VB, VRP, VRN, ENB  (EN in)
+   habiq_ea (drawn: layout/ea.py, two-stage Miller): INP = PKM, INN = PKR → VT
+   habiq (drawn: layout/top.py): the three placed and wired; pins VDD VSS EN TP TN IOUT
 ```
 
 | file | block |
 |---|---|
-| cells/habiq_core.sp | the drawn core: pair, tail array of five stacks (four tail units and the readout unit habiq_mirror), MIM tank, coupling caps with rhigh gate bias, habiq_rect twice (main and replica: rfmode=1 PMOS 240u/0.2u, bulk to source, 25 uA into 2.5 pF) |
+| cells/habiq_core.sp | the drawn core: pair, tail array of five stacks (four tail units and the readout unit habiq_mirror), MIM tank, coupling caps with rhigh gate bias, habiq_rect twice (main and replica: rfmode=1 PMOS 240u/0.2u, bulk to source, 25 uA into 2.5 pF), the IP's VDD decoupling |
 | cells/habiq_ea.sp | two-stage Miller error amplifier, NMOS input, OUT held at VSS while ENB is high, a start-up kick that lifts VT at enable |
 | cells/habiq_bias.sp | self-biased reference with a DC start-up path, EN inverter, NB/PB/VC, rppd string from an npn V_BE for VB, VRP, VRN (Vr net CTAT) |
 | cells/habiq.sp | the top: VDD VSS EN TP TN IOUT |
-| layout/core.py | habiq_core drawn from the kit's PCells with klayout.db (`make gds`) |
-| layout/merge_fingers.py | the simulated core netlist: Magic's extraction with each transistor's fingers merged (`make extract`) |
-| layout/rules.py | the kit's LU.b and wide-metal spacing rules measured on the GDS (`make rules`) |
+| layout/draw.py | the drawing helpers that the four layout scripts share (boxes, via stacks, placing a PCell by its Activ, labels, reading a block's ports) |
+| layout/core.py, layout/ea.py, layout/bias.py | each block drawn from the kit's PCells with klayout.db (`make gds`) |
+| layout/top.py | the whole IP: the three blocks placed and wired with straight shapes computed from their port labels (`make gds`) |
+| layout/lef.py | the whole IP's LEF abstract, written from its GDS (`make lef`; built, not committed) |
+| layout/merge_fingers.py | the simulated netlists: Magic's extraction (layout/extract.toml, layout/extract_top.toml) with each transistor's fingers merged and one-net dummies left out (`make extract`) |
+| layout/rules.py | the kit's LU.b and wide-metal spacing rules measured on each GDS (`make rules`) |
 | coil/coil_ladder.sp | the coil, generated by model/coil.py (do not edit) |
 | model/q.py | the coil's Q figures (Q_conv, Q_BW, Q_PS, Q(theta)) from a pi model: `python3 model/q.py L=15.2n Rs=28 Cp1=0.26p Cp2=0.26p Rsub1=104 Rsub2=120 f=0.5g,1g,1.5g,2g` |
 | model/habiq.py | the oscillator model: I_OUT = m·2·A·G/DF from block runs at the corner |
 | model/bench.py, model/blockrun.py | the model bench (bench `model` of signoff/habiq.toml): the block runs, the prediction, the whole circuit at the four shunts, gain_err_pct and trim_err_pct |
 | model/trim.toml | the one-point trim at typical, generated by model/trim.py (`make trim`) |
-| benches/*.sp | ngspice decks (benches/pair.sp, coil_ac.sp, noise.sp and whole.sp are the model bench's runs); benches/post/ the measurement scripts and the datasheet generator (datasheet.py, `make datasheet`); benches/crossings.toml the crossings (`make crossings`) |
+| benches/*.sp | ngspice decks (benches/pair.sp, coil_ac.sp, noise.sp and whole.sp are the model bench's runs; ea_loop.sp the amplifier's own loop; reverse.sp a target leaving); benches/startup_noise.sp, the start-up noise, generated by benches/noise_pwl.py (`make noise`); benches/post/ the measurement scripts and the datasheet generator (datasheet.py, `make datasheet`); benches/crossings.toml the crossings (`make crossings`), benches/reverse.toml the reverse-rate sweep (`make reverse`) |
 
-![habiq_core layout](doc/habiq_core_layout.png)
+## Layout
 
-(doc/habiq_core_layout.png, drawn by layout/png.py from the GDS that
-`make gds` builds: 163.6 x 94.4 um.)
+![the whole IP](doc/habiq_layout.png)
+
+The whole IP (doc/habiq_layout.png, drawn by layout/png.py from the GDS that
+`make gds` builds): **331.3 x 344.8 um** (114,260 um²). The core sits at
+the bottom with its decoupling array along the bottom edge, the error
+amplifier above it and the bias block, turned a quarter, to the right, with
+the supply trunks (TopMetal1) between them. PKM and PKR leave the core's top
+edge as mirror images with a VSS shield line on each side and a Metal4 strip
+below; VRP, VRN and VB run shielded from the bias block to the core's right
+edge (their first 8 to 12.5 um out of the bias block's 1.1 um track pitch
+are not shielded). The blocks alone: habiq_core 163.6 x 150.4 um (24,599
+um²), habiq_ea 158.9 x 132.8 um (21,094 um²), habiq_bias 312.8 x 116.9 um
+(36,562 um²); the core's own picture is doc/habiq_core_layout.png.
+
+Pin map for an integrator (every pin on the bottom edge; x from the IP's
+lower left corner, the LEF's origin; `make lef` writes build/lef/habiq.lef,
+which signoff's lef check judges):
+
+| pin | metal | x, um | shape | use |
+|---|---|---|---|---|
+| TP | TopMetal2 | 50.2 to 70.2 | 20 x 20 um pad on a 10 um line | the coil's end (the tank capacitors, pair and main rectifier are inside) |
+| IOUT | Metal4 | 85.3 to 86.9 | 1.6 um wide | the readout current, sunk; hold the pin near 0.6 V (a virtual-ground input) |
+| TN | TopMetal2 | 102.0 to 122.0 | 20 x 20 um pad on a 10 um line | the coil's other end, mirrored about x = 86.1 |
+| VSS | TopMetal1 | 170.9 to 182.9 | 12 um trunk | ground |
+| VDD | TopMetal1 | 185.9 to 197.9 | 12 um trunk | 1.08 to 1.32 V; the coil's centre tap returns to this node |
+| EN | Metal4 | 296.8 to 297.4 | 0.6 um wide | static CMOS level, high runs the oscillator |
+
+Outside the IP: the coil from TP to TN with its centre tap on VDD as close
+to the VDD pin as the coil allows, and VDD brought in through at most a
+1 nH bond wire (the benches' fixture); the IP's own decoupling (59 pF, the
+package resonance damped near 0.7 GHz) carries the coil's 2f0 common-mode
+current, so no further capacitor is needed for the function.
 
 ## Results
 
-Every figure below comes from the whole circuit with the core's extracted
-netlist (capacitance, Magic) and the bias block and error amplifier as
-schematics with estimated wire loads, unless a line says otherwise; signoff
-labels such rows "met on the schematic" because two blocks of the deck are
-not drawn. Each row's figure is the worst over its corners and shunts. The
-runs, of 2026-12-25 (run H ended just after midnight):
+Every figure below comes from the whole circuit with **every block
+extracted** (habiq_core, habiq_ea and habiq_bias: Magic, capacitance, fingers
+merged) and the bond-wire fixture (VDD through 1 nH and 0.2 ohm), unless a
+line says otherwise. Each row's figure is the worst over its corners and
+shunts. The runs, of 2026-12-26:
 
-- **run H**: `bash .ci/run` on a clean clone of commit 5bb70c5 with an empty
-  HOME, nothing else running: exit 0 in 2847 s on 8 cores; 222 tests pass,
-  the rules pass, `signoff run signoff/habiq.toml` ends SIGNOFF PASS (16 of
-  16 rows met, the project's replica_calibration counted, the stretch row
-  trim met too; the replica-leg and mirror-units faults caught) and `signoff
-  run signoff/habiq_core.toml` ends SIGNOFF PASS (DRC zero, LVS matched,
-  start-up of the extracted core at every corner, the pair-finger fault
-  caught). Every figure of the rows that run A judged is equal to run A's.
-- **run I**: the same on commit f0ac86d (run H's circuits, benches and
-  tests, with the datasheet and documents added): exit 0 in 2955 s, both
-  configurations SIGNOFF PASS, every fault caught, spec/values.csv of both
-  configurations equal to run H's. Later commits change documents only.
-- **run G**: the same on commit eede92e, the model's first sign-off: every
-  row met (the same figures as run H but the model bench's, which ran 0.6 us
-  whole-circuit runs: gain_err_pct 0.10 to 0.50 %, trim_err_pct at most
-  2.44 %), but SIGNOFF FAIL: the replica-leg fault's build broke in the
-  kit's PCell loader while the mirror-units fault built beside it, and the
-  wall-time script could not read a command bench (doc/failures.md, both
-  fixed).
-- **run A**: `bash .ci/run` on a clean clone of commit 19c73dc, before the
-  model: 2835 s, signoff/habiq.toml SIGNOFF OPEN (15 of 16, model_agreement
-  not built), signoff/habiq_core.toml SIGNOFF PASS; another sign-off shared
-  the machine for about 30 minutes.
-- **run F**: the same on commit 1829913, nothing else running: 2369 s,
-  every figure equal to run A's.
-- **run C**: `signoff sim signoff/habiq.toml offset --samples 30` at tt with
-  the core's schematic (no extraction yet), 2 us runs: sigma 1.905 mV; the
-  same records over 0.7 to 1.2 us give 1.919 mV (the offset runs' length
-  since).
-- **run D**: `signoff sim signoff/habiq.toml offset --corner ss_hot --samples
-  30`, extracted core: the corner of lowest detector gain (det_gain 0.385,
-  against 0.395 at tt, run A).
-- **run E**: the crossings, `make crossings` (doc/crossings.md).
+- **run J**: `bash .ci/run` on a clean clone of commit 906200d with an empty
+  HOME, 8 cores: exit 0 in 7351 s (over CI's hard 120 minutes; see the cost
+  below); 239 tests pass, the rules pass for the four layouts, the LEF is
+  written, and every configuration ends SIGNOFF PASS: signoff/habiq.toml (16
+  of 16 rows met with every block extracted, the project's
+  replica_calibration counted, the stretch row trim met too; the replica-leg
+  and mirror-units faults caught), signoff/habiq_core.toml (DRC zero, LVS
+  matched, the core's start-up at every corner, the pair-finger fault
+  caught), signoff/habiq_ea.toml (DRC, LVS, ea_loop_pm at every corner),
+  signoff/habiq_bias.toml (DRC, LVS, bias_startup_extracted at every corner)
+  and signoff/habiq_top.toml (DRC, LVS and the LEF of the whole IP, the
+  readout at tt on its extraction). After the block configurations were
+  done (3075 s), the reverse sweep of run P used the eighth core, which
+  lane A left idle.
+- **run K**: `signoff sim signoff/habiq.toml readout --corner tt` at a 20,
+  30 and 40 ps maximum step, on the circuit of run H (extracted core, the
+  other blocks as schematics): the cycle-peak measure and the step (doc/failures.md).
+- **run L**: `signoff sim ... stab --corner ss_hot,ff_cold` (both shunts) with
+  tones at multiples of 2 MHz over 2.5 us, the circuit of run H: the
+  stability window (refused, doc/failures.md).
+- **run M**: `signoff sim signoff/habiq.toml offset --samples 30` at tt, 1.2 us
+  runs, every block extracted: sigma 2.275 mV over 0.7 to 1.2 us and 2.303 mV
+  over 0.5 to 1.0 us (the offset runs' length since).
+- **run N**: the start-up at tt, 200 ohm, with trrandom noise and with the
+  seeded PWL noise (every block extracted).
+- **run O**: the readout at tt with the bond-wire fixture, every block
+  extracted, without and with the IP's decoupling (W3).
+- **run P**: `make reverse` at tt, every block extracted (a target leaving).
+- **run Q**: the detector at tt with a 5 and a 10 ps maximum step, the
+  extracted core.
+- **run R**: `signoff sim signoff/habiq.toml model --corner tt,ss_cold` with
+  the pair runs at a 10 ps maximum step, every block extracted, after run J.
+- Runs A to I are the previous stages' (the core alone extracted, the other
+  blocks schematics with estimated wire loads); doc/design_review.rst and
+  doc/failures.md still cite them where a finding was answered then.
 
 | row | figure | limit | margin | where | netlist | run |
 |---|---|---|---|---|---|---|
-| startup_time | 1.030 us | at most 2 us | 48 % | ss_hot, 200 ohm | extracted core | A, H |
-| startup_time_extracted (habiq_core.toml) | 1.030 us | at most 2 us | 48 % | ss_hot, 200 ohm | extracted core | A, H (5 us runs) |
-| startup_settle | 2.343 us | at most 5 us | 53 % | ss_cold, 200 ohm | extracted core | A, H |
-| amplitude_low | 295.5 mV | at least 270 mV | 25.5 mV | ss_hot, 200 ohm | extracted core | A, H |
-| amplitude_high | 307.0 mV | at most 330 mV | 23.0 mV | ff_cold, 300 ohm | extracted core | A, H |
-| readout_ordered | 1 (ordered) | 1 | | every corner | extracted core | A, H |
-| linearity | 0.31 % of span | at most 3 % | 2.69 points | tt | extracted core | A, H |
-| supply | 3.64 mA | at most 9 mA | 5.36 mA | tt, 200 ohm | extracted core | A, H |
-| step_overshoot | 0.21 % | at most 25 % | 24.8 points | tt | extracted core | A, H |
-| step_settle | 0.69 us | at most 3 us | 77 % | ss_hot | extracted core | A, H |
-| stability | 78.1 deg (unit loop gain at 8.0 MHz) | at least 50 deg | 28.1 deg | ff_cold, 600 ohm | extracted core | A, H |
-| bias_startup | 0.64 us | at most 1 us | 36 % | ss_hot | schematic (bias block) | A, H |
-| bias_ramp | 1.000 | 0.95 to 1.05 | 0.05 | every corner | schematic (bias block) | A, H |
-| bias_dc | 1.000 | 0.95 to 1.05 | 0.05 | every corner | schematic (bias block) | A, H |
-| offset | 2.23 mV (sigma of 30 fixed-seed samples) | at most 3 mV | 0.77 mV | tt | extracted core | A, H |
-| offset at the lowest-gain corner (no row) | 2.57 mV (sigma of 30 samples) | (3 mV at tt) | | ss_hot | extracted core | D |
-| replica_calibration (the project's row) | 225.7 mV | 189 to 233 mV | 7.3 mV | ss_cold | extracted core alone | A, H |
-| model_agreement | 0.46 % | at most 3 % | 2.54 points | ss_cold | extracted core, model on block runs of it | H |
-| trim (stretch) | 2.41 % | at most 5 % | 2.59 points | ss_cold | extracted core, trim from the model at tt | H |
+| startup_time | 1.090 us | at most 2 us | 45 % | ss_hot, 200 ohm | every block extracted | J |
+| startup_time_extracted (habiq_core.toml) | 1.030 us | at most 2 us | 48 % | ss_hot, 200 ohm | extracted core, the amplifier and bias block as schematics (no wire loads) | J (2.2 us runs) |
+| startup_settle | 2.342 us | at most 5 us | 53 % | ss_cold, 200 ohm | every block extracted | J (settle times up to 3.6 us measured) |
+| amplitude_low | 295.2 mV | at least 270 mV | 25.2 mV | ss_hot, 200 ohm | every block extracted | J |
+| amplitude_high | 306.8 mV | at most 330 mV | 23.2 mV | ff_cold, 200 ohm | every block extracted | J |
+| readout_ordered | 1 (ordered) | 1 | | every corner | every block extracted | J |
+| linearity | 0.32 % of span | at most 3 % | 2.68 points | tt | every block extracted | J |
+| supply | 3.64 mA | at most 9 mA | 5.36 mA | tt, 200 ohm | every block extracted | J |
+| step_overshoot | 0.20 % | at most 25 % | 24.8 points | ss_cold | every block extracted | J |
+| step_settle | 0.64 us | at most 3 us | 79 % | ss_hot | every block extracted | J (settle times up to 1.5 us measured) |
+| stability | 78.2 deg (unit loop gain at 7.9 MHz) | at least 50 deg | 28.2 deg | ff_cold, 600 ohm | every block extracted | J |
+| bias_startup | 0.840 us | at most 1 us | 16 % | ss_cold | extracted bias block | J |
+| bias_startup_extracted (habiq_bias.toml) | 0.840 us | at most 1 us | 16 % | ss_cold | extracted bias block | J |
+| bias_ramp | 1.000 | 0.95 to 1.05 | 0.05 | every corner | extracted bias block | J |
+| bias_dc | 1.000 | 0.95 to 1.05 | 0.05 | every corner | extracted bias block | J |
+| ea_loop_pm (habiq_ea.toml) | 88.2 deg (unit gain at 3.1 MHz) | at least 50 deg | 38.2 deg | ff_cold | extracted amplifier | J |
+| offset | 2.30 mV (sigma of 30 fixed-seed samples) | at most 3 mV | 0.70 mV | tt | every block extracted | J |
+| offset at the lowest-gain corner (no row) | 2.57 mV (sigma of 30 samples) | (3 mV at tt) | | ss_hot | extracted core, other blocks schematics | D (not rerun) |
+| replica_calibration (the project's row) | 225.6 mV | 189 to 233 mV | 7.4 mV | ss_cold | extracted core alone | J |
+| model_agreement | 0.45 % | at most 3 % | 2.55 points | ss_cold | every block extracted, model on block runs of them | J |
+| trim (stretch) | 2.41 % | at most 5 % | 2.59 points | ss_cold | every block extracted, trim from the model at tt | J |
+| amplitude_low_ip, amplitude_high_ip (habiq_top.toml) | 300.9 to 301.3 mV | 270 to 330 mV | 28.7 mV | tt | the whole IP extracted, wiring between the blocks included | J |
+| readout_ordered_ip (habiq_top.toml) | 1 (ordered) | 1 | | tt | the whole IP extracted | J |
 
-At typical (what `make sim` prints; the readout at tt, runs A and H):
+At typical (what `make sim` prints; the readout at tt, run J):
 
 | shunt | 600 ohm | 400 ohm | 300 ohm | 200 ohm |
 |---|---|---|---|---|
-| amplitude, mV | 301.4 | 301.7 | 301.8 | 301.3 |
-| IOUT, uA | 395.2 | 505.6 | 617.0 | 841.6 |
+| amplitude, mV | 300.9 | 301.1 | 301.2 | 301.1 |
+| IOUT, uA | 395.9 | 506.3 | 617.9 | 842.7 |
+| IOUT on the whole IP's extraction (habiq_top.toml), uA | 398.9 | 509.4 | 621.0 | 846.0 |
 
-Readout gain at every corner (readout bench, runs A and H; a trim at tt on these readings, for comparison with the model's trim below):
+Readout at every corner (readout bench, run J; a trim at tt on these
+readings, for comparison with the model's trim below):
 
 | corner | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| gain, uA/mS | 133.9 | 134.3 | 129.3 | 133.2 |
-| against a trim at tt | 0 | +0.3 % | -3.5 % | -0.5 % |
-| f_osc, GHz | 1.487 | 1.472 | 1.458 | 1.497 |
-| start-up at 200 ohm, us | 0.61 | 1.03 | 0.73 | 0.34 |
-| peak amplitude after enable, mV (200 ohm) | 302.8 | 297.3 | 299.8 | 307.8 |
-| peak supply current after enable, mA (200 ohm) | 3.64 | 3.64 | 3.51 | 3.64 |
+| gain, uA/mS | 134.0 | 134.3 | 129.3 | 133.4 |
+| against a trim at tt | 0 | +0.2 % | -3.5 % | -0.5 % |
+| f_osc at 200 ohm, GHz | 1.481 | 1.465 | 1.455 | 1.494 |
+| 2f0 common mode, mV (largest over the shunts) | 5.9 | 6.6 | 8.2 | 9.3 |
+| start-up at 200 ohm, us | 0.64 | 1.09 | 0.78 | 0.35 |
+| peak amplitude after enable, mV (200 ohm) | 301.7 | 296.1 | 299.2 | 307.6 |
+| peak supply current after enable, mA (200 ohm) | 3.65 | 3.64 | 3.52 | 3.65 |
+| step back to 600 ohm in 10 ns: peak, mV | 666.8 | 665.6 | 654.4 | 661.7 |
+| largest gate-bulk voltage of the pair (step run), V | 1.51 | 1.39 | 1.39 | 1.63 |
 
-The first cut read 146.1 uA/mS at tt and -5.5 % at ss_cold (doc/failures.md:
-three recorded attempts at the pair). The 2f0 common mode at the centre tap
-is 7.0 to 8.1 mV (runs A and H), the detector's Vr for 300 mV 217.0 to 225.7 mV
-against the bias block's 211.7 to 222.9, det_gain 0.385 to 0.411. The
-readout unit's random error over the 30 offset samples at tt: sigma/mean of
-IOUT 1.07 % (runs A and H; 1.02 % at ss_hot, run D). The readout unit against the
-tail (mirror bench, no row) stays within 1 % of 1/4 up to 4 mA at every
-crossing (run E).
+The readout's 2f0 common mode at the tank is 5.9 to 9.3 mV (run J; 7.0 to
+8.1 mV in run H with VDD from an ideal source through 0.5 ohm), the
+detector's Vr for 300 mV 217.0 to 225.6 mV against the bias block's 211.6 to
+223.1 (extracted), det_gain 0.385 to 0.411. The readout unit's random error
+over the 30 offset samples at tt: sigma/mean of IOUT 0.87 % (run J). The
+settled tank nodes reach the supply plus half the amplitude: the pair's
+gate over the substrate at most 1.46 V in settled operation at 1.32 V (the
+start-up runs, ff_cold), 1.63 V in the 10 ns step back to 600 ohm
+(ff_cold), against the kit's 1.65 V (datasheet, "A target leaving").
 
-The model against the transistors at every corner (run H, model bench;
+The model against the transistors at every corner (run J, model bench;
 doc/datasheet.md has the whole table, with the noise estimate):
 
 | corner | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| model's amplitude (detector's law), mV | 298.1 | 293.2 | 295.2 | 303.3 |
-| model's DF (pair run) | 1.124 | 1.105 | 1.161 | 1.150 |
-| model's f at 200 ohm, GHz | 1.494 | 1.479 | 1.465 | 1.505 |
-| readout gain, uA/mS: model / transistors | 134.39 / 134.26 | 134.82 / 134.60 | 130.50 / 129.90 | 133.98 / 133.50 |
-| gain_err_pct (row model_agreement) | 0.09 | 0.16 | 0.46 | 0.35 |
-| trim_err_pct (stretch row trim) | 0.33 | 0.84 | 2.41 | 0.93 |
+| model's amplitude (detector's law), mV | 298.2 | 293.2 | 295.2 | 303.6 |
+| model's DF (pair run) | 1.124 | 1.104 | 1.161 | 1.150 |
+| model's f at 200 ohm, GHz | 1.491 | 1.475 | 1.461 | 1.501 |
+| readout gain, uA/mS: model / transistors | 134.47 / 134.36 | 134.86 / 134.56 | 130.57 / 129.98 | 134.14 / 133.73 |
+| gain_err_pct (row model_agreement) | 0.08 | 0.22 | 0.45 | 0.31 |
+| trim_err_pct (stretch row trim) | 0.35 | 0.74 | 2.41 | 0.91 |
 
-The trim (model/trim.toml, `make trim`: the model's line at tt scaled through
-the transistors' 300 ohm reading at tt) is k = 133.54 uA/mS, G0 = 1.291 mS;
-it was generated from a model bench run at tt with 0.6 us whole-circuit runs
-(before they were cut to 0.45 us; the readings at tt moved by less than
-0.003 %). The model bench's own whole-circuit readings lie 0.0 to 0.38 %
-above the readout bench's (doc/datasheet.md: both end on a slow tail of the
-amplitude loop).
+The trim (model/trim.toml, `make trim`: the model's line at tt scaled
+through the transistors' 300 ohm reading at tt) is k = 133.54 uA/mS, G0 =
+1.297 mS, generated from a model bench run at tt on this circuit (every
+block extracted, bond-wire fixture). The model bench's own whole-circuit
+readings lie 0.0 to 0.5 % above the readout bench's (doc/datasheet.md: both
+end on a slow tail of the amplitude loop; the next stage starts them from a
+state the model does not set, W4).
 
-Cost (run H, 8 cores, nothing else running, the two configurations side by
-side; `signoff run` takes as many ngspice runs at a time as there are cores,
-one thread each):
+Cost (run J, this machine, 8 cores; `signoff run` takes one thread an
+ngspice run; lane A, signoff/habiq.toml, ran 7 runs at once and lane B, the
+block configurations one after the other, 1; after lane B finished at
+3075 s, the reverse sweep of run P ran on the eighth core until about
+6500 s):
 
 | bench | runs | summed wall time | longest run |
 |---|---|---|---|
-| startup (habiq.toml) | 8 | 7084 s | 925 s |
-| startup (habiq_core.toml, 5 us after enable) | 4 | 2539 s | 662 s |
-| stab | 8 | 2934 s | 391 s |
-| offset | 30 | 2450 s | 94 s |
-| step | 4 | 1978 s | 529 s |
-| readout | 4 | 1653 s | 438 s |
-| model | 4 | 1557 s | 397 s |
-| detector | 4 | 460 s | 117 s |
-| bias_start | 4 | 24 s | 6 s |
+| startup (habiq.toml, 5.6 us after enable) | 8 | 8309 s | 1279 s |
+| stab | 8 | 8017 s | 1183 s |
+| offset (1.0 us) | 30 | 5362 s | 196 s |
+| readout | 4 | 4608 s | 1444 s |
+| step (5.5 us) | 4 | 4373 s | 1363 s |
+| model | 4 | 3534 s | 930 s |
+| startup (habiq_core.toml, 2.2 us after enable) | 4 | 3414 s | 953 s |
+| fault mirror_units (model, 4 corners) | 4 | 3373 s | 951 s |
+| readout (habiq_top.toml, the whole IP extracted) | 1 | 1159 s | 1159 s |
+| detector (10 ps) | 4 | 614 s | 159 s |
+| fault replica_leg (detector, 4 corners) | 4 | 519 s | 137 s |
+| bias_start (habiq.toml, habiq_bias.toml) | 8 | 302 s | 64 s |
+| ea_loop (habiq_ea.toml) | 4 | 92 s | 26 s |
+| **summed run time of every simulation** | 87 | **43,674 s** | |
 
-CI took 2847 s (47.5 minutes): signoff/habiq.toml 2815 s (its rows 2390 s,
-then the two circuit faults 423 s: the mirror-units fault reruns the model
-bench at four corners), signoff/habiq_core.toml 669 s beside it; run I, the
-same work, 2955 s (49.3 minutes; its start-up runs took 14 % longer). That is over
-the 45 minutes that the review of CI's cost allows (V5, signoff/pending): a
-machine of the same kind 2.5 times slower would need about 119 to 123
-minutes, against CI's hard 120. Runs F (2369 s) and A (2835 s, shared) were before the
-model. A run simulates about 228 us of the whole circuit (startup 8 x 8.1 and
-4 x 5.1, readout 4 x 6, step 4 x 7, stab 8 x 2 x 2.5, offset 30 x 1.2, model
-8 x 4 x 0.45 with its fault). `make sim` (the readout at tt, after `make
-extract`) took 6.4 minutes on this machine with two or three other
-simulations beside it.
+CI took **7351 s (122.5 minutes)**: pytest 195 s, the four layouts, their
+extraction, rules and LEF about 60 s, then signoff/habiq.toml 7112 s (its
+rows 5339 s, its two faults 1771 s: each fault reran its bench with 3 runs
+at once, so the mirror-units fault's four model runs took two waves at the
+end) and the four block configurations beside it (done 3075 s after the
+start; the KLayout DRC of the whole IP took 1161 s of it). That is **over
+CI's hard 120 minutes**, over the 30-minute aim and 3.6 times the 12,000 s of
+summed run time: this machine simulates the whole circuit at about 150 s of
+one core a microsecond, 2.2 times the cost on the machine of run H (a
+readout run at tt: 927 s here, 413 s in run H). The summed time that CI
+printed, 45,669 s, also counted each fault's own log of its whole rerun as a
+run (1995 s); benches/post/walltimes.py was mended after run J and the runs
+themselves sum to 43,674 s. Mended after run J and **not run through a whole
+CI since**: lane A takes all 8 cores (the faults' reruns then take 4 each, so
+the mirror-units fault runs in one wave) and the model bench's pair runs use
+a 10 ps maximum step (at tt, DF 1.1237 against 1.1242 at 5 ps and gain_err_pct 0.12 against 0.08, the pair runs in 184 s against 366 s; run R); the expected CI is about 100 minutes
+here, which leaves 20 minutes below CI's hard 120 on a machine of this speed,
+and none on a slower one (signoff/pending, ci_time). A run simulates about
+190 us of the whole circuit (startup 8 x 5.7 and 4 x 2.3, readout 5 x 6,
+step 4 x 5.5, stab 8 x 2 x 2.5, offset 30 x 1.0, model 8 x 4 x 0.45 with its
+fault). The two-core run that the cost target asks for was not made: at
+43,674 s it would take about 6 hours (signoff/pending, ci_two_cores).
 
 ## Tank capacitance (differential, at 1.5 GHz)
+
+Run A's breakdown (the core alone extracted), kept for its parts; with every
+block extracted and the decoupling in (run J) the tank oscillates at
+1.481 GHz at tt, 1.471 GHz on the whole IP's extraction.
 
 | part | pF | from |
 |---|---|---|
@@ -210,32 +281,35 @@ simulations beside it.
 ## Commands on a fresh machine
 
     make sim     # the whole circuit at typical: amplitude and readout current for each shunt
-    make test    # what CI runs: the project's tests, the pending list, the drawn core and its rules, then the whole sign-off
+    make test    # what CI runs: the project's tests, the pending list, the drawn blocks and the whole IP with their rules and the LEF, then the whole sign-off
 
 Both need the tools of this machine on PATH: ngspice 45 with the IHP SG13G2
 kit under $PDK_ROOT, KLayout (with its Python module), Magic and Netgen,
 Python 3.11 with numpy, pytest, matplotlib and klayout (.ci/run installs
-them), and
-`signoff`, the project's sign-off command, which judges every row of the
-specification, DRC and LVS. Only a last line of `SIGNOFF PASS` is signed off;
-`SIGNOFF OPEN` means that every item that failed stands in signoff/pending.
-While designing, `make bench B=stab C=ss_cold` runs one bench at one corner;
-`make trim` remakes model/trim.toml (the model bench at tt, about 7
-minutes); `make datasheet RUN="..."` remakes the datasheet's plots and rows
-table from the folders a whole sign-off leaves in build/signoff.
+them), and `signoff`, the project's sign-off command, which judges every row
+of the specification, DRC, LVS and the LEF. Only a last line of `SIGNOFF
+PASS` is signed off; `SIGNOFF OPEN` means that every item that failed stands
+in signoff/pending. While designing, `make bench B=stab C=ss_cold` runs one
+bench at one corner; `make trim` remakes model/trim.toml (the model bench at
+tt, about 13 minutes here); `make reverse` runs the reverse-rate sweep;
+`make datasheet RUN="..."` remakes the datasheet's plots and rows table from
+the folders a whole sign-off leaves in build/signoff.
 
 ## Layout of the project
 
 cells/ (one block a file), coil/ (the generated ladder), benches/ (decks,
-post scripts, the crossings configuration), model/ (coil.py, q.py, the
-oscillator model habiq.py, its bench and the generated trim), layout/ (core.py, merge_fingers.py, rules.py,
-png.py, extract.toml), signoff/ (habiq.toml and habiq_core.toml with the
-locked limits copies habiq.limits.toml and habiq_core.limits.toml, pending),
-tests/ (cases/, fixtures/ with typed-in figures and their citation, faults/
-with the planted faults), doc/ (design_review.rst: the review findings with
-their runs; failures.md: each design failure with cause and fix;
-crossings.md; datasheet.md with its plots and the generated rows table
-datasheet_rows.md; the layout picture), Makefile, .ci/run.
+post scripts, the generated start-up noise and its generator, the crossings
+and reverse-sweep configurations), model/ (coil.py, q.py, the oscillator
+model habiq.py, its bench and the generated trim), layout/ (draw.py, core.py,
+ea.py, bias.py, top.py, lef.py, merge_fingers.py, rules.py, png.py and the
+extraction configurations extract.toml and extract_top.toml), signoff/
+(habiq.toml, habiq_core.toml, habiq_ea.toml, habiq_bias.toml and
+habiq_top.toml with their locked limits copies, pending), tests/ (the tests,
+which write their own inputs; fixtures/ with typed-in figures and their
+citation; faults/ with the planted faults), doc/ (design_review.rst: the
+review findings with their runs; failures.md: each design failure with cause
+and fix; crossings.md; datasheet.md with its plots and the generated rows
+table datasheet_rows.md; the layout pictures), Makefile, .ci/run.
 
 Logic: none. EN is a static CMOS-level input and the one-point trim is a gain
 constant applied by the host, so no logic configuration, flow or logic fault

@@ -128,3 +128,45 @@ the start gets faster.
 | run G (`bash .ci/run`, clean clone of eede92e): SIGNOFF FAIL, the replica-leg fault's build stopped in `make gds` with a missing file of the kit's PCell library (pnpMPA_code.py), while the mirror-units fault built at the same time | the kit's PCell loader writes each preprocessed module into the temp folder under a fixed name and reads it back; two builds at once read each other's half-written files | `make gds` runs the layout script with a temp folder of its own (three builds at once then passed) |
 | run G: walltimes.py stopped on the model bench's folders ("no start or end record") | a command bench leaves command.log.cmd and command.log, not run.log.cmd and run.log | walltimes.py reads either pair (test added) |
 | run G took 3003 s for signoff/habiq.toml (about 51 minutes of CI), over the 45 minutes that the review of CI's cost (V5) allows | the model bench (4 corners, 422 s the longest) and its fault (the same four runs again, after every row) added about 56 core-minutes | the core's own start-up row (t_start_us only, limit 2 us) runs 5 us after enable instead of 8 (benches/startup_core.sp; 3 us past its limit, R4); the model's whole-circuit runs 0.45 us instead of 0.6 (every reading within 0.045 % of the longer run's, at all four corners). Run H: 2847 s, 47.5 minutes, still over the 45: the rest is the specification's own runs (start-up 3 us past its settle limit, 30 offset samples, the stability runs at two shunts) at about 64 to 75 s of one core per simulated microsecond; left open (signoff/pending, ci_time) |
+
+## Drawn amplifier (layout/ea.py), 2026-12-26
+
+| what failed | cause | fix |
+|---|---|---|
+| LVS: XMKP's source floating | on that narrow device (w = 0.15 um) the kit's Metal1 strip starts 0.02 um above the Activ edge; the extension ended at the edge | the extension overlaps the device by 0.1 um |
+| DRC M1.d (Metal1 area) at XMKP's drain | the via pad on its 0.26 um strip was too small | a larger Metal1 pad on each small device's drain |
+| the input pair (7 fingers each) could not be drawn as two equal halves of a common centroid | an odd finger count | XM1/XM2 w = 35u l = 9u ng = 14 (2.5 um fingers), W and L unchanged: pm 88.90 deg at tt on the schematic against 88.69 before (ea_loop) |
+| `signoff extract` refused a configuration naming a merged netlist that did not yet exist | the extraction hands back the `extracted` file | every block is extracted through layout/extract.toml, which names none |
+
+## Drawn bias block (layout/bias.py), 2026-12-26
+
+| what failed | cause | fix |
+|---|---|---|
+| a changed layout was not extracted again (two first start-up runs simulated a netlist 0.4 um old) | `signoff extract` on a configuration with `extracted` writes that file back | extraction through layout/extract.toml |
+| LVS shorted EN, ENB, NB, PB and VC | NMOS and PMOS risers overlapped in the channel | NMOS risers on even 0.9 um columns, PMOS on odd ones, and an assert in the script |
+| risers clashed inside the HBT | the npn13G2 PCell has six Metal1 shapes (base, four emitter strips, collector) | the base is taken as the lowest shape, the collector as the top one |
+| LVS: a VDD source open on the 0.15u PMOS | its strip's Metal1 ends 0.02 um below the Activ top | the strip extension starts 0.1 um inside |
+| DRC pSD.b, EXTB.b, EXTB.c, Sal.b | R1's pieces 0.18 um apart | 0.5 um |
+| DRC M1.d, M2.b, V1.b, TM1.b, pSD.b | a small drain pad, a drain band 0.195 um from the gate tap's Metal2, a riser's Via1 over the ntap's, a VSS strap 1.45 um from XCB's plate, ring ptaps 0.17 um from the HBT's pSD | a Metal1 pad, a narrower band margin, the riser stack from Metal2, the strap moved out, 0.6 um |
+| R1 halves drawn as two series pieces would have read high | each piece adds the kit model's end resistance (about 70 ohm) | each piece 26.015u (52.3u/2 shortened by the end resistance): VRP, VRN and VB within 0.022 %, Vr within 0.080 % of the schematic over the corners (.op) |
+| start-up slower extracted than on the schematic: t_en 0.83 us at ss_cold against 0.60 (limit 1 us) | the long channel tracks of the one-row-per-type floorplan load the bias lines (1093 fF of wiring against the 242 fF estimated before) | left as it is (row bias_startup_extracted met, 17 % left); a folded floorplan would shorten the tracks |
+
+## The whole IP (layout/top.py) and the core's new parts, 2026-12-26
+
+| what failed | cause | fix |
+|---|---|---|
+| LVS of a core copy: VB lacked two rhigh ends | moving VB's label had dropped the Metal1 that its box drew between the resistor heads | the box is drawn back |
+| the replica-leg fault's patch no longer applied (hunk 3) | the PB port moved to the core's edge | rebased: the replica's Metal2 plate ends 1.05 um short of PB's new via stack; the three faults' builds (`make extract`, `make gds`) checked in copies |
+| a core variant without its decoupling was refused by `signoff sim` | it no longer matched the schematic | the variant's schematic dropped the devices too |
+| TopVia2 stacks of one via are too narrow | TopMetal2's minimum width is 2.0 um, a one-via stack 1.9 um | TP and TN pads 4 um in the core, 20 um at the IP's edge |
+| with VDD fed through the bond wire and no decoupling on chip, the readout at tt read 289.7 to 292.0 mV and a 2f0 common mode of 16.9 mV (run O) | the coil's centre tap returns its 2f0 current through VDD: the 1 nH wire (19 ohm at 3 GHz) leaves it to swing | the IP's decoupling in habiq_core (Ca 19.8 pF, Cb 39.5 pF through 3.97 ohm): 300.8 to 301.2 mV and 5.85 mV (run O) |
+
+## Sign-off cost (CI), 2026-12-26
+
+| what failed | cause | fix |
+|---|---|---|
+| the readout at tt with a 30 ps maximum step failed its 0.5 % settledness check (peaks spread 0.63 %, 0.82 % at 40 ps; run K, extracted core, the old circuit) | each cycle's peak came from five samples around the highest one, fitted with the fundamental alone: the tank's harmonics read differently with every step's phase | each cycle fitted over every sample through its fifth harmonic (benches/post/habiq_meas.py): spread 0.17 % at 30 ps (0.48 % at 40 ps); at 30 ps the amplitude read 0.3 to 0.5 mV and the gain 0.08 % off the 20 ps run, f_osc 0.17 % low; 878 s against 994 s. Kept at 30 ps (40 ps: 867 s, too near the 0.5 %) |
+| a stability window of 1.0 to 1.5 us with tones at whole multiples of 2 MHz (runs of 1.5 us, 40 % shorter): refused | at ss_hot the loop crosses unity near 2 MHz, at the lowest tone, and is still settling from typical's state at 1.0 us (loop gain at 2 MHz 1.15 over 1.0 to 1.5 us, 0.99 over 2.0 to 2.5 us; run L) | the window stays at 1.5 to 2.5 us with tones from 1 MHz |
+| a start-up run took 21 % longer per microsecond than the other benches (1343 s at tt, 200 ohm; run N) | the trrandom noise source stops the transient at a breakpoint every 167 ps to the run's end | a seeded PWL (benches/noise_pwl.py) that ends 2.25 us after enable, past the start-up row's reach: 1103 s, t_start 0.643 against 0.645 us, t_settle 1.694 against 1.700 us (run N) |
+| CI over its aim: 43,674 s of summed run time and 7351 s of wall time on 8 cores (run J), against 12,000 s and 30 minutes, and over CI's hard 120 minutes | this machine simulates the whole circuit at about 150 s of one core a microsecond, 2.2 times the cost on the machine of run H; after the cuts above (maximum step, start-up noise, run lengths, the detector's step, one-net dummies) the specification's own runs still need about that; and the two circuit faults, rerun last with 3 runs at once each, left a 1771 s tail in which the mirror-units fault's four model runs took two waves | all cores to signoff/habiq.toml (its faults then rerun with 4 runs each, one wave) and the model bench's pair runs at 10 ps, after run J and not run through a whole CI (expected about 100 minutes); the cost target stays open in signoff/pending (ci_time): out of reach on this machine without dropping a row, corner, shunt, sample or fault |
+| run J printed a summed run time of 45,669 s | benches/post/walltimes.py counted each fault's own log of its whole rerun (faults/NAME/run.log) as a simulation | it reads only the reruns' run folders (faults/NAME/run/spec/BENCH/RUN), test added: 43,674 s |
