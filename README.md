@@ -214,7 +214,9 @@ doc/datasheet.md has the whole table, with the noise estimate):
 The trim (model/trim.toml, `make trim`: the model's line at tt scaled
 through the transistors' 300 ohm reading at tt) is k = 133.54 uA/mS, G0 =
 1.297 mS, generated from a model bench run at tt on this circuit (every
-block extracted, bond-wire fixture). The model bench's own whole-circuit
+block extracted, bond-wire fixture), before the pair runs went from a 5 to a
+10 ps maximum step (the model's gain at tt moved 0.05 %: not regenerated
+since). The model bench's own whole-circuit
 readings lie 0.0 to 0.5 % above the readout bench's (doc/datasheet.md: both
 end on a slow tail of the amplitude loop; the next stage starts them from a
 state the model does not set, W4).
