@@ -142,6 +142,14 @@ def bench_readout(d: Path, vdd: float) -> None:
     emit("vcm_2f_mv", max(vcm2) * 1e3)
 
 
+def peak_after(tp: np.ndarray, vp: np.ndarray, t0: float) -> float:
+    """The highest cycle peak after t0 (a step back or a ramp's start)."""
+    after = tp > t0
+    if np.count_nonzero(after) < 5:
+        raise MeasureError("too few cycle peaks after the shunt's release")
+    return float(np.max(vp[after]))
+
+
 def forward_step(tp: np.ndarray, vp: np.ndarray, band: float = 0.02):
     """Settling of the step to 200 ohm, judged on the cycle peaks up to the
     step back (STEP_BACK)."""
@@ -162,10 +170,7 @@ def bench_step(d: Path, vdd: float) -> None:
     # the reverse step (200 -> 600 ohm): its highest cycle peak, and that
     # peak's excess over the regulated amplitude (the forward step's final
     # value; the loop holds it within 1 % at every shunt)
-    back = tp > STEP_BACK
-    if np.count_nonzero(back) < 5:
-        raise MeasureError("too few cycle peaks after the reverse step")
-    peak = float(np.max(vp[back]))
+    peak = peak_after(tp, vp, STEP_BACK)
     emit("vamp_rev_peak_mv", peak * 1e3)
     emit("overshoot_rev_pct", (peak - s.final) / s.final * 100.0)
     emit_stress(r)
@@ -225,11 +230,10 @@ def bench_reverse(d: Path, vdd: float) -> None:
         raise MeasureError("the ramp is not where the deck puts it")
     tp, vp = cycle_peaks(t, r["vd"])
     before = (tp >= REVERSE_AT - REVERSE_BEFORE) & (tp <= REVERSE_AT)
-    after = tp > REVERSE_AT
-    if np.count_nonzero(before) < 5 or np.count_nonzero(after) < 5:
-        raise MeasureError("too few cycle peaks around the ramp")
+    if np.count_nonzero(before) < 5:
+        raise MeasureError("too few cycle peaks before the ramp")
     ref = float(np.mean(vp[before]))
-    peak = float(np.max(vp[after]))
+    peak = peak_after(tp, vp, REVERSE_AT)
     emit("vamp_before_mv", ref * 1e3)
     emit("vamp_rev_peak_mv", peak * 1e3)
     emit("overshoot_rev_pct", (peak - ref) / ref * 100.0)
