@@ -47,15 +47,20 @@ XM2 TN TP CS VSS sg13_lv_nmos w=240u l=0.13u ng=48 $ matched to XM1
 * unit (habiq_mirror, a fifth identical stack) sits in the same array at its
 * centre; every unit's source goes up to the VSS plane by its own two equal
 * via stacks, so each unit sees the same return and the plane's drop, nearly
-* linear across the array, cancels about the centre ----
-XMT1 D1 VT VSS VSS sg13_lv_nmos w=64u l=0.5u ng=8 $ tail unit: L=0.5u for output resistance and matching with the mirror, V_DSAT <= 0.15 V at 0.9 mA
-XMT2 D2 VT VSS VSS sg13_lv_nmos w=64u l=0.5u ng=8 $ tail unit 2 of 4
-XMT3 D3 VT VSS VSS sg13_lv_nmos w=64u l=0.5u ng=8 $ tail unit 3 of 4
-XMT4 D4 VT VSS VSS sg13_lv_nmos w=64u l=0.5u ng=8 $ tail unit 4 of 4
-XMC1 CS VC D1 VSS sg13_lv_nmos w=48u l=0.13u ng=8 $ cascode unit: short L for low V_GS and small capacitance at CS; holds D1 near VC - V_GS
-XMC2 CS VC D2 VSS sg13_lv_nmos w=48u l=0.13u ng=8 $ cascode unit 2 of 4
-XMC3 CS VC D3 VSS sg13_lv_nmos w=48u l=0.13u ng=8 $ cascode unit 3 of 4
-XMC4 CS VC D4 VSS sg13_lv_nmos w=48u l=0.13u ng=8 $ cascode unit 4 of 4
+* linear across the array, cancels about the centre; the four tail units'
+* drains are one node DT (a Metal2 line joins the stacks' links past the
+* readout unit): in parallel at one node they sit where four separate ones
+* sat (same VT, VC and currents), and the extraction then merges them into one
+* tail device and one cascode, each evaluated once a time point instead of
+* four times (the kit's PSP model has no bypass) ----
+XMT1 DT VT VSS VSS sg13_lv_nmos w=64u l=0.5u ng=8 $ tail unit: L=0.5u for output resistance and matching with the mirror, V_DSAT <= 0.15 V at 0.9 mA
+XMT2 DT VT VSS VSS sg13_lv_nmos w=64u l=0.5u ng=8 $ tail unit 2 of 4
+XMT3 DT VT VSS VSS sg13_lv_nmos w=64u l=0.5u ng=8 $ tail unit 3 of 4
+XMT4 DT VT VSS VSS sg13_lv_nmos w=64u l=0.5u ng=8 $ tail unit 4 of 4
+XMC1 CS VC DT VSS sg13_lv_nmos w=48u l=0.13u ng=8 $ cascode unit: short L for low V_GS and small capacitance at CS; holds DT near VC - V_GS
+XMC2 CS VC DT VSS sg13_lv_nmos w=48u l=0.13u ng=8 $ cascode unit 2 of 4
+XMC3 CS VC DT VSS sg13_lv_nmos w=48u l=0.13u ng=8 $ cascode unit 3 of 4
+XMC4 CS VC DT VSS sg13_lv_nmos w=48u l=0.13u ng=8 $ cascode unit 4 of 4
 * ---- tank capacitor: two equal MIMs, opposite orientation, so each tank
 * node carries one top plate and one bottom plate ----
 XCT1 TP TN cap_cmim w=8.6u l=8.6u $ 74 um^2 = 0.11 pF; with XCT2 0.22 pF differential: the rest of the tank (0.59 pF) after pair, rectifiers behind Cc and the extracted wiring; 7.6u gave 1.556 GHz on the extracted core at tt, 8.6u sets 1.5 GHz

@@ -113,6 +113,14 @@ for nm, xc, t, c in cols:
     for sx in (-1, 1):
         stack(xc + sx * STRAP_DX - 0.8, 0.54, xc + sx * STRAP_DX + 0.8, TF - 0.54, 'm2', 'm5')
 
+# the four tail units' drains are one node (DT): a Metal2 line along the link
+# bars, joined to each tail column's bar by a via and passing over the
+# readout column's (IOUT's unit keeps its own node)
+tails = [(xc, t, c) for nm, xc, t, c in cols if nm != 'O']
+box('m2', tails[0][1].strips[0] - 0.08, y_link - 0.05, tails[-1][1].strips[-1] + 0.08, y_link + 0.35)
+for xc, t, c in tails:
+    via_fill('v1', xc - 1.0, y_link + 0.055, xc + 1.0, y_link + 0.245)
+
 for xc, t, c in dcols:                             # dummies: every terminal on VSS
     t.extend(None, TF, y_link)
     c.extend(None, y_link + 0.30, y_c0)

@@ -100,7 +100,9 @@ def noise(s: blockrun.Setting, det: habiq.Detector, pred: habiq.Prediction) -> N
     emit("model_noise_est_ppm", est["total"] / pred.iout[200.0] * 1e6)
 
 
-def whole_run(s: blockrun.Setting, rsh: float, vt_ic: float, pk_ic: float) -> tuple[float, float]:
+def whole_run(s: blockrun.Setting, rsh: float, vt_ic: float, pk_ic: float) -> tuple[float, float, float]:
+    """The readout current and amplitude over the run's last WINDOW, and the
+    run's simulated time (its last time point, s)."""
     name = f"whole_{rsh:.0f}"
     blockrun.run("benches/whole.sp", name, s, {"rsh": f"{rsh:g}", "vt_ic": f"{vt_ic:.5f}",
                                                "pk_ic": f"{pk_ic:.5f}", "tstop": f"{TSTOP:g}"})
@@ -117,7 +119,7 @@ def whole_run(s: blockrun.Setting, rsh: float, vt_ic: float, pk_ic: float) -> tu
         raise MeasureError(f"{name}: readout not settled, {i1*1e6:.2f} then {i2*1e6:.2f} uA")
     tp, vp = cycle_peaks(t, r["vd"])
     amp = settled_amplitude(tp, vp, a, b)
-    return window_mean(t, r["iout"], a, b), amp
+    return window_mean(t, r["iout"], a, b), amp, float(t[-1])
 
 
 def read_trim() -> tuple[float, float]:
@@ -152,11 +154,14 @@ def main(argv: list[str] | None = None) -> int:
         emit("model_gain_ua_per_ms", pred.gain * 1e3)
         noise(s, det, pred)
         pk = habiq.hold_node(det, vr)
-        tr_i, tr_a = {}, {}
+        tr_i, tr_a, whole_s = {}, {}, 0.0
         for r in habiq.SHUNTS:
-            tr_i[r], tr_a[r] = whole_run(s, r, pred.vt[r], pk)
+            tr_i[r], tr_a[r], t_end = whole_run(s, r, pred.vt[r], pk)
+            whole_s += t_end
             emit(f"tr_iout_{r:.0f}_ua", tr_i[r] * 1e6)
             emit(f"tr_vamp_{r:.0f}_mv", tr_a[r] * 1e3)
+        # the whole-circuit microseconds this bench simulated (CI's cost)
+        emit("whole_us", whole_s * 1e6)
         tr_gain = habiq.chord_gain(tr_i)
         emit("tr_gain_ua_per_ms", tr_gain * 1e3)
         emit("gain_err_pct", 100 * abs(pred.gain - tr_gain) / tr_gain)
