@@ -9,6 +9,11 @@ Habiq bias_start: start-up of the bias block from EN, from a slow supply ramp an
 *   dc_ratio   : .dc sweep of VDD from 0 to vdd (EN following VDD), bias
 *                current at the last point over the enable step's final value
 *   vr_mv      : VRP - VRN at the end of the enable run (information)
+*   t_lines_us : the enable run again: time from EN crossing VDD/2 until the
+*                last of NB, PB, VC, VB, VRP and VRN enters and stays within
+*                0.5 % of its own final value (the mean over the last 0.5 us);
+*                a line still outside that band at the end stops the deck
+*                (information, no row)
 * The bias current is the current into habiq_bias's own VDD pin (Vib).
 .include $ROOT/cells/habiq_bias.sp
 
@@ -47,7 +52,7 @@ Cenb enb 0 60f
 set num_threads=1
 
 * ---- 1. enable step (from the .op with EN low) --------------------------------
-save i(vib) v(en) v(vrp) v(vrn) v(par)
+save i(vib) v(en) v(vrp) v(vrn) v(par) v(nb) v(pb) v(vc) v(vb)
 tran 1n 3.2u
 let ib = i(vib)
 let vddv = v(par)[0]
@@ -68,6 +73,30 @@ if ibf <= 0 | ten < 0 | tset < ten | vrf <= 0
   quit 1
 end
 let ten_us = (tset - ten)*1e6
+* each line's last entry into its 0.5 % band; it must hold the band over the
+* final window (else the last crossing would be an exit, not an entry). No
+* vector may be named lt, gt, le, ge, eq, ne: they are operators here, and the
+* syntax error that follows does not stop the deck
+let tl = ten
+foreach ln nb pb vc vb vrp vrn
+  let lv = v($ln)
+  let lnf = -1
+  let lnt = -1
+  let lnm = -1
+  meas tran lnf avg lv from=2.7u to=3.2u
+  let lerr = abs(lv/lnf - 1)
+  meas tran lnt when lerr=0.005 cross=last
+  meas tran lnm max lerr from=2.7u to=3.2u
+  if lnf <= 0 | lnt < ten | lnm < 0 | lnm >= 0.005
+    echo "ERROR: line $ln: no settled final value or no entry into its 0.5 % band"
+    quit 1
+  end
+  if lnt > tl
+    let tl = lnt
+  end
+end
+let tlines_us = (tl - ten)*1e6
+set s_tl = "$&tlines_us"
 let vrf_mv = vrf*1e3
 set s_vdd = "$&vddv"
 set s_ibf = "$&ibf"
@@ -108,9 +137,11 @@ let t_en_us = $s_ten
 let ramp_ratio = $s_ibr/$s_ibf
 let dc_ratio = $s_ibd/$s_ibf
 let vr_mv = $s_vr
+let t_lines_us = $s_tl
 print t_en_us
 print ramp_ratio
 print dc_ratio
 print vr_mv
+print t_lines_us
 .endc
 .end
