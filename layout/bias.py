@@ -6,16 +6,16 @@ time; the wiring is explicit rectangles on Metal1..Metal5 and TopMetal1 with
 the vias drawn here. Schematic: cells/habiq_bias.sp.
 
 Floorplan, bottom to top:
-  VSS rail (ptap) | NMOS row: small devices (EN inverter, start-up, clamps),
+  VSS rail (ptap) | NMOS row: small devices (EN inverter, start-up),
   the beta multiplier's pair D MN2 MN1 MN2 D (MN1's 2 fingers at the centre
-  of MN2's 16), MC2, MA, MB, the NB / NC / PB / VC units; to its right the
-  HBT QA (ptap ring) and the rppd string RP RC RA D R1P R1N R1N R1P D R0 RX
-  (heads up, bodies hanging below the rail)
+  of MN2's 16), the cascodes MC1 MC2, the NB and PB units and the VC
+  replica; to its right the HBT QA (ptap ring) and the rppd string RP RA D
+  R1P R1N R1N R1P D R0 RX (2u wide, heads up, bodies hanging below the rail)
   | channel: one Metal4 track a net; every terminal rises (Metal3) to its
   net's track, the MIM plates come down to theirs on Metal5
-  | PMOS row in one n-well (VDD): small devices, the unit array
-  D MP2 MP1 MPA MSP MPF MNP MNC MCP MCC MPC D (8u/4u fingers), MPB, MPD, MVP;
-  n-well tap strip (VDD) on top | MIMs XCB, XCVB, XCVP, XCVN (top plates on
+  | PMOS row in one n-well (VDD): small devices (inverter, pull-up, the PG
+  clamp), the PG mirror array D MP1 MP2 MSP MPF MNP D (4u/2u fingers), MPB,
+  MVP; n-well tap strip (VDD) on top | MIMs XCVB, XCVP, XCVN (top plates on
   VSS, bottom plates on the node).
 Ports on the block's left edge (for layout/top.py): the Metal4 tracks of
 EN, ENB, NB, PB, VC, VB, VRP, VRN, VSS and VDD run on to x = X_LE.
@@ -36,69 +36,46 @@ import draw
 # NMOS row, left to right ('D*': dummies, every terminal on VSS)
 NROW = [('XINN', 1, 0.13, 1, 'ENB', 'EN', 'VSS'),
         ('XMSUE', 0.5, 0.13, 1, 'SU', 'ENB', 'VSS'),
-        ('XCLNG', 0.5, 0.13, 1, 'NG', 'ENB', 'VSS'),
-        ('XCLB', 0.5, 0.13, 1, 'B', 'ENB', 'VSS'),
-        ('XCLNB', 0.5, 0.13, 1, 'NB', 'ENB', 'VSS'),
-        ('XCLNC', 0.5, 0.13, 1, 'NC', 'ENB', 'VSS'),
-        ('XCLVC', 0.5, 0.13, 1, 'VC', 'ENB', 'VSS'),
         ('XMSUS', 5, 2, 1, 'SU', 'NB', 'VSS'),
         ('XMSI', 2, 0.5, 1, 'PG', 'SU', 'NG'),
-        ('XMSI2', 1, 0.5, 1, 'VDD', 'SU', 'NC'),
-        ('XMSI3', 1, 0.5, 1, 'VDD', 'SU', 'B'),
         ('D1', 20, 4, 2, 'VSS', 'VSS', 'VSS'),
         ('XMN2', 80, 4, 8, 'D2', 'NG', 'RS'),      # first half of XMN2 (16 fingers)
         ('XMN1', 20, 4, 2, 'NG', 'NG', 'VSS'),
         ('XMN2', 80, 4, 8, 'D2', 'NG', 'RS'),      # second half
         ('D2', 20, 4, 2, 'VSS', 'VSS', 'VSS'),
+        ('XMC1', 10, 2, 2, 'NC', 'NC', 'NG'),
         ('XMC2', 10, 2, 2, 'PG', 'NC', 'D2'),
-        ('XMA', 40, 2, 4, 'B', 'A', 'VSS'),
-        ('XMB', 40, 1, 4, 'PC', 'B', 'A'),
         ('XMNB', 5, 2, 1, 'NB', 'NB', 'VSS'),
-        ('XMNCB', 5, 2, 1, 'NCM', 'NCM', 'VSS'),
-        ('XMNCT', 5, 2, 1, 'NC', 'NC', 'NCM'),
-        ('XMPBN', 5, 2, 1, 'PBM', 'NB', 'VSS'),
-        ('XMPBC', 5, 2, 1, 'PB', 'NC', 'PBM'),
-        ('XMVN', 10, 2, 2, 'PDM', 'NB', 'VSS'),
-        ('XMVNC', 10, 2, 2, 'PD', 'NC', 'PDM'),
-        ('XMCR', 1.5, 0.13, 1, 'VC', 'VC', 'X')]
+        ('XMPBN', 5, 2, 1, 'PB', 'NB', 'VSS'),
+        ('XMCR', 3, 0.13, 2, 'VC', 'VC', 'X')]
 # PMOS row, left to right, sources all on VDD
 PROW = [('XINP', 2, 0.13, 1, 'ENB', 'EN'),
         ('XMSUP', 0.15, 8, 1, 'SU', 'ENB'),
         ('XCLPG', 0.5, 0.13, 1, 'PG', 'EN'),
-        ('XCLPC', 0.5, 0.13, 1, 'PC', 'EN'),
-        ('XCLPB', 0.5, 0.13, 1, 'PB', 'EN'),
-        ('XCLPD', 0.5, 0.13, 1, 'PD', 'EN'),
-        ('D3', 16, 4, 2, 'VDD', 'VDD'),            # unit array: 8u/4u fingers
-        ('XMP2', 32, 4, 4, 'PG', 'PG'),
-        ('XMP1', 32, 4, 4, 'NG', 'PG'),
-        ('XMPA', 16, 4, 2, 'B', 'PG'),
-        ('XMSP', 32, 4, 4, 'VRP', 'PG'),
-        ('XMPF', 64, 4, 8, 'T', 'PG'),
-        ('XMNP', 16, 4, 2, 'NB', 'PG'),
-        ('XMCP', 16, 4, 2, 'NC', 'PG'),
-        ('XMNC', 16, 4, 2, 'NB', 'PC'),
-        ('XMCC', 16, 4, 2, 'NC', 'PC'),
-        ('XMPC', 32, 4, 4, 'PC', 'PC'),
-        ('D4', 16, 4, 2, 'VDD', 'VDD'),
+        ('D3', 8, 2, 2, 'VDD', 'VDD'),             # PG mirror array: 4u/2u fingers
+        ('XMP1', 16, 2, 4, 'NC', 'PG'),
+        ('XMP2', 16, 2, 4, 'PG', 'PG'),
+        ('XMSP', 16, 2, 4, 'VRP', 'PG'),
+        ('XMPF', 32, 2, 8, 'T', 'PG'),
+        ('XMNP', 8, 2, 2, 'NB', 'PG'),
+        ('D4', 8, 2, 2, 'VDD', 'VDD'),
         ('XMPB', 5, 2, 1, 'PB', 'PB'),
-        ('XMPD', 48, 1, 8, 'PD', 'PD'),
-        ('XMVP', 48, 1, 8, 'VC', 'PD')]
-# rppd string (w 1u), left to right: name, l of a leg, bends b, the two nets
+        ('XMVP', 20, 2, 4, 'VC', 'PB')]
+# rppd string (w 2u), left to right: name, l of a leg, bends b, the two nets
 # (bent resistors: the schematic carries the PCell's l and b, same leff)
-RW = 1.0
-RES = [('XRP', 30.365, 1, 'RS', 'VSS'),
-       ('XRC', 27.8, 3, 'A', 'VSS'),
-       ('XRA', 26.11, 5, 'T', 'VRP'),
-       ('DR', 26.015, 0, 'VSS', 'VSS'),
-       ('XR1P1', 26.015, 0, 'VRP', 'R1PM'),       # R1 halves, two equal pieces each, ABBA
-       ('XR1N1', 26.015, 0, 'VB', 'R1NM'),
-       ('XR1N2', 26.015, 0, 'VRN', 'R1NM'),
-       ('XR1P2', 26.015, 0, 'VB', 'R1PM'),
-       ('DR', 26.015, 0, 'VSS', 'VSS'),
-       ('XR0', 26.445, 5, 'VRN', 'VSS'),
+RW = 2.0
+RES = [('XRP', 35.3, 1, 'RS', 'VSS'),
+       ('XRA', 24.8, 5, 'T', 'VRP'),
+       ('DR', 26.96, 0, 'VSS', 'VSS'),
+       ('XR1P1', 26.96, 0, 'VRP', 'R1PM'),        # R1 halves, two equal pieces each, ABBA
+       ('XR1N1', 26.96, 0, 'VB', 'R1NM'),
+       ('XR1N2', 26.96, 0, 'VRN', 'R1NM'),
+       ('XR1P2', 26.96, 0, 'VB', 'R1PM'),
+       ('DR', 26.96, 0, 'VSS', 'VSS'),
+       ('XR0', 26.53, 5, 'VRN', 'VSS'),
        ('XRX', 28.05, 3, 'X', 'VSS')]
-QA_NX = 4                                          # XQA emitters
-MIMS = [('XCB', 20, 'B'), ('XCVB', 36, 'VB'), ('XCVP', 36, 'VRP'), ('XCVN', 36, 'VRN')]
+QA_NX = 8                                          # XQA emitters
+MIMS = [('XCVB', 13, 'VB'), ('XCVP', 13, 'VRP'), ('XCVN', 13, 'VRN')]
 
 # ---- fixed gaps and widths (um) ----
 GAP = 1.0       # between device slots
@@ -200,8 +177,8 @@ Y_NTOP = max(m.y1 for _, m, _, _ in nmos) + 0.48
 # =====================================================================
 # PMOS row (Activ bottoms at y = YP), n-well tap strip on top
 # =====================================================================
-NETS = ['EN', 'ENB', 'SU', 'NG', 'D2', 'RS', 'A', 'X', 'NCM', 'PBM', 'PDM', 'VSS', 'VDD',
-        'T', 'VRP', 'VB', 'VRN', 'B', 'NC', 'NB', 'PB', 'VC', 'PD', 'PC', 'PG']
+NETS = ['EN', 'ENB', 'SU', 'NG', 'D2', 'RS', 'X', 'VSS', 'VDD',
+        'T', 'VRP', 'VB', 'VRN', 'NC', 'NB', 'PB', 'VC', 'PG']
 Y_CH = Y_NTOP + 1.5                                # bottom of the first track
 track = {n: Y_CH + k * TP for k, n in enumerate(NETS)}
 YP = Y_CH + len(NETS) * TP + 1.5 + 0.48            # PMOS Activ bottoms
