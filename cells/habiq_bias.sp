@@ -57,7 +57,7 @@ XINP ENB EN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XCLPG PG EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 * ---- 2. PTAT core (beta multiplier) --------------------------------------
-* MN1: 10 uA at W/L 5 (weak inversion); W*L 80 um2 for V_T matching against MN2 (I_P moves 1 % for 0.77 mV between them)
+* MN1: 10 uA at W/L 5 (weak inversion); W*L 80 um2 for V_T matching against MN2 (I_P moves 1 % for 0.9 mV between them)
 XMN1 NG NG VSS VSS sg13_lv_nmos w=20u l=4u ng=2
 * MC1: cascode diode on MN1, the same device as MC2 at the same current, so MC2's source (MN2's drain) sits at MN1's drain
 XMC1 NC NC NG VSS sg13_lv_nmos w=10u l=2u ng=2
@@ -76,7 +76,7 @@ XMP1 NC PG VDD VDD sg13_lv_pmos w=16u l=2u ng=4
 * ---- 3. start-up and the "bias runs" signal SU ---------------------------
 * MSUP: weak pull-up (about 0.4 to 1.3 uA over the corners: minimum W, L 8u), on only while EN is high
 XMSUP SU ENB VDD VDD sg13_lv_pmos w=0.15u l=8u ng=1
-* MSUS: sense, an NB unit (5 uA once NB runs, several times the pull-up): pulls SU low only then
+* MSUS: sense, an NB unit (3 to 5 uA once NB runs, several times the pull-up): pulls SU low only then
 XMSUS SU NB VSS VSS sg13_lv_nmos w=5u l=2u ng=1
 * MSUE: holds SU low while EN is low (minimum device, a clamp), so MSI cannot join the PG clamp to NG
 XMSUE SU ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -115,7 +115,7 @@ XQA T T VSS VSS npn13G2 Nx=8
 * RA: sets the V_BE share of Vr against I_J*RA (the slope of Vr over T)
 * (24.8u legs with five bends, leff 154u; 2u wide: half the resistance of 1u)
 XRA T VRP VSS rppd w=2u l=24.8u b=5
-* R1 upper and lower halves: set the level of Vr (216.6 mV at tt, as before); equal, so VB sits
+* R1 upper and lower halves: set the level of Vr (217 mV at tt, as before); equal, so VB sits
 * mid-way. Each half is two equal pieces, so the four interleave with a common centroid
 * (R1P R1N R1N R1P); the string runs at twice its former current through 2u-wide resistors
 * of the former lengths: half the resistance, the same area for matching

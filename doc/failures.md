@@ -151,6 +151,22 @@ the start gets faster.
 | R1 halves drawn as two series pieces would have read high | each piece adds the kit model's end resistance (about 70 ohm) | each piece 26.015u (52.3u/2 shortened by the end resistance): VRP, VRN and VB within 0.022 %, Vr within 0.080 % of the schematic over the corners (.op) |
 | start-up slower extracted than on the schematic: t_en 0.83 us at ss_cold against 0.60 (limit 1 us) | the long channel tracks of the one-row-per-type floorplan load the bias lines (1093 fF of wiring against the 242 fF estimated before) | left as it is (row bias_startup_extracted met, 17 % left); a folded floorplan would shorten the tracks |
 
+## The lean bias block (21 MOS and one HBT, was 43 MOS), 2026-12-26
+
+Runs: benches/bias_start.sp on the schematic at the four corners (run S1 to
+S6 below, in order), then on the drawn block's extraction (run S7).
+
+| what failed | cause | fix |
+|---|---|---|
+| the bench's new t_lines_us printed 0 at every corner (first deck) | the loop's vectors were named lt and the like: lt, gt, le, ge, eq and ne are operators in ngspice's control language; the syntax error left the measures' guard and the running maximum unrun, and did not stop the deck | vectors renamed (lnf, lnt, lnm) and the rule written beside them in the deck; no "PPerror" in any log since |
+| first cut (cascode diode MC1 instead of the NC stack, clamps cut to one, injector into NC, every copy on 8u/4u fingers, 1.9 pF MIMs): t_lines_us 1.09 to 1.88 us (S1) | PG carried 32 fingers of 32 um2 (several pF) at 5 uA; the injector gave about 4 uA and stopped at a fifth of NB's current, so the core rose from a small current, where weak inversion is slow; NB's 2.8 pF charged from its 5 uA copy; the string's slowest mode was 170 ns (1.9 pF each, 50 kohm resistors) | the core at 10 uA, the PMOS mirror at 4u/2u fingers (a quarter of the gate area), the injector into NG (the core starts above its operating point and comes down, fast at high current), the string at twice the current on 2u-wide rppd of the same lengths, MIMs 0.25 pF: 0.25 to 0.38 us |
+| with NB fed from PB and the injector into NB, the core stayed near 20 % of its current for 0.3 us (S2) | the injection alone lifted NB to the sense's threshold, so SU fell before the core ran; the core then grew from a small current | NB fed from PG, the injector into NG |
+| an enable-low operating point drew 16 to 42 uA in a sweep of the injector's width (S3) | the sweep's width was written w={WI}u, which ngspice read as metres: a 2 m wide injector leaked | parameters written as {WI*1e-6}; the enable-low current is 18 nA at tt, 54 nA at ss_hot |
+| Vr 2.5 % above the old block at ff_cold and 0.8 % at ss_cold, a corner spread of 13.5 mV against 11.6 (S4) | the HBT's feed came from PB units, whose NB-unit sink changes its current with its drain voltage (VDD-referred): more V_BE at 1.32 V | the HBT fed by eight PG fingers (20 uA) and the string refitted: within -0.53 to +0.47 % of the old block at every corner, spread 12.8 mV (open: below) |
+| with the injector into NB, t_lines_us 0.45 us at ss_hot (S5) | the core again rose from below once SU fell | injector into NG: 0.33 us (S6) |
+| the extracted block settles slower: t_lines_us 0.445 us at ss_cold against 0.379 on the schematic (S7) | VC is last: PB leaves VDD only once NB runs (its sink is an NB unit), and VC follows PB | left as it is: within the 0.5 us target at every corner; a PB diode of two units halves PB's slew (tried: 0.383 us on the schematic at ss_cold, no gain worth 5 uA) |
+| open: Vr's corner spread 12.8 mV against the old block's 11.6 mV (211.4 to 224.2 mV against 211.6 to 223.1) | Vr moves 0.65 % over 1.08 to 1.32 V (0.37 % before): the L = 2 um PMOS mirror, chosen for PG's speed, changes I_P with MP1's drain voltage; ss corners sit at 1.08 V and ff_cold at 1.32 V | not fixed: an L = 4 um mirror brings back the 0.1 us core time constant |
+
 ## The whole IP (layout/top.py) and the core's new parts, 2026-12-26
 
 | what failed | cause | fix |
