@@ -8,7 +8,7 @@ SHELL := /bin/bash
 PY ?= python3
 CONFIG := signoff/habiq.toml
 
-.PHONY: sim test pytest signoff pending coil bench clean gds extract lef layout-png rules crossings trim reverse noise
+.PHONY: sim test pytest signoff pending coil bench clean gds extract lef layout-png rules crossings trim reverse noise cost
 
 # signoff builds nothing: the blocks' layouts are built and extracted first
 # (their extracted netlists are what every bench simulates).
@@ -86,6 +86,18 @@ B ?= readout
 C ?= tt
 bench: extract
 	signoff sim $(CONFIG) $(B) --corner $(C)
+
+# The cost of one whole-circuit microsecond: the readout deck's first 0.2 us
+# at tt (about 7000 accepted time points), with ngspice's resource figures
+# (rusage all): its analysis time over its accepted time points, so that
+# two netlists can be compared per time point (build/cost/, not committed).
+cost: extract
+	mkdir -p build/cost
+	sed -e 's/^tran .*/tran 10p 0.2u 0 30p\nrusage all/' -e '/^wrdata/d' -e '/whole_us.sp/d' benches/readout.sp > build/cost/readout02.sp
+	sed -e 's#benches/readout.sp#build/cost/readout02.sp#' -e '/^post = "python3 benches\/post\/meas.py readout"/d' $(CONFIG) > build/cost/habiq_cost.toml
+	signoff sim build/cost/habiq_cost.toml readout --corner tt --out build/cost/run > build/cost/sim.log 2>&1 || true
+	@grep -E "Accepted timepoints|Transient iterations =|Total analysis time" build/cost/run/spec/readout/tt/run.log || \
+	  { echo "make cost: the run printed no resource figures (build/cost/run/spec/readout/tt/run.log)" >&2; exit 1; }
 
 # The drawn blocks: build/gds/CELL.gds from layout/core.py, layout/ea.py and
 # layout/bias.py (klayout.db and the kit's PCells, helpers in layout/draw.py),

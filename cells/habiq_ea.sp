@@ -6,12 +6,12 @@
 * sink are built from fingers of that unit (W=5u per finger, L=2u); the
 * sink's upper (cascode) part XM7C is not a unit multiple.
 * ENB high (VDD) holds OUT at VSS and turns the output device off;
-* ENB low is normal operation. At enable the first stage (PKM sits Vr/2
-* above PKR while nothing oscillates) pulls d1 down and lifts OUT through the
-* Miller cap at its tail current over Cc; the bias block's lines settle
-* within about 0.5 us of enable, so this needs no start-up kick of its own
-* (the kick of four devices that an earlier bias block's slow start needed
-* is gone: every device costs the same at every time point of a transient).
+* ENB low is normal operation. At enable a start-up kick (XMKD) pulls d1
+* down until OUT passes about 0.15 to 0.2 V (below every corner's settled VT
+* and the tail's start of oscillation), so the first stage's small error
+* current no longer has to discharge the 14.9 pF Miller cap from VDD and then
+* ramp OUT from VSS (about 1 us of the 1.7 us start at ss_hot, 200 ohm); it
+* needs no bias current and is off in normal operation.
 *
 * Bias: tail 9 units (about 45 uA), so 22.5 uA per input device; second
 * stage about 78 uA. Supply current about 120 to 125 uA at typical.
@@ -82,4 +82,21 @@ XINN enl ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 * stays within about 0.1 V of VDD); it also recharges the Miller cap on disable;
 * L = 0.5 um keeps its off leakage negligible on the high-impedance node d1
 XMPU d1 enl VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1
+*
+* ---- start-up kick ----
+* weak pull-up of the kick node ks (0.4 to 1.3 uA over the corners, as the
+* bias block's MSUP): on only while EN is high, needs no bias current
+XMKP ks ENB VDD VDD sg13_lv_pmos w=0.15u l=8u ng=1
+* holds ks low while EN is low (minimum device, a clamp): no kick, no current
+XMKE ks ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* VT sense, one finger of a tail unit (8u/0.5u, so it tracks the tail's
+* threshold): pulls ks low once OUT passes 0.14 V (ss_hot) to 0.21 V
+* (ff_cold), at least 0.15 V below the lowest settled VT (0.365 V, ff_cold,
+* 600 ohm), where ks sits at a few mV
+XMKV ks OUT VSS VSS sg13_lv_nmos w=8u l=0.5u ng=1
+* kick: while ks is high it sinks 60 to 170 uA from d1 (several times the
+* first stage's 45 uA, before NB exists too), so XM6 lifts OUT within about
+* 0.1 us; the Miller cap pulls d1 back up as OUT rises, so OUT stops near the
+* sense's level; L = 0.5 um keeps its off leakage on d1 below 1 nA
+XMKD d1 ks VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
 .ends habiq_ea

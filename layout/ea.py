@@ -12,7 +12,7 @@ Floorplan, bottom to top (x = 0 is the input pair's axis):
   each half 7 fingers of 2.5 um), a dummy at each row end | ptap strip |
   Metal4 lines INP, INN (full width, equal), d1, dm | n-well: mirror row
   D A B B A D (XM4 = A, XM3 = B, gate bar dm below), ntap strip, XM6 (left,
-  gate bar d1 above) | enable devices: PMOS (own n-well and ntap),
+  gate bar d1 above) | enable and kick devices: PMOS (own n-well and ntap),
   XRZ, NMOS (ptap), drains to Metal3 lines below, gates to lines above |
   Miller MIMs XCC1 (left), XCC2 (right).
   Side ptap columns join the rail and the strips; OUT is a Metal5 spine on
@@ -45,8 +45,12 @@ RZ_W, RZ_L = 1, 5.9                      # XRZ (rppd)
 SMALL = [  # name, kind, w, l, drain net, gate net (source at VDD / VSS)
     ('XINP', 'pmos', 1, 0.13, 'enl', 'ENB'),
     ('XMPU', 'pmos', 4, 0.5, 'd1', 'enl'),
+    ('XMKP', 'pmos', 0.15, 8, 'ks', 'ENB'),
     ('XINN', 'nmos', 0.5, 0.13, 'enl', 'ENB'),
+    ('XMKE', 'nmos', 0.5, 0.13, 'ks', 'ENB'),
     ('XMEN', 'nmos', 5, 0.5, 'OUT', 'ENB'),
+    ('XMKV', 'nmos', 8, 0.5, 'ks', 'OUT'),
+    ('XMKD', 'nmos', 0.5, 0.5, 'd1', 'ks'),
 ]
 
 # ---- fixed gaps and widths (um) ----
@@ -256,11 +260,11 @@ for n in ('d1', 'dm'):
 y_cb = y_well + 0.6                       # base of the small devices' lines
 
 # =====================================================================
-# Enable devices: PMOS in their own n-well, XRZ, NMOS; drains down
+# Enable and kick devices: PMOS in their own n-well, XRZ, NMOS; drains down
 # to Metal3 lines (Metal2 verticals), gates up to Metal3 lines
 # =====================================================================
-low = {n: y_cb + k * SL_P for k, n in enumerate(('d1', 'OUT', 'enl'))}
-up = {n: y_cb + 14.7 + k * SL_P for k, n in enumerate(('ENB', 'enl'))}
+low = {n: y_cb + k * SL_P for k, n in enumerate(('d1', 'OUT', 'ks', 'enl'))}
+up = {n: y_cb + 14.7 + k * SL_P for k, n in enumerate(('ENB', 'enl', 'OUT', 'ks'))}
 y_tap = y_cb + 3.7                        # ntap / ptap strip
 y_dev = y_cb + 5.6                        # Activ bottom of the small devices
 strap(X_D1, d1_bar[1], low['d1'] + SL_W)
@@ -307,8 +311,8 @@ box('nwell', pmos_x0 - 2.1, y_tap - 0.6, pmos_x1 + 1.1, top_p + 0.6)
 x_vdd = pmos_x0 - 1.0
 box('m2', x_vdd - 0.3, ol[0], x_vdd + 0.3, y_tap + 0.9)
 via_fill('v1', x_vdd - 0.25, y_tap + 0.2, x_vdd + 0.25, y_tap + 0.8)
-# enl: the drains' line joined to the gates' line right of the NMOS
-for k, n in enumerate(('enl',)):
+# enl and ks: the drains' lines joined to the gates' lines right of the NMOS
+for k, n in enumerate(('enl', 'ks')):
     x = nmos_x1 + 1.0 + k * 0.9
     vert(x, low[n], up[n] + SL_W)
     for y in (low[n], up[n]):
@@ -317,8 +321,10 @@ for k, n in enumerate(('enl',)):
     reach(('up', n), x)
 # OUT lines to the spine, d1 to its strap
 reach(('low', 'OUT'), X_OUT)
+reach(('up', 'OUT'), X_OUT)
 reach(('low', 'd1'), X_D1)
-stack(X_OUT - 1.0, low['OUT'], X_OUT + 1.0, low['OUT'] + SL_W, 'm3', 'm5')
+for y in (low['OUT'], up['OUT']):
+    stack(X_OUT - 1.0, y, X_OUT + 1.0, y + SL_W, 'm3', 'm5')
 # XRZ: bottom head (d1) down to the d1 line, top head (x) up to the MIMs
 y_rz = y_dev + 0.8
 place(pcell('rppd', w=um(RZ_W), l=um(RZ_L), b='0'), x_rz, y_rz)
@@ -340,7 +346,7 @@ ptap(x_n0, y_tap, X_PT + 0.78 - x_n0, 1.0)
 # joined and on the spine; top plates (TopMetal1) at x, joined and down to
 # XRZ's top head
 # =====================================================================
-y_mim = up['enl'] + SL_W + 2.4
+y_mim = up['ks'] + SL_W + 2.4
 _, t1 = mim(CC_S, -GAP_C / 2 - CC_S, y_mim)
 _, t2 = mim(CC_S, GAP_C / 2, y_mim)
 box('m5', X_OUT - 1.0, bl[0] - 0.06, X_OUT + 1.0, y_mim + 2.0)
