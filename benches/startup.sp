@@ -12,5 +12,6 @@ Habiq start-up: EN step at 0.1 us from the state EN low holds; 5.6 us after it
 * on record is 2.34 us (ss_cold, 200 ohm).
 .param rsh=200
 .param tstop=5.7u
+.param end_on_start=0
 .include $ROOT/benches/startup_circuit.sp
 .end

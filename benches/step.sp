@@ -1,28 +1,34 @@
-Habiq step: settled at 600 ohm, step to 200 ohm at 1 us, back to 600 ohm at 4.5 us (10 ns ramps), run to 5.5 us
-* Figures (benches/post/meas.py step): overshoot_pct and settle_us of the
-* step to 200 ohm, judged up to 4.5 us: a settle time of up to 1.5 us keeps
-* its 2 us of band hold; a later one gives no figure and fails the row, whose
-* limit is 3 us (the worst settle on record is 0.69 us, ss_hot), so the run
-* never passes a step it should fail; vamp_rev_peak_mv and
-* overshoot_rev_pct of the step back (a target
-* leaving; figures, no row), and the largest gate-source, drain-source,
-* gate-drain and gate-bulk voltages of the pair and the rectifiers over the
-* run (pair_*_max_v, rect_*_max_v), against the kit's rating.
+Habiq step: settled at 600 ohm, step to 200 ohm at t_step (10 ns ramp), run to 3.5 us past it
+* Figures (benches/post/meas.py step): overshoot_pct, settle_us and
+* vamp_final_mv of the step to 200 ohm, and the largest gate-source,
+* drain-source, gate-drain and gate-bulk voltages of the pair and the
+* rectifiers over the run (pair_*_max_v, rect_*_max_v), against the kit's
+* rating. The step back to 600 ohm (a target leaving) is benches/reverse.sp's
+* (`make reverse`, outside CI, results recorded).
+* The run ends 3.5 us after the step, where the step was judged before the
+* step back left the bench: a settle time of up to 1.5 us keeps its 2 us of
+* band hold; a later one gives no figure and fails the row, whose limit is
+* 3 us (the worst settle on record is 0.69 us, ss_hot), so the run never
+* passes a step it should fail. t_step is benches/post/meas.py's STEP_AT
+* (tests check it).
+.param t_step=1u
+.param tstop=4.5u
 .include $ROOT/cells/habiq_bias.sp
 .include $ROOT/cells/habiq_core.sp
 .include $ROOT/cells/habiq_ea.sp
 .include $ROOT/cells/habiq.sp
 .include $ROOT/coil/coil_ladder.sp
 .include $ROOT/benches/fixture.sp
+.csparam tstopc={tstop}
 Ven en_src 0 {vdd}
-Vgsh gsh 0 PWL(0 {1/600} 1u {1/600} 1.01u {1/200} 4.5u {1/200} 4.51u {1/600})
+Vgsh gsh 0 PWL(0 {1/600} {t_step} {1/600} {t_step + 10n} {1/200})
 xdut vdd 0 en tp tn iout habiq
 .param rsh_ic=600
 .include $ROOT/benches/settled.sp
 .control
 set num_threads=1
 save v(tp) v(tn) v(xdut.xcore.cs) v(xdut.xcore.gp) v(xdut.xcore.gn) v(xdut.pkm) v(xdut.pkr) v(xdut.vrp) v(xdut.vrn)
-tran 10p 5.5u 0 30p
+tran 10p $&tstopc 0 30p
 let vd = v(tp) - v(tn)
 .include $ROOT/benches/stress_vectors.sp
 set wr_singlescale

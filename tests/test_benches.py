@@ -82,12 +82,19 @@ def test_readout_deck_matches_post_script():
 
 
 def test_step_deck_matches_post_script():
+    """One step, 600 to 200 ohm at t_step (the post script's STEP_AT), and the
+    run 3.5 us past it: final window and band hold after a settle of up to
+    1.5 us, where the step was judged before the step back left the bench."""
     text = deck("step")
+    t_step = re.search(r"^\.param\s+t_step=(\S+)", text, re.M).group(1)
+    assert spice_value(t_step) == pytest.approx(meas.STEP_AT), "one step time for deck and post script"
     pwl = re.search(r"^Vgsh\s+gsh\s+0\s+PWL\((.*)\)", text, re.M).group(1).split()
-    pts = [(spice_value(t), v) for t, v in zip(pwl[0::2], pwl[1::2])]
-    assert [v for _, v in pts] == ["{1/600}", "{1/600}", "{1/200}", "{1/200}", "{1/600}"]
-    assert pts[1][0] == pytest.approx(meas.STEP_AT) and pts[3][0] == pytest.approx(meas.STEP_BACK)
-    assert tran_stop(text) == pytest.approx([meas.STEP_END])
+    assert pwl == ["0", "{1/600}", "{t_step}", "{1/600}", "{t_step", "+", "10n}", "{1/200}"], \
+        "one step, 600 to 200 ohm, at t_step"
+    tstop = spice_value(re.search(r"^\.param\s+tstop=(\S+)", text, re.M).group(1))
+    assert tstop - meas.STEP_AT == pytest.approx(meas.SETTLE_FINAL + meas.SETTLE_HOLD + 0.5e-6)
+    assert re.search(r"^\.csparam\s+tstopc=\{tstop\}\s*$", text, re.M)
+    assert re.findall(r"^tran\s.*$", text, re.M) == ["tran 10p $&tstopc 0 30p"]
     assert re.search(r"^wrdata\s+step\.txt\s+vd\s+" + r"\s+".join(meas.STRESS_NODES) + r"\s*$", text, re.M)
 
 
@@ -108,12 +115,30 @@ def test_offset_deck_matches_post_script():
     assert tran_stop(deck("offset")) == pytest.approx([meas.OFFSET_TO])
 
 
-@pytest.mark.parametrize("name, after", [("startup", 5.6e-6), ("startup_core", 2.2e-6)])
-def test_startup_decks_run_past_enable(name, after):
+@pytest.mark.parametrize("name, after, end_on_start", [("startup", 5.6e-6, "0"), ("startup_core", 2.2e-6, "1")])
+def test_startup_decks_run_past_enable(name, after, end_on_start):
     """5.6 us after enable for the settle row (a settle of up to 3.6 us with
-    its 2 us band hold), 2.2 us for the core's start-up row (2 us limit)."""
+    its 2 us band hold), 2.2 us at most for the core's start-up row (2 us
+    limit), which ends once started."""
     text = read_in(ROOT / "benches" / f"{name}.sp")
     en = re.search(r"^Ven\s+en_src\s+0\s+PULSE\(0\s+\S+\s+(\S+)", text, re.M).group(1)
     tstop = re.search(r"^\.param\s+tstop=(\S+)", text, re.M).group(1)
     assert re.search(r"^tran\s+10p\s+\$&tstopc\s", text, re.M)
     assert spice_value(tstop) - spice_value(en) == pytest.approx(after)
+    assert re.search(r"^\.param\s+end_on_start=(\S+)", text, re.M).group(1) == end_on_start
+    meas_lines = re.findall(r"^\.meas.*$", text, re.M | re.I)
+    assert (len(meas_lines) == 1) == (end_on_start == "1"), "autostop waits for every measure"
+
+
+def test_core_start_rule_matches_the_post_script():
+    """benches/startup_core.sp ends the run (autostop) START_CYCLES cycles
+    after the first rise of v(tp) - v(tn) through START_LEVEL."""
+    text = read_in(ROOT / "benches" / "startup_core.sp")
+    assert re.search(r"^Bstartvd\s+startvd\s+0\s+v\s*=\s*v\(tp\)\s*-\s*v\(tn\)\s*$", text, re.M)
+    m = re.search(r"^\.meas\s+tran\s+start_rule_dt\s+TRIG\s+v\(startvd\)\s+VAL=(\S+)\s+RISE=1\s+"
+                  r"TARG\s+v\(startvd\)\s+VAL=(\S+)\s+RISE=(\d+)\s*$", text, re.M)
+    assert m, "the start measure"
+    assert spice_value(m.group(1)) == pytest.approx(meas.START_LEVEL)
+    assert spice_value(m.group(2)) == pytest.approx(meas.START_LEVEL)
+    assert int(m.group(3)) == meas.START_CYCLES + 1
+    assert re.search(r"^if end_on_startc = 1\n\s+save v\(startvd\)\n\s+set autostop\nend\ntran ", text, re.M)

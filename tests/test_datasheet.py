@@ -217,7 +217,10 @@ def write_startup(tree, name, vdd, tau):
 
 def write_step(tree, vdd=1.2):
     d = run_folder(tree, "step", "tt")
-    t = time_axis(meas.STEP_END)
+    # a record as benches/step.sp ends it once the settle is decided, here at
+    # its first check (final window and band hold, 0.1 us past them), shorter
+    # than its cap
+    t = time_axis(meas.STEP_AT + meas.SETTLE_FINAL + meas.SETTLE_HOLD + 0.1 * US)
     x = np.maximum(t - meas.STEP_AT, 0)
     env = np.where(t < meas.STEP_AT, 0.3, 0.3 * (1 + 0.2 * np.exp(-x / (0.2 * US))))
     write_rec(d / "step.txt", {"time": t, "vd": env * np.sin(2 * np.pi * F0 * t), **stress(t)})

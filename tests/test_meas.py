@@ -274,26 +274,33 @@ def test_missing_and_garbled_records_fail(tmp_path, capsys):
     assert meas.main(["offset", "--dir", str(tmp_path / "nowhere"), "--vdd", "1.2"]) == 1
 
 
-def test_step_script_on_synthetic_record(tmp_path, capsys):
-    t = uneven_time(meas.STEP_END, step=60e-12)
+def step_record(t_end, step=60e-12):
+    """Settled at 300 mV, the step at STEP_AT: a 30 % swell decaying with
+    0.15 us back to 300 mV (settles 0.15 ln(0.3/0.02) us after the step)."""
+    t = uneven_time(t_end, step=step)
     env = envelope_ringing(t, meas.STEP_AT, 0.3, 0.39, 0.15 * US, 0.0)
-    # the step back at STEP_BACK: a swell to about 660 mV within some 20 ns,
-    # decaying to 300 mV
-    x = np.clip(t - meas.STEP_BACK, 0, None)
-    env = np.where(t > meas.STEP_BACK, 0.3 + 0.4 * (1 - np.exp(-x / 5e-9)) * np.exp(-x / (0.1 * US)), env)
-    peak = float(np.max(env[t > meas.STEP_BACK]))
-    assert 0.6 < peak < 0.7
     vd = osc(t, env)
-    write_rec(tmp_path / "step.txt", {"time": t, "vd": vd,
-                                      **stress_columns(t, vtp=0.9 + vd / 2, vtn=0.9 - vd / 2)})
+    return {"time": t, "vd": vd, **stress_columns(t, vtp=0.9 + vd / 2, vtn=0.9 - vd / 2)}
+
+
+# benches/step.sp's run, 3.5 us past the step, and a shorter record that
+# still holds final window and band hold past the settle
+STEP_DECK_END = meas.STEP_AT + 3.5 * US
+STEP_SHORT_END = meas.STEP_AT + meas.SETTLE_FINAL + meas.SETTLE_HOLD + 0.1 * US
+
+
+@pytest.mark.parametrize("t_end", [STEP_SHORT_END, STEP_DECK_END, 5.5 * US])
+def test_step_script_on_synthetic_record(tmp_path, capsys, t_end):
+    """The same figures from records of any length that hold the rule."""
+    rec = step_record(t_end)
+    write_rec(tmp_path / "step.txt", rec)
     assert meas.main(["step", "--dir", str(tmp_path), "--vdd", "1.2"]) == 0
     out = dict(l.split(" = ") for l in capsys.readouterr().out.splitlines() if " = " in l)
     assert float(out["overshoot_pct"]) == pytest.approx(30.0, abs=0.5)
-    # the forward step is judged before the step back, which does not count
     assert float(out["settle_us"]) == pytest.approx(0.15 * math.log(0.3 / 0.02), abs=0.01)
     assert float(out["vamp_final_mv"]) == pytest.approx(300.0, rel=2e-3)
-    assert float(out["vamp_rev_peak_mv"]) == pytest.approx(peak * 1e3, rel=5e-3)
-    assert float(out["overshoot_rev_pct"]) == pytest.approx((peak / 0.3 - 1) * 100, abs=1.0)
+    assert "vamp_rev_peak_mv" not in out and "overshoot_rev_pct" not in out  # reverse.sp's figures
+    peak = 0.39
     # pair: V_GD is the differential swing; V_DS the drain over CS (0.3 V);
     # V_GB the gate over the substrate
     assert float(out["pair_vgd_max_v"]) == pytest.approx(peak, rel=5e-3)
@@ -303,18 +310,106 @@ def test_step_script_on_synthetic_record(tmp_path, capsys):
     assert float(out["rect_vds_max_v"]) == pytest.approx(0.68, abs=1e-6)
 
 
-def test_step_script_without_reverse_or_stress_fails(tmp_path, capsys):
-    t = uneven_time(meas.STEP_BACK + 0.002 * US, step=60e-12)
-    env = envelope_ringing(t, meas.STEP_AT, 0.3, 0.39, 0.15 * US, 0.0)
-    write_rec(tmp_path / "step.txt", {"time": t, "vd": osc(t, env), **stress_columns(t)})
+def test_step_script_short_or_without_stress_fails(tmp_path, capsys):
+    # shorter than final window and band hold past the step: no settle figure
+    rec = step_record(meas.STEP_AT + meas.SETTLE_FINAL + meas.SETTLE_HOLD - 0.05 * US)
+    write_rec(tmp_path / "step.txt", rec)
     assert meas.main(["step", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1  # too short
-    t = uneven_time(meas.STEP_END, step=60e-12)
-    env = envelope_ringing(t, meas.STEP_AT, 0.3, 0.39, 0.15 * US, 0.0)
-    cols = stress_columns(t)
-    del cols["vgn"]
-    write_rec(tmp_path / "step.txt", {"time": t, "vd": osc(t, env), **cols})
+    assert "settle_us" not in capsys.readouterr().out
+    rec = step_record(STEP_SHORT_END)
+    del rec["vgn"]
+    write_rec(tmp_path / "step.txt", rec)
     assert meas.main(["step", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1  # a node missing
     assert "stress" not in capsys.readouterr().out
+
+
+def test_step_script_garbled_or_ragged_record_fails(tmp_path, capsys):
+    rec = step_record(STEP_SHORT_END, step=120e-12)
+    write_rec(tmp_path / "step.txt", rec)
+    lines = (tmp_path / "step.txt").read_text().splitlines()
+    # a record cut mid-line (a run killed while writing)
+    (tmp_path / "step.txt").write_text("\n".join(lines[:-1] + [lines[-1][:30]]) + "\n")
+    assert meas.main(["step", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1
+    # a record whose time runs back (two runs appended)
+    (tmp_path / "step.txt").write_text("\n".join(lines + lines[1:50]) + "\n")
+    assert meas.main(["step", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1
+    assert "=" not in capsys.readouterr().out
+
+
+# ---------------------------------------------------------------- settling, records of any length
+
+def last_exit(x, dev, band=0.02):
+    """Where |dev| last exceeds band on a dense grid x (the known answer)."""
+    k = np.nonzero(np.abs(dev) > band)[0]
+    return x[k[-1]] if len(k) else 0.0
+
+
+def test_ringing_envelope_settles_at_its_known_time():
+    """A decaying ring about 300 mV: the settle time is the ring's last exit
+    from +-2 %, the same from a record ending 2.1 us past it as from a long one."""
+    t0, tau, fr = 1 * US, 0.25 * US, 2.5e6
+    x = np.linspace(0, 4 * US, 400001)
+    known = last_exit(x, 0.25 * np.exp(-x / tau) * np.cos(2 * np.pi * fr * x))
+    assert 0.5 * US < known < 0.8 * US
+    for t_end in (t0 + max(known + hm.SETTLE_HOLD + 0.1 * US, hm.SETTLE_FINAL + hm.SETTLE_HOLD + 0.1 * US),
+                  t0 + 5 * US):
+        t = uneven_time(t_end, step=40e-12)
+        env = 0.3 * (1 + 0.25 * np.exp(-np.clip(t - t0, 0, None) / tau)
+                     * np.cos(2 * np.pi * fr * np.clip(t - t0, 0, None)))
+        tp, vp = hm.cycle_peaks(t, osc(t, env))
+        s = hm.settling(tp, vp, t0, t[-1])
+        # within one cycle of the carrier (the peaks' spacing) and the fit
+        assert s.settle == pytest.approx(known, abs=2e-9)
+        assert s.overshoot_pct == pytest.approx(25.0, abs=0.3)
+        assert s.final == pytest.approx(0.3, rel=1e-3)
+
+
+def test_late_exit_fails_until_the_band_has_held():
+    """Settled, then a 4 % dip at 2.5 us after the step: a record that ends
+    less than SETTLE_HOLD after the dip gives no figure; a longer one gives
+    the dip's end as the settle time."""
+    t0 = 1 * US
+    dip = (t0 + 2.5 * US, t0 + 2.6 * US)
+
+    def record(t_end):
+        t = uneven_time(t_end, step=40e-12)
+        env = np.where((t > dip[0]) & (t < dip[1]), 0.288, 0.3)
+        return hm.cycle_peaks(t, osc(t, env)), t[-1]
+
+    (tp, vp), t_end = record(dip[1] + hm.SETTLE_HOLD - 0.05 * US)
+    with pytest.raises(hm.MeasureError):
+        hm.settling(tp, vp, t0, t_end)
+    (tp, vp), t_end = record(dip[1] + hm.SETTLE_HOLD + 0.05 * US)
+    assert hm.settling(tp, vp, t0, t_end).settle == pytest.approx(dip[1] - t0, abs=2e-9)
+
+
+@pytest.mark.parametrize("first, second", [(0.12, 0.03), (0.03, 0.12)], ids=["big first", "small first"])
+def test_settling_picks_the_last_exit_and_the_highest_peak_in_both_orders(first, second):
+    """Two swells above 300 mV, 0.5 and 1.0 us after the step, of 12 % and 3 %
+    in either order: the settle time is the later swell's end whatever its
+    size, the overshoot the bigger swell's whatever its place."""
+    t0 = 1 * US
+    t = uneven_time(t0 + 4 * US, step=40e-12)
+    x = t - t0
+    env = 0.3 * (1 + first * ((x > 0.4 * US) & (x < 0.5 * US)) + second * ((x > 0.9 * US) & (x < 1.0 * US)))
+    tp, vp = hm.cycle_peaks(t, osc(t, env))
+    s = hm.settling(tp, vp, t0, t[-1])
+    assert s.settle == pytest.approx(1.0 * US, abs=2e-9)
+    assert s.overshoot_pct == pytest.approx(12.0, abs=0.1)
+
+
+def test_short_or_garbled_peaks_fail():
+    t = uneven_time(3 * US, step=40e-12)
+    tp, vp = hm.cycle_peaks(t, osc(t, 0.3 * np.ones_like(t)))
+    # settled from the start, but shorter than final window + hold past t0
+    with pytest.raises(hm.MeasureError):
+        hm.settling(tp, vp, 0.1 * US, t[-1])
+    # a record whose end lies beyond its last cycle peaks (a stalled run)
+    with pytest.raises(hm.MeasureError):
+        hm.settling(tp[tp < 1.5 * US], vp[tp < 1.5 * US], 0.0, 3.5 * US)
+    # a negative amplitude (garbled peaks)
+    with pytest.raises(hm.MeasureError):
+        hm.settling(tp, -vp, 0.0, t[-1])
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -423,19 +518,49 @@ def test_startup_script_sign_and_scale_of_supply(tmp_path, capsys):
     assert rc == 1 and "idd_peak_ma" not in out
 
 
+START_T = 1.2 + 0.3 * 0.03 / 0.345  # us: startup_record's 30 mV crossing
+
+
+def cut(rec, t_end):
+    keep = rec["time"] <= t_end
+    return {k: np.asarray(v)[keep] for k, v in rec.items()}
+
+
 def test_startup_start_gives_no_settling_figure(tmp_path, capsys):
-    """The core's start-up row (benches/startup_core.sp, 2.2 us after enable):
-    the same t_start_us and peaks, no settling figure."""
-    rec = startup_record()
-    keep = rec["time"] <= START_EN + 2.2 * US
-    rec = {k: np.asarray(v)[keep] for k, v in rec.items()}
+    """The core's start-up row (benches/startup_core.sp): the record ends
+    START_CYCLES cycles past the start; the same t_start_us, and the peaks
+    over that record, no settling figure."""
+    rec = cut(startup_record(), START_T * US + meas.START_CYCLES / F0)
     write_rec(tmp_path / "startup.txt", rec)
     rc = meas.main(["startup_start", "--dir", str(tmp_path), "--vdd", "1.2"])
     out = dict(l.split(" = ") for l in capsys.readouterr().out.splitlines() if " = " in l)
     assert rc == 0
-    assert float(out["t_start_us"]) == pytest.approx(1.2 + 0.3 * 0.03 / 0.345 - 0.1, abs=2e-3)
+    assert float(out["t_start_us"]) == pytest.approx(START_T - 0.1, abs=2e-3)
     assert float(out["idd_peak_ma"]) == pytest.approx(6.0, rel=1e-2)
     assert "t_settle_us" not in out
+    # a record that ends 60 cycles after the start: too few to judge the
+    # oscillation by
+    write_rec(tmp_path / "startup.txt", cut(startup_record(), START_T * US + 60 / F0))
+    assert meas.main(["startup_start", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1
+
+
+def test_startup_script_on_records_of_any_length(tmp_path, capsys):
+    """startup_record enters the 2 % band at 1.93 us and holds it: a record
+    ending 2.1 us later (at 4.1 us) gives the long record's figures; one
+    shorter than the rule needs gives no settle figure and fails."""
+    rc, full = run_startup_script(tmp_path, capsys, startup_record())
+    assert rc == 0
+    rc, short = run_startup_script(tmp_path, capsys, cut(startup_record(), 4.1 * US))
+    assert rc == 0
+    for k in ("t_start_us", "t_settle_us", "vamp_peak_mv", "idd_peak_ma"):
+        assert short[k] == pytest.approx(full[k], rel=2e-3), k
+    assert short["t_settle_us"] == pytest.approx(1.83, abs=0.01)
+    # the band held only 1.9 us at the record's end
+    rc, out = run_startup_script(tmp_path, capsys, cut(startup_record(), 3.9 * US))
+    assert rc == 1 and "t_settle_us" not in out
+    # shorter than final window and hold past the enable, though settled
+    rc, out = run_startup_script(tmp_path, capsys, cut(startup_record(), 3.05 * US))
+    assert rc == 1 and "t_settle_us" not in out
 
 
 def test_startup_script_missing_or_garbled_record_fails(tmp_path, capsys):

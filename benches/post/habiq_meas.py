@@ -8,9 +8,11 @@ bench fails.
 
 Amplitude is the peak of v(tp) - v(tn) in each cycle (architecture.md,
 section 5). Settling follows the plan's rule: the final value is the mean of
-the cycle peaks over the last 1 us of the run; the settle time is the last
-exit from the +-2% band; no settle figure is given unless the band then holds
-for at least 2 us.
+the cycle peaks over the last 1 us of the run (SETTLE_FINAL); the settle time
+is the last exit from the +-2% band (SETTLE_BAND); no settle figure is given
+unless the band then holds for at least 2 us (SETTLE_HOLD) up to the run's
+end. The rule is applied to the record as it ends: a run that its deck ended
+early is judged as it is, and one too short for the rule gives no figure.
 """
 
 from __future__ import annotations
@@ -126,6 +128,18 @@ def frequency(t: np.ndarray, v: np.ndarray, t_from: float, t_to: float) -> float
 
 # ---------------------------------------------------------------- settling
 
+# The settling rule (architecture.md, section 5; review finding R4): the final
+# value is the mean of the cycle peaks over the last SETTLE_FINAL of the run;
+# the settle time is the last exit from the +-SETTLE_BAND band; no settle
+# figure unless the band then holds for at least SETTLE_HOLD up to the run's
+# end. Records of any length are judged as they end; a bench's run length
+# (benches/step.sp, benches/startup.sp) is set from these three numbers, and
+# tests/test_benches.py checks it.
+SETTLE_BAND = 0.02
+SETTLE_FINAL = 1e-6
+SETTLE_HOLD = 2e-6
+
+
 @dataclass
 class Settling:
     final: float        # mean of the cycle peaks over the last final_window
@@ -134,12 +148,16 @@ class Settling:
 
 
 def settling(tp: np.ndarray, vp: np.ndarray, t0: float, t_end: float,
-             band: float = 0.02, final_window: float = 1e-6, hold: float = 2e-6) -> Settling:
-    """Settling of a peak envelope after t0 (a step or the enable).
+             band: float = SETTLE_BAND, final_window: float = SETTLE_FINAL,
+             hold: float = SETTLE_HOLD) -> Settling:
+    """Settling of a peak envelope after t0 (a step or the enable), judged on
+    the record up to t_end (its last sample), whatever its length.
 
     The settle time is taken at the first peak inside the band after the
     last peak outside it. It is given only if the band then holds for at
-    least `hold` up to t_end; otherwise MeasureError (not settled)."""
+    least `hold` up to t_end; otherwise MeasureError (not settled, or a
+    record too short to tell). A record shorter than final_window + hold
+    past t0 gives no figure either."""
     if t_end - t0 < final_window + hold:
         raise MeasureError("run too short past the event to judge settling")
     last = tp >= t_end - final_window

@@ -18,7 +18,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from habiq_meas import (MeasureError, crossing_time, cycle_peaks, first_above,  # noqa: E402
+from habiq_meas import (SETTLE_BAND, SETTLE_FINAL, SETTLE_HOLD,  # noqa: E402,F401
+                        MeasureError, crossing_time, cycle_peaks, first_above,
                         frequency, inl_pct_span, load_wrdata, ordered,
                         mos_stress, moving_mean_max, phase_margin, combine_tian,
                         settled_amplitude, settling, tone, window_mean)
@@ -30,13 +31,12 @@ READOUT_SHUNTS = [600, 400, 300, 200]
 READOUT_SEGMENT = 1.5 * US
 READOUT_WINDOW = 0.5 * US
 
-# step: 600 -> 200 ohm at STEP_AT, back to 600 ohm at STEP_BACK (a target
-# leaving; figures, no row), run to STEP_END (benches/step.sp). The forward
-# step is judged up to STEP_BACK, so a settle time of up to 1.5 us has its
-# 2 us of band hold inside the record; a later one gives no figure.
+# step: 600 -> 200 ohm at STEP_AT (benches/step.sp's .param t_step), judged
+# by the settling rule on the record as it ends (benches/step.sp runs 3.5 us
+# past the step: a settle time of up to 1.5 us keeps its SETTLE_HOLD; a
+# later one gives no figure). The step back (a target leaving) is
+# benches/reverse.sp's.
 STEP_AT = 1.0 * US
-STEP_BACK = 4.5 * US
-STEP_END = 5.5 * US
 
 # device voltages of the pair and the rectifiers against the kit's rating:
 # the node voltages each start-up and step record holds, and the devices as
@@ -50,7 +50,14 @@ RECTIFIERS = [("0", "vgp", "vpkm", "vpkm"), ("0", "vgn", "vpkm", "vpkm"),  # XRM
 START_LEVEL = 0.030  # 10% of the 300 mV target (limits file, startup_time)
 # the settled state (sign check and oscillation period of the idd window):
 # the last 1 us of the run, as the settling rule's final value
-START_FINAL = 1.0 * US
+START_FINAL = SETTLE_FINAL
+# the core's start-up record (benches/startup_core.sp) ends START_CYCLES
+# cycles after the first rise of vd through START_LEVEL (its measure's TARG
+# RISE = START_CYCLES + 1); its sign check and period come from the
+# oscillation after the start, not from a settled state the record does not
+# reach, and a record with fewer than half those cycles after the start
+# gives no figure
+START_CYCLES = 150
 
 # stab: injected tones (Hz) and the DFT window (benches/stab.sp). All tones
 # are whole MHz so the 1 us window holds whole periods.
@@ -89,17 +96,27 @@ def bench_startup(d: Path, vdd: float, settle: bool = True) -> None:
     after = tp >= t_en
     emit("vamp_peak_mv", float(np.max(vp[after])) * 1e3)
     # supply current: the deck writes idd = -i(vsup) (as the readout bench),
-    # so the settled circuit draws a positive current; a swapped sign fails
-    if window_mean(t, r["idd"], t[-1] - START_FINAL, t[-1]) <= 0:
-        raise MeasureError("settled supply current is not positive (sign of idd swapped?)")
-    period = 1.0 / frequency(t, r["vd"], t[-1] - START_FINAL, t[-1])
+    # so the running circuit draws a positive current; a swapped sign fails.
+    # Judged over the last START_FINAL (the settled state), or for a record
+    # that ends soon after the start (settle=False) over the oscillation from
+    # the start to the record's end
+    if settle:
+        a = t[-1] - START_FINAL
+    else:
+        a = t_en + first_above(tp, vp, t_en, START_LEVEL)
+        if np.count_nonzero(tp > a) < START_CYCLES // 2:
+            raise MeasureError("record ends too soon after the start to judge the oscillation")
+    if window_mean(t, r["idd"], a, t[-1]) <= 0:
+        raise MeasureError("supply current is not positive (sign of idd swapped?)")
+    period = 1.0 / frequency(t, r["vd"], a, t[-1])
     emit("idd_peak_ma", moving_mean_max(t, r["idd"], t_en, period) * 1e3)
     emit_stress(r)
 
 
 def bench_startup_start(d: Path, vdd: float) -> None:
-    """The core's start-up row: t_start_us and the peaks, no settling figure
-    (benches/startup_core.sp ends shortly after the row's 2 us limit)."""
+    """The core's start-up row: t_start_us and the peaks over the record, no
+    settling figure (benches/startup_core.sp ends START_CYCLES cycles after
+    the start, at the latest 0.2 us after the row's 2 us limit)."""
     bench_startup(d, vdd, settle=False)
 
 
@@ -143,36 +160,27 @@ def bench_readout(d: Path, vdd: float) -> None:
 
 
 def peak_after(tp: np.ndarray, vp: np.ndarray, t0: float) -> float:
-    """The highest cycle peak after t0 (a step back or a ramp's start)."""
+    """The highest cycle peak after t0 (the shunt's release: a ramp's start)."""
     after = tp > t0
     if np.count_nonzero(after) < 5:
         raise MeasureError("too few cycle peaks after the shunt's release")
     return float(np.max(vp[after]))
 
 
-def forward_step(tp: np.ndarray, vp: np.ndarray, band: float = 0.02):
-    """Settling of the step to 200 ohm, judged on the cycle peaks up to the
-    step back (STEP_BACK)."""
-    fwd = tp <= STEP_BACK
-    return settling(tp[fwd], vp[fwd], STEP_AT, STEP_BACK, band=band)
+def step_settling(t: np.ndarray, tp: np.ndarray, vp: np.ndarray, band: float = SETTLE_BAND):
+    """Settling of the step to 200 ohm at STEP_AT, judged on the cycle peaks
+    of the whole record, up to its last sample t[-1]."""
+    return settling(tp, vp, STEP_AT, float(t[-1]), band=band)
 
 
 def bench_step(d: Path, vdd: float) -> None:
     r = load_wrdata(d / "step.txt", ["vd"] + STRESS_NODES)
     t = r["time"]
-    if t[-1] < STEP_END * 0.999:
-        raise MeasureError("step run shorter than planned")
     tp, vp = cycle_peaks(t, r["vd"])
-    s = forward_step(tp, vp)
+    s = step_settling(t, tp, vp)
     emit("overshoot_pct", s.overshoot_pct)
     emit("settle_us", s.settle / US)
     emit("vamp_final_mv", s.final * 1e3)
-    # the reverse step (200 -> 600 ohm): its highest cycle peak, and that
-    # peak's excess over the regulated amplitude (the forward step's final
-    # value; the loop holds it within 1 % at every shunt)
-    peak = peak_after(tp, vp, STEP_BACK)
-    emit("vamp_rev_peak_mv", peak * 1e3)
-    emit("overshoot_rev_pct", (peak - s.final) / s.final * 100.0)
     emit_stress(r)
 
 

@@ -267,6 +267,17 @@ step 4 x 5.5, stab 8 x 2 x 2.5, offset 30 x 1.0, model 8 x 4 x 0.45 with its
 fault). The two-core run that the cost target asks for was not made: at
 43,674 s it would take about 6 hours (signoff/pending, ci_two_cores).
 
+Since run J, and not run through a whole CI: the step bench judges the 600
+to 200 ohm step alone and runs 4.5 us (its step back to 600 ohm is
+`make reverse`'s), and the core's start-up run ends by ngspice's autostop 150
+cycles after the amplitude first passes 30 mV (at ss_cold, 200 ohm: 0.94 us
+instead of 2.3, t_start_us 0.73307 us both, 71 s against 221 s of wall
+time). With the start-up times above that is about 4 + 5.6 us less of the
+whole circuit a CI run. The start-up settle runs keep their 5.7 us: ending
+them once settled needs a paused transient resumed, and ngspice 45 corrupts
+its memory at every resume of this circuit (doc/failures.md, "Sign-off
+cost").
+
 ## Tank capacitance (differential, at 1.5 GHz)
 
 Run A's breakdown (the core alone extracted), kept for its parts; with every

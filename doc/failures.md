@@ -170,3 +170,4 @@ the start gets faster.
 | a start-up run took 21 % longer per microsecond than the other benches (1343 s at tt, 200 ohm; run N) | the trrandom noise source stops the transient at a breakpoint every 167 ps to the run's end | a seeded PWL (benches/noise_pwl.py) that ends 2.25 us after enable, past the start-up row's reach: 1103 s, t_start 0.643 against 0.645 us, t_settle 1.694 against 1.700 us (run N) |
 | CI over its aim: 43,674 s of summed run time and 7351 s of wall time on 8 cores (run J), against 12,000 s and 30 minutes, and over CI's hard 120 minutes | this machine simulates the whole circuit at about 150 s of one core a microsecond, 2.2 times the cost on the machine of run H; after the cuts above (maximum step, start-up noise, run lengths, the detector's step, one-net dummies) the specification's own runs still need about that; and the two circuit faults, rerun last with 3 runs at once each, left a 1771 s tail in which the mirror-units fault's four model runs took two waves | all cores to signoff/habiq.toml (its faults then rerun with 4 runs each, one wave) and the model bench's pair runs at 10 ps, after run J and not run through a whole CI (expected about 100 minutes); the cost target stays open in signoff/pending (ci_time): out of reach on this machine without dropping a row, corner, shunt, sample or fault |
 | run J printed a summed run time of 45,669 s | benches/post/walltimes.py counted each fault's own log of its whole rerun (faults/NAME/run.log) as a simulation | it reads only the reruns' run folders (faults/NAME/run/spec/BENCH/RUN), test added: 43,674 s |
+| a start-up run ended once settled (a check every 0.1 us from 3.2 us: `stop when time > T`, measure, `delete all`, a new stop, `resume`) aborted in ngspice ("malloc_consolidate(): unaligned fastbin chunk", ss_cold 200 ohm, at the fifth resume); the core's start-up run so ended crashed (signal 11) at its second; a step run so ended needed no resume (settled at its first check, 4.1 us: settle 0.635 us against 0.640 us in 5.5 us, ss_hot) | every `resume` of a paused transient runs ngspice 45's per-analysis re-evaluation of model parameters that depend on `temper`, and the kit's HBT model (sg13g2_hbt_mod.lib, tf) is one: valgrind, on the whole circuit paused once at 0.105 us, finds 8 reads and writes in freed memory (0 with the model's tf at a constant temperature, 0 without the pause, 0 when a paused run is dropped and a fresh `tran` starts); the `delete all` and the noise's breakpoints are not the cause (a run paused with `stop when time = T` set before the transient, no `delete`, no noise, still aborted) | no run is paused and resumed: the core's start-up run ends by ngspice's autostop once a measure from the first rise of v(tp) - v(tn) through 30 mV to the 151st is complete (benches/startup_core.sp; the added behavioural node leaves every time point and value of the run as it was: 50,501 points identical); the step bench, with the step back gone, runs 3.5 us past the step, where its step was judged before; the start-up settle run keeps its 5.7 us |
