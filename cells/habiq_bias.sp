@@ -57,21 +57,27 @@ XINP ENB EN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XCLPG PG EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 * ---- 2. PTAT core (beta multiplier) --------------------------------------
-* MN1: 10 uA at W/L 5 (weak inversion); W*L 80 um2 for V_T matching against MN2 (I_P moves 1 % for 0.9 mV between them)
-XMN1 NG NG VSS VSS sg13_lv_nmos w=20u l=4u ng=2
+* MN1: 10 uA at W/L 20 (0.5 uA a square: weak inversion, so V_GS1 - V_GS2 stays near n*U_T*ln(8) and
+* I_P*RP hardly moves with the current: at W/L 5 it rose 6.7 % for the 30 % more current of the bcs
+* resistors, and Vr 2 % with it); W*L 80 um2 as before for V_T matching against MN2
+XMN1 NG NG VSS VSS sg13_lv_nmos w=40u l=2u ng=4
 * MC1: cascode diode on MN1, the same device as MC2 at the same current, so MC2's source (MN2's drain) sits at MN1's drain
 XMC1 NC NC NG VSS sg13_lv_nmos w=10u l=2u ng=2
-* MN2: eight times MN1 (same 10u fingers, ng=16), so V_GS1 - V_GS2 is about n*U_T*ln(8)
-XMN2 D2 NG RS VSS sg13_lv_nmos w=160u l=4u ng=16
+* MN2: eight times MN1 (same 10u fingers, ng=32), so V_GS1 - V_GS2 is about n*U_T*ln(8)
+XMN2 D2 NG RS VSS sg13_lv_nmos w=320u l=2u ng=32
 * MC2: cascode of MN2, gate on MC1's diode (NC)
 XMC2 PG NC D2 VSS sg13_lv_nmos w=10u l=2u ng=2
-* RP: sets I_P = V(RS)/RP, about 10 uA (90 mV); 2u wide, like every string resistor
-* (35.3u legs with the PCell's one bend, leff 71.9u)
-XRP RS VSS VSS rppd w=2u l=35.3u b=1
-* MP2 (diode) and MP1: 1:1 PMOS mirror, four 4u/2u fingers of 2.5 uA each (W/L 2,
-* moderate inversion); L=2u keeps PG's gate area small, and so its time constant
+* RP: sets I_P = V(RS)/RP, about 10 uA (68 mV in weak inversion); 2u wide, like every string resistor
+* (26.4u legs with the PCell's one bend, leff 54.1u)
+XRP RS VSS VSS rppd w=2u l=26.4u b=1
+* MP2 (diode): four 4u/2u fingers of 2.5 uA each (W/L 2, moderate inversion); L=2u keeps PG's
+* gate area small, and so its time constant
 XMP2 PG PG VDD VDD sg13_lv_pmos w=16u l=2u ng=4
-XMP1 NC PG VDD VDD sg13_lv_pmos w=16u l=2u ng=4
+* MP1: the core's other half at the same W/L on L=4u: its drain (NC, two
+* NMOS V_GS above VSS) takes the whole supply swing, and at L=2u it moved I_P 1.3 % over 1.08 to
+* 1.32 V (0.6 % of Vr); at 4u half that, for 96 um2 more on PG (t_lines about +0.02 us). Four
+* 8u fingers: with eight 4u fingers (narrow-width V_T) Vr read 0.5 % higher and spread wider
+XMP1 NC PG VDD VDD sg13_lv_pmos w=32u l=4u ng=4
 
 * ---- 3. start-up and the "bias runs" signal SU ---------------------------
 * MSUP: weak pull-up (about 0.4 to 1.3 uA over the corners: minimum W, L 8u), on only while EN is high
@@ -112,19 +118,19 @@ XMSP VRP PG VDD VDD sg13_lv_pmos w=16u l=2u ng=4
 XMPF T PG VDD VDD sg13_lv_pmos w=32u l=2u ng=8
 * QA: npn13G2 with eight emitters at 2.5 uA each; V_BE about 0.68 V (0.75 V at -40 C)
 XQA T T VSS VSS npn13G2 Nx=8
-* RA: sets the V_BE share of Vr against I_J*RA (the slope of Vr over T)
-* (24.8u legs with five bends, leff 154u; 2u wide: half the resistance of 1u)
-XRA T VRP VSS rppd w=2u l=24.8u b=5
+* RA: sets the V_BE share of Vr against I_J*RA (the slope of Vr over T); fitted with R1 and R0 to
+* the old block's Vr at the four corners (31.5u legs with five bends, leff 194u; 2u wide)
+XRA T VRP VSS rppd w=2u l=31.5u b=5
 * R1 upper and lower halves: set the level of Vr (217 mV at tt, as before); equal, so VB sits
 * mid-way. Each half is two equal pieces, so the four interleave with a common centroid
 * (R1P R1N R1N R1P); the string runs at twice its former current through 2u-wide resistors
 * of the former lengths: half the resistance, the same area for matching
-XR1P1 VRP R1PM VSS rppd w=2u l=26.96u
-XR1P2 R1PM VB VSS rppd w=2u l=26.96u
-XR1N1 VB R1NM VSS rppd w=2u l=26.96u
-XR1N2 R1NM VRN VSS rppd w=2u l=26.96u
-* R0: sets VRN (about 0.34 V) and so VB about 0.45 V (26.53u legs with five bends, leff 164u)
-XR0 VRN VSS VSS rppd w=2u l=26.53u b=5
+XR1P1 VRP R1PM VSS rppd w=2u l=29.1u
+XR1P2 R1PM VB VSS rppd w=2u l=29.1u
+XR1N1 VB R1NM VSS rppd w=2u l=29.1u
+XR1N2 R1NM VRN VSS rppd w=2u l=29.1u
+* R0: sets VRN (about 0.33 V) and so VB about 0.45 V (28.5u legs with five bends, leff 176u)
+XR0 VRN VSS VSS rppd w=2u l=28.5u b=5
 * decoupling of VB, VRP, VRN: 0.25 pF each (13u x 13u). The main rectifier's gates carry about
 * 5 mV of 2f0 common mode into VB through their 25 kohm resistors; 0.25 pF (about 210 ohm at
 * 3 GHz) keeps VB's ripple near 0.1 mV, and VRP/VRN (only the replica's gate capacitance couples

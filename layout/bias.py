@@ -14,7 +14,7 @@ Floorplan, bottom to top:
   | channel: one Metal4 track a net; every terminal rises (Metal3) to its
   net's track, the MIM plates come down to theirs on Metal5
   | PMOS row in one n-well (VDD): small devices (inverter, pull-up, the PG
-  clamp), the PG mirror array D MP1 MP2 MSP MPF MNP D (4u/2u fingers), MPB,
+  clamp), the PG mirror array D MP1 MP2 MSP MPF MNP D (4u/2u fingers; MP1 8u/4u), MPB,
   MVP; n-well tap strip (VDD) on top | MIMs XCVB, XCVP, XCVN (top plates on
   VSS, bottom plates on the node).
 Ports on the block's left edge (for layout/top.py): the Metal4 tracks of
@@ -38,11 +38,11 @@ NROW = [('XINN', 1, 0.13, 1, 'ENB', 'EN', 'VSS'),
         ('XMSUE', 0.5, 0.13, 1, 'SU', 'ENB', 'VSS'),
         ('XMSUS', 5, 2, 1, 'SU', 'NB', 'VSS'),
         ('XMSI', 2, 0.5, 1, 'PG', 'SU', 'NG'),
-        ('D1', 20, 4, 2, 'VSS', 'VSS', 'VSS'),
-        ('XMN2', 80, 4, 8, 'D2', 'NG', 'RS'),      # first half of XMN2 (16 fingers)
-        ('XMN1', 20, 4, 2, 'NG', 'NG', 'VSS'),
-        ('XMN2', 80, 4, 8, 'D2', 'NG', 'RS'),      # second half
-        ('D2', 20, 4, 2, 'VSS', 'VSS', 'VSS'),
+        ('D1', 20, 2, 2, 'VSS', 'VSS', 'VSS'),
+        ('XMN2', 160, 2, 16, 'D2', 'NG', 'RS'),    # first half of XMN2 (32 fingers)
+        ('XMN1', 40, 2, 4, 'NG', 'NG', 'VSS'),
+        ('XMN2', 160, 2, 16, 'D2', 'NG', 'RS'),    # second half
+        ('D2', 20, 2, 2, 'VSS', 'VSS', 'VSS'),
         ('XMC1', 10, 2, 2, 'NC', 'NC', 'NG'),
         ('XMC2', 10, 2, 2, 'PG', 'NC', 'D2'),
         ('XMNB', 5, 2, 1, 'NB', 'NB', 'VSS'),
@@ -53,7 +53,7 @@ PROW = [('XINP', 2, 0.13, 1, 'ENB', 'EN'),
         ('XMSUP', 0.15, 8, 1, 'SU', 'ENB'),
         ('XCLPG', 0.5, 0.13, 1, 'PG', 'EN'),
         ('D3', 8, 2, 2, 'VDD', 'VDD'),             # PG mirror array: 4u/2u fingers
-        ('XMP1', 16, 2, 4, 'NC', 'PG'),
+        ('XMP1', 32, 4, 4, 'NC', 'PG'),
         ('XMP2', 16, 2, 4, 'PG', 'PG'),
         ('XMSP', 16, 2, 4, 'VRP', 'PG'),
         ('XMPF', 32, 2, 8, 'T', 'PG'),
@@ -64,15 +64,15 @@ PROW = [('XINP', 2, 0.13, 1, 'ENB', 'EN'),
 # rppd string (w 2u), left to right: name, l of a leg, bends b, the two nets
 # (bent resistors: the schematic carries the PCell's l and b, same leff)
 RW = 2.0
-RES = [('XRP', 35.3, 1, 'RS', 'VSS'),
-       ('XRA', 24.8, 5, 'T', 'VRP'),
-       ('DR', 26.96, 0, 'VSS', 'VSS'),
-       ('XR1P1', 26.96, 0, 'VRP', 'R1PM'),        # R1 halves, two equal pieces each, ABBA
-       ('XR1N1', 26.96, 0, 'VB', 'R1NM'),
-       ('XR1N2', 26.96, 0, 'VRN', 'R1NM'),
-       ('XR1P2', 26.96, 0, 'VB', 'R1PM'),
-       ('DR', 26.96, 0, 'VSS', 'VSS'),
-       ('XR0', 26.53, 5, 'VRN', 'VSS'),
+RES = [('XRP', 26.4, 1, 'RS', 'VSS'),
+       ('XRA', 31.5, 5, 'T', 'VRP'),
+       ('DR', 29.1, 0, 'VSS', 'VSS'),
+       ('XR1P1', 29.1, 0, 'VRP', 'R1PM'),        # R1 halves, two equal pieces each, ABBA
+       ('XR1N1', 29.1, 0, 'VB', 'R1NM'),
+       ('XR1N2', 29.1, 0, 'VRN', 'R1NM'),
+       ('XR1P2', 29.1, 0, 'VB', 'R1PM'),
+       ('DR', 29.1, 0, 'VSS', 'VSS'),
+       ('XR0', 28.5, 5, 'VRN', 'VSS'),
        ('XRX', 28.05, 3, 'X', 'VSS')]
 QA_NX = 8                                          # XQA emitters
 MIMS = [('XCVB', 13, 'VB'), ('XCVP', 13, 'VRP'), ('XCVN', 13, 'VRN')]
