@@ -9,7 +9,9 @@
 *     rail (NB, VC, VB, VRP, VRN, T to VSS through their own diodes and
 *     resistors, PB to VDD through its diode).
 *  2. PTAT core: a weak-inversion beta multiplier (MN1, MN2 = 8 x MN1, RP),
-*     I_P = about n*U_T*ln(8)/RP, 10 uA at 27 C. Each NMOS sits under an equal
+*     I_P = about n*U_T*ln(8)/RP, 10 uA at 27 C. MN1 runs at 0.5 uA a square
+*     (W/L 20), deep enough in weak inversion that I_P*RP barely follows the
+*     current, so Vr does not follow the resistors' corner through it. Each NMOS sits under an equal
 *     cascode (MC1 a diode on MN1, MC2 on MN2, both gates at NC), so MN2's
 *     drain sits at MN1's V_DS whatever VDD does (these NMOS have a large
 *     drain conductance in weak inversion), with one device where a separate
@@ -37,13 +39,18 @@
 *     I_P) enters at VRP. With R_L = 2*R1 + R0:
 *       Vr = VRP - VRN = 2*R1*(V_BE + I_J*RA)/(RA + R_L)
 *     V_BE's process spread (about +-7 mV) is far below a MOS V_GS's, so Vr
-*     stays net CTAT with a small corner spread. All resistors are rppd,
+*     stays net CTAT with a small corner spread: 211.9 (ss_hot) to 222.9 mV
+*     (ff_cold), 11.0 mV, within the old block's 211.6 to 223.1 mV and within
+*     0.44 % of its value at each corner (tt 217.0, ss_cold 220.7 mV; the same
+*     on the schematic and the extracted block). All resistors are rppd,
 *     2 um wide: RA sets the CTAT share (the slope of Vr over T), R1 (the two
 *     equal halves) the level, R0 the level of VB = (R0 + R1)*I(R1).
 *     Needs the kit's HBT models (cornerHBT.lib) loaded with the MOS ones.
 * Speed (every line within 0.5 % of its final value within 0.5 us of
-* enable): the PMOS mirror is drawn at L = 2 um, a quarter of the gate area
-* of 4 um units at the same density, so PG settles in about 0.1 us; the
+* enable; 0.36 to 0.41 us on the extracted block, t_en 0.21 to 0.25 us): the
+* PMOS copies are drawn at L = 2 um, a quarter of the gate area of 4 um units
+* at the same density, so PG settles in about 0.1 us; only MP1, whose drain
+* takes the supply's swing, is at 4 um; the
 * string's resistors and MIMs are sized so that its slowest mode (all three
 * nodes together) has a time constant near 30 ns with the lines' loads.
 * No device takes a bias from outside; EN is a static CMOS input.
@@ -68,7 +75,7 @@ XMN2 D2 NG RS VSS sg13_lv_nmos w=320u l=2u ng=32
 * MC2: cascode of MN2, gate on MC1's diode (NC)
 XMC2 PG NC D2 VSS sg13_lv_nmos w=10u l=2u ng=2
 * RP: sets I_P = V(RS)/RP, about 10 uA (68 mV in weak inversion); 2u wide, like every string resistor
-* (26.4u legs with the PCell's one bend, leff 54.1u)
+* (26.4u legs with the PCell's one bend)
 XRP RS VSS VSS rppd w=2u l=26.4u b=1
 * MP2 (diode): four 4u/2u fingers of 2.5 uA each (W/L 2, moderate inversion); L=2u keeps PG's
 * gate area small, and so its time constant
@@ -107,7 +114,8 @@ XMVP VC PB VDD VDD sg13_lv_pmos w=20u l=2u ng=4
 XMCR VC VC X VSS sg13_lv_nmos w=3u l=0.13u ng=2
 * RX: its PTAT drop (0.22 to 0.34 V over the corners) stands for the tail units' drain voltage
 * (plus the V_GS step from 0.32 mA to the high-current end); sized for VC at ss_hot as before,
-* where the cascode's headroom is least (28.05u legs with three bends, leff 115u)
+* where the cascode's headroom is least (28.05u legs with three bends, leff 115u). With the
+* weak-inversion core I_P is a little less PTAT: VC 7 mV lower at ss_hot, 10 mV higher at ss_cold
 XRX X VSS VSS rppd w=2u l=28.05u b=3
 
 * ---- 5. Vr: V_BE source, PTAT current and the rppd string ------------------
@@ -119,17 +127,17 @@ XMPF T PG VDD VDD sg13_lv_pmos w=32u l=2u ng=8
 * QA: npn13G2 with eight emitters at 2.5 uA each; V_BE about 0.68 V (0.75 V at -40 C)
 XQA T T VSS VSS npn13G2 Nx=8
 * RA: sets the V_BE share of Vr against I_J*RA (the slope of Vr over T); fitted with R1 and R0 to
-* the old block's Vr at the four corners (31.5u legs with five bends, leff 194u; 2u wide)
+* the old block's Vr at the four corners (31.5u legs with five bends; 2u wide)
 XRA T VRP VSS rppd w=2u l=31.5u b=5
 * R1 upper and lower halves: set the level of Vr (217 mV at tt, as before); equal, so VB sits
 * mid-way. Each half is two equal pieces, so the four interleave with a common centroid
 * (R1P R1N R1N R1P); the string runs at twice its former current through 2u-wide resistors
-* of the former lengths: half the resistance, the same area for matching
+* of about the former lengths: half the resistance, the same area for matching
 XR1P1 VRP R1PM VSS rppd w=2u l=29.1u
 XR1P2 R1PM VB VSS rppd w=2u l=29.1u
 XR1N1 VB R1NM VSS rppd w=2u l=29.1u
 XR1N2 R1NM VRN VSS rppd w=2u l=29.1u
-* R0: sets VRN (about 0.33 V) and so VB about 0.45 V (28.5u legs with five bends, leff 176u)
+* R0: sets VRN (about 0.34 V) and so VB about 0.45 V (28.5u legs with five bends)
 XR0 VRN VSS VSS rppd w=2u l=28.5u b=5
 * decoupling of VB, VRP, VRN: 0.25 pF each (13u x 13u). The main rectifier's gates carry about
 * 5 mV of 2f0 common mode into VB through their 25 kohm resistors; 0.25 pF (about 210 ohm at

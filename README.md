@@ -66,7 +66,7 @@ model_agreement); the one-point trim it gives is judged at every corner
 ![the whole IP](doc/habiq_layout.png)
 
 The whole IP (doc/habiq_layout.png, drawn by layout/png.py from the GDS that
-`make gds` builds): **303.6 x 329.1 um** (99,920 um²). The core sits at
+`make gds` builds): **304.2 x 329.2 um** (100,142 um²). The core sits at
 the bottom with its decoupling array along the bottom edge, the error
 amplifier above it and the bias block, turned a quarter, to the right, with
 the supply trunks (TopMetal1) between them. PKM and PKR leave the core's top
@@ -74,8 +74,8 @@ edge as mirror images with a VSS shield line on each side and a Metal4 strip
 below; VRP, VRN and VB run shielded from the bias block to the core's right
 edge (their first 8 to 12.5 um out of the bias block's 1.1 um track pitch
 are not shielded). The blocks alone: habiq_core 163.6 x 150.4 um (24,599
-um²), habiq_ea 158.9 x 132.8 um (21,094 um²), habiq_bias 249.3 x 89.1 um
-(22,217 um²); the core's own picture is doc/habiq_core_layout.png.
+um²), habiq_ea 158.9 x 132.8 um (21,094 um²), habiq_bias 247.5 x 89.8 um
+(22,224 um²); the core's own picture is doc/habiq_core_layout.png.
 
 Pin map for an integrator (every pin on the bottom edge; x from the IP's
 lower left corner, the LEF's origin; `make lef` writes build/lef/habiq.lef,
@@ -88,7 +88,7 @@ which signoff's lef check judges):
 | TN | TopMetal2 | 102.0 to 122.0 | 20 x 20 um pad on a 10 um line | the coil's other end, mirrored about x = 86.1 |
 | VSS | TopMetal1 | 170.9 to 182.9 | 12 um trunk | ground |
 | VDD | TopMetal1 | 185.9 to 197.9 | 12 um trunk | 1.08 to 1.32 V; the coil's centre tap returns to this node |
-| EN | Metal4 | 263.1 to 263.7 | 0.6 um wide | static CMOS level, high runs the oscillator |
+| EN | Metal4 | 266.1 to 266.7 | 0.6 um wide | static CMOS level, high runs the oscillator |
 
 Outside the IP: the coil from TP to TN with its centre tap on VDD as close
 to the VDD pin as the coil allows, and VDD brought in through at most a

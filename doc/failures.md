@@ -154,7 +154,10 @@ the start gets faster.
 ## The lean bias block (21 MOS and one HBT, was 43 MOS), 2026-12-26
 
 Runs: benches/bias_start.sp on the schematic at the four corners (run S1 to
-S6 below, in order), then on the drawn block's extraction (run S7).
+S6 below, in order), then on the drawn block's extraction (run S7). Runs S8
+to S13 (Vr's corner spread): .op and .dc sweeps of the block alone at the
+four corners and at 1.08, 1.2 and 1.32 V, then the bench on the schematic
+and on the extraction.
 
 | what failed | cause | fix |
 |---|---|---|
@@ -165,7 +168,13 @@ S6 below, in order), then on the drawn block's extraction (run S7).
 | Vr 2.5 % above the old block at ff_cold and 0.8 % at ss_cold, a corner spread of 13.5 mV against 11.6 (S4) | the HBT's feed came from PB units, whose NB-unit sink changes its current with its drain voltage (VDD-referred): more V_BE at 1.32 V | the HBT fed by eight PG fingers (20 uA) and the string refitted: within -0.53 to +0.47 % of the old block at every corner, spread 12.8 mV (open: below) |
 | with the injector into NB, t_lines_us 0.45 us at ss_hot (S5) | the core again rose from below once SU fell | injector into NG: 0.33 us (S6) |
 | the extracted block settles slower: t_lines_us 0.445 us at ss_cold against 0.379 on the schematic (S7) | VC is last: PB leaves VDD only once NB runs (its sink is an NB unit), and VC follows PB | left as it is: within the 0.5 us target at every corner; a PB diode of two units halves PB's slew (tried: 0.383 us on the schematic at ss_cold, no gain worth 5 uA) |
-| open: Vr's corner spread 12.8 mV against the old block's 11.6 mV (211.4 to 224.2 mV against 211.6 to 223.1) | Vr moves 0.65 % over 1.08 to 1.32 V (0.37 % before): the L = 2 um PMOS mirror, chosen for PG's speed, changes I_P with MP1's drain voltage; ss corners sit at 1.08 V and ff_cold at 1.32 V | not fixed: an L = 4 um mirror brings back the 0.1 us core time constant |
+| Vr's corner spread 12.8 mV against the old block's 11.5 mV (211.4 to 224.2 mV against 211.6 to 223.1; ss_cold 0.54 % under the old block's value) | Vr moves 0.65 % over 1.08 to 1.32 V (0.37 % before): the L = 2 um PMOS mirror, chosen for PG's speed, changes I_P with MP1's drain voltage (1.3 % of I_P over the range; 0.26 % with MP1's drain voltage held ideally) and I_J with MSP's (1 %); ss corners sit at 1.08 V and ff_cold at 1.32 V | fixed below (runs S8 to S13) |
+| retuning RA and R1 alone (S8, a grid over both): no pair kept every corner within 0.5 % of the old block with a spread under 11.5 mV (best 0.63 % off) | ff_cold sits 3.7 mV above ss_cold, against 1.5 mV in the old block; the temperature slope cannot change that | a change of circuit was needed |
+| PMOS cascodes with their gates on NB on MP1 and MSP (S9, 23 MOS): Vr moved more with the supply (0.92 % over 1.08 to 1.32 V at tt) and read 0.4 to 1.2 % lower | a gate tied to a VSS-referred line puts the cascode's source at NB + V_SG, so the copy's own drain voltage still follows VDD one to one (with the body effect, a little less) | dropped |
+| self-cascodes (a wide 0.25u device, gate on PG) under MP1 and MSP (S10, 23 MOS): Vr's supply slope 0.27 % instead of 0.65 %, but the ratio MSP/MP2 read 0.87 at ss_cold and 0.93 at ss_hot, and ff_cold stayed 3.6 mV above ss_cold (best spread 11.1 mV with ss_cold 1.2 % low) | the copies work at 0.12 V across them, near the linear region, where the ratio follows temperature and process | dropped |
+| found by splitting ff_cold from ss_cold model by model at -40 C (S11): the resistors' corner (wcs to bcs) moved Vr +4.5 mV, the HBT's -2.5 mV, the MOS +0.3 mV, the supply +1.6 mV | at 10 uA and W/L 5 (2 uA a square) the pair MN1, MN2 works in moderate inversion: I_P*RP rose 6.7 % for the 30 % more current of the bcs resistors, and I_J*RA and V_BE with it | MN1, MN2 at W/L 20 (L 2u, the same 80 um2 and 640 um2; 0.5 uA a square), RP 26.4u legs for 9.6 uA at tt (9.5 before): the resistors' share falls to about 60 %, and t_lines falls by 0.02 us (NG's device is faster in weak inversion) |
+| with the new pair alone and RA, R1 refitted (S12): spread 11.3 mV but tt 0.63 % over the old block | Vr still moves 0.65 % with the supply | MP1 (only MP1: its drain, NC, takes the whole swing) on L = 4 um at the same W/L, RA, R1, R0 refitted: 211.9 to 222.9 mV, spread 11.0 mV, every corner within 0.44 % of the old block, VB 2 to 6 mV lower (ff_cold the most), VC 7 mV lower at ss_hot and 10 mV higher at ss_cold; t_lines 0.36 to 0.41 us extracted (S13). MP1 and MSP both at 4 um: 10.7 mV but t_lines 0.47 us at ss_cold on the schematic (about 0.53 extracted): dropped |
+| the drawn sizes first read Vr 0.65 % higher than the fitted ones (S13) | the fit had MP1 as four 8u fingers and the pair as 20u fingers; drawn as eight 4u fingers of MP1, the narrow-width V_T of the short fingers moved MP1's ratio to MP2 | MP1 drawn as four 8u/4u fingers (the pair's 10u fingers kept: they changed Vr by under 0.1 %); R1 29.1u, RA 31.5u refitted on the drawn sizes |
 
 ## The whole IP (layout/top.py) and the core's new parts, 2026-12-26
 
