@@ -1,11 +1,18 @@
 Habiq ea_loop: phase margin of the error amplifier alone in its unity-gain loop
-* habiq_ea with OUT fed back to INN through a series voltage injection Vinj
-* (AC 1 V from the output side "out" to the input side "inn"). With INP held,
-* the loop gain is T = -v(out)/v(inn). That ratio is the loop gain only while
-* the impedance looking back into the amplifier's output (Zs, at "out") is far
-* below the impedance looking into the input side (Zl, at "inn"): run 2 checks
-* it at the unity crossing (zs_zl, the ratio of the two magnitudes; the deck
-* fails above 0.1).
+* habiq_ea with OUT fed back to INN through the break point x -> y: a 0 V
+* ammeter Vx from OUT to x, a series voltage source Vinj from x to y, and y
+* wired to INN; a current source Iinj into x. Tian's two injections at one
+* break point give the loop gain whatever the impedances on either side:
+*   run 1 (kv=1, ki=0): Vinj AC 1 V, Tv = -v(x)/v(y)
+*   run 2 (kv=0, ki=1): Iinj AC 1 A into x, Ti = i(into the amplifier's
+*        output)/i(into the load) = -i(Vx)/i(Vinj)
+*   T = (Tv*Ti - 1)/(Tv + Ti + 2)
+* (the benches' stability bench combines its transient tones the same way).
+* A single voltage injection reads T = -v(out)/v(inn) only while the
+* amplifier's output impedance is far below the input side's at the unity
+* crossing; at 3 to 5 MHz the 2.5 pF hold cap on INN is 13 to 21 kohm, the
+* output about 1 kohm, so that ratio nears 0.1 and the single reading errs
+* by some degrees.
 * Loads as in the circuit:
 *   OUT: the gates of the core's five tail units (4 tail units and the readout
 *        unit, each sg13_lv_nmos W=64u L=0.5u ng=8), sources at VSS, drains
@@ -23,12 +30,10 @@ Habiq ea_loop: phase margin of the error amplifier alone in its unity-gain loop
 *   pm_deg     phase margin: 180 deg + phase of T at |T| = 1
 *   ugf_mhz    the unity crossing of |T| (MHz)
 *   gain_db    |T| at 10 Hz, the DC loop gain (dB)
-*   zs_zl      |Zs|/|Zl| at the unity crossing (information; must be < 0.1)
 .include $ROOT/cells/habiq_ea.sp
 
-* run 1 (brk=0): loop closed through Vinj; run 2 (brk=1): loop opened for AC
-* (Lbrk passes DC only, Cbrk grounds INN for AC), test current into OUT
-.param brk=0
+* run 1: voltage injection (kv=1, ki=0); run 2: current injection (kv=0, ki=1)
+.param kv=1 ki=0
 
 Vdd vdd 0 {vdd}
 Venb enb 0 0
@@ -52,27 +57,31 @@ XT3 td out 0 0 sg13_lv_nmos w=64u l=0.5u ng=8
 XT4 td out 0 0 sg13_lv_nmos w=64u l=0.5u ng=8
 XT5 td out 0 0 sg13_lv_nmos w=64u l=0.5u ng=8
 
-* the loop: out -> Vinj -> Lbrk -> inn (Lbrk 1 pH in run 1, 1 GH in run 2)
-Vinj out j DC 0 AC {1-brk}
-Lbrk j inn {1e-12 + brk*1e9}
-Cbrk inn 0 {1e-18 + brk*1}
-Itest 0 out DC 0 AC {brk}
+* the loop: out -> Vx (ammeter) -> x -> Vinj -> y = inn; Iinj into x
+Vx out x 0
+Vinj x inn DC 0 AC {kv}
+Iinj 0 x DC 0 AC {ki}
 
 .control
 set num_threads=1
 * a failed measure keeps an old value: start each from a value no run gives
 let ugf = -1
 let phu = 1000
-let zl = -1000
-let zs = -1000
 
-* ---- run 1: voltage injection, loop closed -----------------------------------
+* ---- run 1: voltage injection ------------------------------------------------
 ac dec 20 10 1g
-let t = -v(out)/v(inn)
+let tv = -v(x)/v(inn)
+set s_plot1 = $curplot
+* ---- run 2: current injection --------------------------------------------------
+alterparam kv=0
+alterparam ki=1
+reset
+ac dec 20 10 1g
+let ti = -i(vx)/i(vinj)
+let tv = {$s_plot1}.tv
+let t = (tv*ti - 1)/(tv + ti + 2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
-let zin = v(inn)/i(vinj)
-let zldb = db(zin)
 let gain_db = tdb[0]
 meas ac ugf when tdb=0 fall=1
 if ugf <= 0
@@ -81,41 +90,14 @@ if ugf <= 0
 end
 set s_ugf = "$&ugf"
 meas ac phu find tph at=$s_ugf
-meas ac zl find zldb at=$s_ugf
-if phu > 360 | phu < -360 | zl < -900
-  echo "ERROR: the phase or the input side's impedance at the unity crossing was not measured"
+if phu > 360 | phu < -360
+  echo "ERROR: the phase at the unity crossing was not measured"
   quit 1
 end
 let pm_deg = 180 + phu
 let ugf_mhz = ugf/1e6
-set s_pm = "$&pm_deg"
-set s_ugfm = "$&ugf_mhz"
-set s_gain = "$&gain_db"
-set s_zl = "$&zl"
-
-* ---- run 2: loop opened for AC, output impedance of the amplifier ------------
-alterparam brk=1
-reset
-ac dec 20 10 1g
-let zout = v(out)
-let zsdb = db(zout)
-meas ac zs find zsdb at=$s_ugf
-if zs < -900
-  echo "ERROR: the output impedance was not measured"
-  quit 1
-end
-let zs_zl = 10^((zs - $s_zl)/20)
-if zs_zl > 0.1
-  echo "ERROR: Zs/Zl at the unity crossing is above 0.1: T = -v(out)/v(inn) does not hold"
-  quit 1
-end
-
-let pm_deg = $s_pm
-let ugf_mhz = $s_ugfm
-let gain_db = $s_gain
 print pm_deg
 print ugf_mhz
 print gain_db
-print zs_zl
 .endc
 .end

@@ -9,7 +9,7 @@
 * ENB low is normal operation. At enable a start-up kick (XMKD) pulls d1
 * down until OUT passes about 0.15 to 0.2 V (below every corner's settled VT
 * and the tail's start of oscillation), so the first stage's small error
-* current no longer has to discharge the 14.9 pF Miller cap from VDD and then
+* current no longer has to discharge the Miller cap from VDD and then
 * ramp OUT from VSS (about 1 us of the 1.7 us start at ss_hot, 200 ohm); it
 * needs no bias current and is off in normal operation.
 *
@@ -40,7 +40,7 @@ XM2 dm INN tail VSS sg13_lv_nmos w=35u l=9u ng=14
 XM3 dm dm VDD VDD sg13_lv_pmos w=120u l=2u ng=24
 XM4 d1 dm VDD VDD sg13_lv_pmos w=120u l=2u ng=24
 * tail: 9 fingers of the bias unit (ratio 9 to the 5 uA diode), 45 uA;
-* slew = 45 uA / 14.9 pF = 3 V/us
+* slew = 45 uA / 10 pF = 4.5 V/us
 XMT tail NB VSS VSS sg13_lv_nmos w=45u l=2u ng=9
 *
 * ---- second stage ----
@@ -61,13 +61,19 @@ XM7C OUT NB m7 VSS sg13_lv_nmos w=220u l=1u ng=44
 XM7 m7 NB VSS VSS sg13_lv_nmos w=110u l=2u ng=22
 *
 * ---- compensation ----
-* nulling resistor about 1.6 kOhm (1/gm6 is 0.7 to 0.9 kOhm): the left-half-
-* plane zero it leaves near 11 to 15 MHz offsets the mirror pole doublet
-XRZ d1 x VSS rppd w=1u l=5.9u
-* Miller cap 2 x 7.47 pF = 14.9 pF (each under the 8 pF instance limit):
-* UGF = gm1/(2 pi Cc) about 2.4 MHz at typical; bottom plate (MINUS) at OUT
-XCC1 x OUT cap_cmim w=70.5u l=70.5u
-XCC2 x OUT cap_cmim w=70.5u l=70.5u
+* nulling resistor about 2.0 kOhm (1/gm6 is 0.7 to 0.9 kOhm): the left-half-
+* plane zero 1/(2 pi Cc (Rz - 1/gm6)) stays near 13 MHz with the 10 pF Miller
+* cap (1.6 kOhm with the earlier 14.9 pF), offsetting the mirror pole doublet
+XRZ d1 x VSS rppd w=1u l=7.4u
+* Miller cap 2 x 5.0 pF = 10 pF (each under the 8 pF instance limit):
+* UGF = gm1/(2 pi Cc) about 3.4 MHz at typical (the amplifier in its own
+* unity-gain loop, ea_loop); the amplitude loop crosses unity at about 3 MHz
+* (ss_hot, 200 ohm) to 9.5 MHz (ff_cold, 600 ohm) with 65 deg of phase
+* margin at the latter. 14.9 pF gave 78 deg there but a loop half as fast at
+* ss_hot, which every run's settling waited for; 7.5 pF left 54 deg at
+* ff_cold, 600 ohm (doc/failures.md). Bottom plate (MINUS) at OUT
+XCC1 x OUT cap_cmim w=57.7u l=57.7u
+XCC2 x OUT cap_cmim w=57.7u l=57.7u
 *
 * ---- enable ----
 * pull-down holding OUT at VSS while ENB is high, sized to discharge 2 pF

@@ -40,8 +40,8 @@ OUT_W, OUT_L, OUT_NG = 210, 1, 42        # XM6
 TAIL_W, TAIL_L, TAIL_NG = 45, 2, 9       # XMT, fingers of the NB unit 5u/2u
 SINK_W, SINK_L, SINK_NG = 110, 2, 22     # XM7
 CASC_W, CASC_L, CASC_NG = 220, 1, 44     # XM7C
-CC_S = 70.5                              # XCC1, XCC2 side
-RZ_W, RZ_L = 1, 5.9                      # XRZ (rppd)
+CC_S = 57.7                              # XCC1, XCC2 side
+RZ_W, RZ_L = 1, 7.4                      # XRZ (rppd)
 SMALL = [  # name, kind, w, l, drain net, gate net (source at VDD / VSS)
     ('XINP', 'pmos', 1, 0.13, 'enl', 'ENB'),
     ('XMPU', 'pmos', 4, 0.5, 'd1', 'enl'),
@@ -264,7 +264,9 @@ y_cb = y_well + 0.6                       # base of the small devices' lines
 # to Metal3 lines (Metal2 verticals), gates up to Metal3 lines
 # =====================================================================
 low = {n: y_cb + k * SL_P for k, n in enumerate(('d1', 'OUT', 'ks', 'enl'))}
-up = {n: y_cb + 14.7 + k * SL_P for k, n in enumerate(('ENB', 'enl', 'OUT', 'ks'))}
+# the gates' lines lie above XRZ's top head (XRZ stands 6.4 um above y_cb)
+Y_UP = max(14.7, 6.4 + RZ_L + 0.73 + 0.6)
+up = {n: y_cb + Y_UP + k * SL_P for k, n in enumerate(('ENB', 'enl', 'OUT', 'ks'))}
 y_tap = y_cb + 3.7                        # ntap / ptap strip
 y_dev = y_cb + 5.6                        # Activ bottom of the small devices
 strap(X_D1, d1_bar[1], low['d1'] + SL_W)
@@ -350,6 +352,7 @@ y_mim = up['ks'] + SL_W + 2.4
 _, t1 = mim(CC_S, -GAP_C / 2 - CC_S, y_mim)
 _, t2 = mim(CC_S, GAP_C / 2, y_mim)
 box('m5', X_OUT - 1.0, bl[0] - 0.06, X_OUT + 1.0, y_mim + 2.0)
+box('m5', X_OUT - 1.0, y_mim, -GAP_C / 2 - CC_S + 2.0, y_mim + 2.0)   # spine to XCC1's bottom plate
 box('m5', -GAP_C / 2 - 1.0, y_mim + CC_S - 20, GAP_C / 2 + 1.0, y_mim + CC_S)
 box('tm1', t1[2] - 1.0, y_mim + 1.0, t2[0] + 1.0, y_mim + 4.0)
 y_x = y_mim - 0.6 - 0.8                   # top of the Metal5 pad under XCC2's edge
