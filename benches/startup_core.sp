@@ -13,10 +13,14 @@ Habiq start-up of the extracted core (signoff/habiq_core.toml): EN step at 0.1 u
 * Figures (benches/post/meas.py startup_start): t_start_us, and over the
 * record only (the start and the 150 cycles after it, not the approach to
 * the settled amplitude) vamp_peak_mv, idd_peak_ma and the device voltages;
-* start_rule_dt (the measure, s) is printed too and judged by no row.
+* start_rule_dt (the measure, s) and whole_us (benches/whole_us.sp, the
+* microseconds simulated) are printed too and judged by no row. One
+* transient: t_check = tstop, and the settle check is the other
+* configuration's.
 .param rsh=200
 .param tstop=2.3u
 .param end_on_start=1
+.param t_check={tstop}
 .include $ROOT/benches/startup_circuit.sp
 Bstartvd startvd 0 v = v(tp) - v(tn)
 .meas tran start_rule_dt TRIG v(startvd) VAL=0.03 RISE=1 TARG v(startvd) VAL=0.03 RISE=151

@@ -39,7 +39,8 @@ def deck(name):
 @pytest.mark.parametrize("path", DECKS, ids=lambda p: p.name)
 def test_deck_rules(path):
     text = read_in(path)
-    if path.name in ("fixture.sp", "stress_vectors.sp", "startup_noise.sp") or path.name.startswith("settled"):  # read-in fragments
+    if path.name in ("fixture.sp", "stress_vectors.sp", "startup_noise.sp", "whole_us.sp") \
+            or path.name.startswith("settle"):  # read-in fragments
         return
     assert re.search(r"^set num_threads=1", text, re.M), "one thread per ngspice run"
     assert not re.search(r"^\s*\.lib\b", text, re.M | re.I), "signoff supplies the models"
@@ -82,9 +83,11 @@ def test_readout_deck_matches_post_script():
 
 
 def test_step_deck_matches_post_script():
-    """One step, 600 to 200 ohm at t_step (the post script's STEP_AT), and the
-    run 3.5 us past it: final window and band hold after a settle of up to
-    1.5 us, where the step was judged before the step back left the bench."""
+    """One step, 600 to 200 ohm at t_step (the post script's STEP_AT); the
+    run's cap 3.5 us past it (final window and band hold after a settle of up
+    to 1.5 us, where the step was judged before the step back left the
+    bench); the first transient's end t_check and the fallback:
+    tests/test_settle_check.py."""
     text = deck("step")
     t_step = re.search(r"^\.param\s+t_step=(\S+)", text, re.M).group(1)
     assert spice_value(t_step) == pytest.approx(meas.STEP_AT), "one step time for deck and post script"
@@ -92,9 +95,12 @@ def test_step_deck_matches_post_script():
     assert pwl == ["0", "{1/600}", "{t_step}", "{1/600}", "{t_step", "+", "10n}", "{1/200}"], \
         "one step, 600 to 200 ohm, at t_step"
     tstop = spice_value(re.search(r"^\.param\s+tstop=(\S+)", text, re.M).group(1))
-    assert tstop - meas.STEP_AT == pytest.approx(meas.SETTLE_FINAL + meas.SETTLE_HOLD + 0.5e-6)
+    assert tstop - meas.STEP_AT == pytest.approx(3.5e-6)
+    assert tstop - meas.STEP_AT >= meas.SETTLE_FINAL + meas.SETTLE_HOLD
     assert re.search(r"^\.csparam\s+tstopc=\{tstop\}\s*$", text, re.M)
-    assert re.findall(r"^tran\s.*$", text, re.M) == ["tran 10p $&tstopc 0 30p"]
+    assert re.search(r"^\.csparam\s+tcheckc=\{t_check\}\s*$", text, re.M)
+    assert [ln.strip() for ln in re.findall(r"^\s*tran\s.*$", text, re.M)] == \
+        ["tran 10p $&tcheckc 0 30p", "tran 10p $&tstopc 0 30p"]
     assert re.search(r"^wrdata\s+step\.txt\s+vd\s+" + r"\s+".join(meas.STRESS_NODES) + r"\s*$", text, re.M)
 
 
@@ -117,13 +123,16 @@ def test_offset_deck_matches_post_script():
 
 @pytest.mark.parametrize("name, after, end_on_start", [("startup", 5.6e-6, "0"), ("startup_core", 2.2e-6, "1")])
 def test_startup_decks_run_past_enable(name, after, end_on_start):
-    """5.6 us after enable for the settle row (a settle of up to 3.6 us with
-    its 2 us band hold), 2.2 us at most for the core's start-up row (2 us
-    limit), which ends once started."""
+    """A cap 5.6 us after enable for the settle row (a settle of up to 3.6 us
+    with its 2 us band hold; the run ends sooner at t_check once settled:
+    tests/test_settle_check.py), 2.2 us at most for the core's start-up row
+    (2 us limit), which ends once started."""
     text = read_in(ROOT / "benches" / f"{name}.sp")
     en = re.search(r"^Ven\s+en_src\s+0\s+PULSE\(0\s+\S+\s+(\S+)", text, re.M).group(1)
+    assert en == "{t_en}"
+    en = re.search(r"^\.param\s+t_en=(\S+)", text, re.M).group(1)
     tstop = re.search(r"^\.param\s+tstop=(\S+)", text, re.M).group(1)
-    assert re.search(r"^tran\s+10p\s+\$&tstopc\s", text, re.M)
+    assert re.search(r"^tran\s+10p\s+\$&tcheckc\s", text, re.M)
     assert spice_value(tstop) - spice_value(en) == pytest.approx(after)
     assert re.search(r"^\.param\s+end_on_start=(\S+)", text, re.M).group(1) == end_on_start
     meas_lines = re.findall(r"^\.meas.*$", text, re.M | re.I)

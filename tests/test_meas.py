@@ -586,7 +586,8 @@ def test_startup_deck_writes_what_the_script_reads():
     assert re.search(r"^wrdata\s+startup\.txt\s+ven\s+vd\s+idd\s+" + r"\s+".join(meas.STRESS_NODES) + r"\s*$",
                      text, re.M)
     assert "$ROOT/benches/stress_vectors.sp" in text
-    en = re.search(r"^Ven\s+en_src\s+0\s+PULSE\(0\s+\S+\s+(\S+)", text, re.M).group(1)
+    assert re.search(r"^Ven\s+en_src\s+0\s+PULSE\(0\s+\S+\s+\{t_en\}\s", text, re.M)
+    en = re.search(r"^\.param\s+t_en=(\S+)", text, re.M).group(1)
     assert en == "0.1u" and START_EN == pytest.approx(0.1e-6)
 
 

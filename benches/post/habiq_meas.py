@@ -18,6 +18,7 @@ early is judged as it is, and one too short for the rule gives no figure.
 from __future__ import annotations
 
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -132,12 +133,66 @@ def frequency(t: np.ndarray, v: np.ndarray, t_from: float, t_to: float) -> float
 # value is the mean of the cycle peaks over the last SETTLE_FINAL of the run;
 # the settle time is the last exit from the +-SETTLE_BAND band; no settle
 # figure unless the band then holds for at least SETTLE_HOLD up to the run's
-# end. Records of any length are judged as they end; a bench's run length
-# (benches/step.sp, benches/startup.sp) is set from these three numbers, and
-# tests/test_benches.py checks it.
-SETTLE_BAND = 0.02
-SETTLE_FINAL = 1e-6
-SETTLE_HOLD = 2e-6
+# end. Records of any length are judged as they end. The constants are the
+# .params of benches/settle_rule.sp, which the start-up and step decks read
+# in too: one copy for deck and post script (tests/test_benches.py). The
+# decks' settle check (benches/settle_check.sp, emulated by deck_check below)
+# uses its CHECK_* constants to decide how long the run is.
+RULE_FILE = Path(__file__).resolve().parent.parent / "settle_rule.sp"
+_SPICE_SCALE = {"meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "": 1.0}
+
+
+def read_params(path: Path | str) -> dict[str, float]:
+    """The plain numeric `.param name=value` lines of a SPICE file (values
+    with a SPICE scale suffix; expressions in braces are left out)."""
+    out = {}
+    for ln in Path(path).read_text().splitlines():
+        m = re.match(r"^\.param\s+(\w+)\s*=\s*([-+0-9.eE]+)(meg|[kmunpf])?\s*$", ln.strip(), re.I)
+        if m:
+            out[m.group(1).lower()] = float(m.group(2)) * _SPICE_SCALE[(m.group(3) or "").lower()]
+    return out
+
+
+RULE = read_params(RULE_FILE)
+SETTLE_BAND = RULE["settle_band"]
+SETTLE_FINAL = RULE["settle_final"]
+SETTLE_HOLD = RULE["settle_hold"]
+CHECK_BAND = RULE["check_band"]
+CHECK_MARGIN = RULE["check_margin"]
+CHECK_WIN = RULE["check_win"]
+
+
+def check_time(t_event: float, allow: float, hold: float = SETTLE_HOLD,
+               margin: float = CHECK_MARGIN) -> float:
+    """The decks' first transient's end: t_check = event + allowance + hold +
+    margin (benches/startup.sp, benches/step.sp)."""
+    return t_event + allow + hold + margin
+
+
+def deck_check(t: np.ndarray, v: np.ndarray, band: float = CHECK_BAND, win: float = CHECK_WIN,
+               final_window: float = SETTLE_FINAL, hold: float = SETTLE_HOLD,
+               margin: float = CHECK_MARGIN) -> tuple[bool, float]:
+    """The decks' settle check (benches/settle_check.sp) on a record ending
+    at t[-1]: the largest v in each window of `win` over the last
+    max(final_window, hold + margin), as ngspice's vecmax of v masked to
+    [a, a + win) (a window's maximum reads 0 when v stays negative there);
+    settled when every maximum lies within +-band of the mean of the
+    maxima over the last final_window. Returns (settled, largest relative
+    deviation)."""
+    t_end = float(t[-1])
+    span = max(final_window, hold + margin)
+    nw = int(math.floor(span / win + 0.5))
+    nf = int(math.floor(final_window / win + 0.5))
+    mx = np.empty(nw)
+    for k in range(nw):
+        a = t_end - (nw - k) * win
+        m = (t >= a) & (t < a + win)
+        mx[k] = max(0.0, float(np.max(v[m]))) if np.any(m) else 0.0
+    fin = float(np.mean(mx[nw - nf:]))
+    if not fin > 0:
+        return False, math.inf
+    dev = float(np.max(np.abs(mx / fin - 1)))
+    return bool(dev < band), dev
 
 
 @dataclass

@@ -19,6 +19,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from habiq_meas import (SETTLE_BAND, SETTLE_FINAL, SETTLE_HOLD,  # noqa: E402,F401
+                        CHECK_BAND, CHECK_MARGIN, CHECK_WIN, check_time, deck_check,
                         MeasureError, crossing_time, cycle_peaks, first_above,
                         frequency, inl_pct_span, load_wrdata, ordered,
                         mos_stress, moving_mean_max, phase_margin, combine_tian,
@@ -32,10 +33,10 @@ READOUT_SEGMENT = 1.5 * US
 READOUT_WINDOW = 0.5 * US
 
 # step: 600 -> 200 ohm at STEP_AT (benches/step.sp's .param t_step), judged
-# by the settling rule on the record as it ends (benches/step.sp runs 3.5 us
-# past the step: a settle time of up to 1.5 us keeps its SETTLE_HOLD; a
-# later one gives no figure). The step back (a target leaving) is
-# benches/reverse.sp's.
+# by the settling rule on the record as it ends (benches/step.sp ends at its
+# t_check once its settle check passes, else runs to its cap 3.5 us past the
+# step: a settle time of up to 1.5 us keeps its SETTLE_HOLD; a later one
+# gives no figure). The step back (a target leaving) is benches/reverse.sp's.
 STEP_AT = 1.0 * US
 
 # device voltages of the pair and the rectifiers against the kit's rating:
@@ -83,14 +84,14 @@ def emit_stress(r: dict[str, np.ndarray]) -> None:
             emit(f"{group}_{key}_max_v", value)
 
 
-def bench_startup(d: Path, vdd: float, settle: bool = True) -> None:
+def bench_startup(d: Path, vdd: float, settle: bool = True, hold: float = SETTLE_HOLD) -> None:
     r = load_wrdata(d / "startup.txt", ["ven", "vd", "idd"] + STRESS_NODES)
     t = r["time"]
     t_en = crossing_time(t, r["ven"], vdd / 2)
     tp, vp = cycle_peaks(t, r["vd"])
     emit("t_start_us", first_above(tp, vp, t_en, START_LEVEL) / US)
     if settle:
-        s = settling(tp, vp, t_en, t[-1])
+        s = settling(tp, vp, t_en, t[-1], hold=hold)
         emit("t_settle_us", s.settle / US)
         emit("vamp_final_mv", s.final * 1e3)
     after = tp >= t_en
@@ -167,17 +168,18 @@ def peak_after(tp: np.ndarray, vp: np.ndarray, t0: float) -> float:
     return float(np.max(vp[after]))
 
 
-def step_settling(t: np.ndarray, tp: np.ndarray, vp: np.ndarray, band: float = SETTLE_BAND):
+def step_settling(t: np.ndarray, tp: np.ndarray, vp: np.ndarray, band: float = SETTLE_BAND,
+                  hold: float = SETTLE_HOLD):
     """Settling of the step to 200 ohm at STEP_AT, judged on the cycle peaks
     of the whole record, up to its last sample t[-1]."""
-    return settling(tp, vp, STEP_AT, float(t[-1]), band=band)
+    return settling(tp, vp, STEP_AT, float(t[-1]), band=band, hold=hold)
 
 
-def bench_step(d: Path, vdd: float) -> None:
+def bench_step(d: Path, vdd: float, hold: float = SETTLE_HOLD) -> None:
     r = load_wrdata(d / "step.txt", ["vd"] + STRESS_NODES)
     t = r["time"]
     tp, vp = cycle_peaks(t, r["vd"])
-    s = step_settling(t, tp, vp)
+    s = step_settling(t, tp, vp, hold=hold)
     emit("overshoot_pct", s.overshoot_pct)
     emit("settle_us", s.settle / US)
     emit("vamp_final_mv", s.final * 1e3)
