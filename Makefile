@@ -8,7 +8,7 @@ SHELL := /bin/bash
 PY ?= python3
 CONFIG := signoff/habiq.toml
 
-.PHONY: sim test pytest signoff pending coil bench clean gds extract lef layout-png rules crossings trim reverse noise
+.PHONY: sim test pytest signoff pending coil bench clean gds extract lef layout-png rules crossings trim reverse noise states
 
 # signoff builds nothing: the blocks' layouts are built and extracted first
 # (their extracted netlists are what every bench simulates).
@@ -73,6 +73,16 @@ coil:
 # generated and committed beside its generator)
 noise:
 	$(PY) benches/noise_pwl.py
+
+# Each corner's settled state, where the whole-circuit benches start
+# (benches/states.sp, generated and committed beside its generator): the
+# readout bench at the four corners of signoff/habiq.toml (three runs at
+# once), then benches/states.py on their records. Rerun it whenever the
+# circuit changes.
+STATES_CORNERS := tt,ss_hot,ss_cold,ff_cold
+states: extract
+	signoff sim $(CONFIG) readout --corner $(STATES_CORNERS) -j 3 --out build/states
+	$(PY) benches/states.py build/states
 
 # The one-point trim at typical (model/trim.toml, generated and committed):
 # the model bench at tt, then model/trim.py on what it printed. The model

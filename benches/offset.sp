@@ -23,6 +23,9 @@ xdut vdd 0 en tp tn iout habiq
 .include $ROOT/benches/settled.sp
 .control
 set num_threads=1
+* the corner's entry of benches/states.sp needs the temperature
+alterparam st_temp = $temp
+reset
 save v(tp) v(tn) i(vload)
 tran 10p 1.0u 0 30p
 let vd = v(tp) - v(tn)

@@ -16,14 +16,20 @@ xdut vdd 0 en tp tn iout habiq
 .include $ROOT/benches/settled.sp
 .control
 set num_threads=1
-save v(tp) v(tn) i(vsup) i(vload)
+* the corner's entry of benches/states.sp needs the temperature
+alterparam st_temp = $temp
+reset
+save v(tp) v(tn) i(vsup) i(vload) v(xdut.vt) v(xdut.pkm) v(xdut.pkr)
 tran 10p 6u 0 30p
 let vd = v(tp) - v(tn)
 let vcm = (v(tp) + v(tn))/2
 let iout = -i(vload)
 let idd = -i(vsup)
+let vt = v(xdut.vt)
+let pkm = v(xdut.pkm)
+let pkr = v(xdut.pkr)
 set wr_singlescale
 set wr_vecnames
-wrdata readout.txt vd vcm iout idd
+wrdata readout.txt vd vcm iout idd vt pkm pkr
 .endc
 .end

@@ -21,6 +21,9 @@ xdut vdd 0 en tp tn iout habiq
 .include $ROOT/benches/settled.sp
 .control
 set num_threads=1
+* the corner's entry of benches/states.sp needs the temperature
+alterparam st_temp = $temp
+reset
 save v(tp) v(tn) v(xdut.xcore.cs) v(xdut.xcore.gp) v(xdut.xcore.gn) v(xdut.pkm) v(xdut.pkr) v(xdut.vrp) v(xdut.vrn)
 tran 10p 5.5u 0 30p
 let vd = v(tp) - v(tn)

@@ -39,7 +39,7 @@ def deck(name):
 @pytest.mark.parametrize("path", DECKS, ids=lambda p: p.name)
 def test_deck_rules(path):
     text = read_in(path)
-    if path.name in ("fixture.sp", "stress_vectors.sp", "startup_noise.sp") or path.name.startswith("settled"):  # read-in fragments
+    if path.name in ("fixture.sp", "stress_vectors.sp", "startup_noise.sp", "states.sp") or path.name.startswith("settled"):  # read-in fragments
         return
     assert re.search(r"^set num_threads=1", text, re.M), "one thread per ngspice run"
     assert not re.search(r"^\s*\.lib\b", text, re.M | re.I), "signoff supplies the models"
@@ -97,11 +97,12 @@ def test_stab_deck_matches_post_script():
           re.findall(r"^Vinj\d+\s+\S+\s+\S+\s+SIN\(0\s+\S+\s+(\S+)", text, re.M)]
     fi = [spice_value(f.replace("Meg", "meg")) for f in
           re.findall(r"^Iinj\d+\s+\S+\s+\S+\s+SIN\(0\s+\S+\s+(\S+)", text, re.M)]
-    assert fv == pytest.approx(meas.STAB_TONES) and fi == pytest.approx(meas.STAB_TONES)
+    assert fv == pytest.approx(meas.STAB_TONES) and fi == pytest.approx(meas.STAB_I_TONES)
     window = meas.STAB_TO - meas.STAB_FROM
-    for f in meas.STAB_TONES:
+    for f in meas.STAB_TONES + meas.STAB_I_TONES:
         assert f * window == pytest.approx(round(f * window)), "whole periods in the DFT window"
-    assert tran_stop(text) == pytest.approx([meas.STAB_TO] * 2)
+    assert tran_stop(text) == pytest.approx([meas.STAB_TO])
+    assert re.search(r"^wrdata\s+stab\.txt\s+vx\s+vy\s+ix\s+iy\s*$", text, re.M)
 
 
 def test_offset_deck_matches_post_script():

@@ -192,48 +192,119 @@ def true_pm(Tfun):
     return 180 + math.degrees(np.angle(T[k])), f[k]
 
 
-def synth_records(tmp_path, Tv, Ti, tones):
+def synth_records(tmp_path, Tv, Ti, tones=None, itones=None):
+    """The one record of the stab bench: voltage tones at `tones` seen as
+    Tv = -vx/vy, current tones at `itones` seen as Ti = ix/iy. At a voltage
+    tone both currents are the loop's one current; at a current tone both
+    voltages are the junction's (the series sources are shorts there). Tv and
+    Ti are functions of frequency."""
+    tones = np.array(meas.STAB_TONES if tones is None else tones)
+    itones = np.array(meas.STAB_I_TONES if itones is None else itones)
     t = uneven_time(meas.STAB_TO + 0.1 * US, step=1e-9)
     rng = np.random.default_rng(1)
     ph = rng.random(len(tones)) * 2 * np.pi
-    vy = sum(np.real(np.exp(1j * (2 * np.pi * f * t + p))) for f, p in zip(tones, ph))
-    vx = sum(np.real(-tv * np.exp(1j * (2 * np.pi * f * t + p))) for f, p, tv in zip(tones, ph, Tv))
-    iy = sum(np.real(np.exp(1j * (2 * np.pi * f * t + p))) for f, p in zip(tones, ph))
-    ix = sum(np.real(ti * np.exp(1j * (2 * np.pi * f * t + p))) for f, p, ti in zip(tones, ph, Ti))
-    write_rec(tmp_path / "stab_v.txt", {"time": t, "vx": 1e-3 * vx, "vy": 1e-3 * vy})
-    write_rec(tmp_path / "stab_i.txt", {"time": t, "ix": 1e-6 * ix, "iy": 1e-6 * iy})
+    phi = rng.random(len(itones)) * 2 * np.pi
+    ev = [np.exp(1j * (2 * np.pi * f * t + p)) for f, p in zip(tones, ph)]
+    ei = [np.exp(1j * (2 * np.pi * f * t + p)) for f, p in zip(itones, phi)]
+    vy = sum(np.real(e) for e in ev) + sum(np.real(0.7j * e) for e in ei)
+    vx = sum(np.real(-Tv(f) * e) for f, e in zip(tones, ev)) + sum(np.real(0.7j * e) for e in ei)
+    iy = sum(np.real(e) for e in ei) + sum(np.real((0.3 - 0.2j) * e) for e in ev)
+    ix = sum(np.real(Ti(f) * e) for f, e in zip(itones, ei)) + sum(np.real((0.3 - 0.2j) * e) for e in ev)
+    write_rec(tmp_path / "stab.txt", {"time": t, "vx": 1e-3 * vx, "vy": 1e-3 * vy,
+                                      "ix": 1e-6 * ix, "iy": 1e-6 * iy})
 
 
 def test_two_pole_loop_of_known_margin(tmp_path):
     # driver with no output impedance: Tv = T, Ti infinite-ish -> T
-    f = np.array(meas.STAB_TONES)
-    T = two_pole(f, 3e6, 8e6)
-    pm_true, _ = true_pm(lambda x: two_pole(x, 3e6, 8e6))
-    a = 1e-6 * np.ones_like(f)  # Zout/Zload nearly zero
-    synth_records(tmp_path, T + a, (1 + T) / a, f)
+    T = lambda x: two_pole(x, 3e6, 8e6)
+    pm_true, _ = true_pm(T)
+    a = 1e-6  # Zout/Zload nearly zero
+    synth_records(tmp_path, lambda x: T(x) + a, lambda x: (1 + T(x)) / a)
     fm, Tm = meas.stab_loop(tmp_path)
     pm, ugf = hm.phase_margin(fm, Tm)
+    assert list(fm) == meas.STAB_TONES
     assert pm == pytest.approx(pm_true, abs=1.0)
     assert 40 < pm_true < 80
 
 
 def test_loaded_loop_seen_through_both_injections(tmp_path):
-    """6 MHz loop-gain product, 40 MHz hold pole, and a heavy tail-gate load
-    that puts the driver's pole at 5 MHz: the true loop misses 50 deg; the
-    voltage ratio alone would read it as a pass."""
+    """12 MHz loop-gain product, 60 MHz hold pole, and a heavy tail-gate load
+    that puts the driver's pole at 10 MHz: the true loop has 40 deg; the
+    voltage ratio alone would read it as a pass. Ti is seen only at the
+    current tones (6 to 24 MHz) and carried to the voltage tones."""
     f = np.array(meas.STAB_TONES)
-    T0 = lambda x: 6e6 / (1j * x) / (1 + 1j * x / 40e6)
-    a = lambda x: 1j * x / 5e6
+    T0 = lambda x: 12e6 / (1j * x) / (1 + 1j * x / 60e6)
+    a = lambda x: 1j * x / 10e6
     Ttrue = lambda x: T0(x) / (1 + a(x))
     pm_true, ugf_true = true_pm(Ttrue)
     assert 38 < pm_true < 46
-    synth_records(tmp_path, T0(f) + a(f), (1 + T0(f)) / a(f), f)
+    synth_records(tmp_path, lambda x: T0(x) + a(x), lambda x: (1 + T0(x)) / a(x))
     fm, Tm = meas.stab_loop(tmp_path)
     pm, ugf = hm.phase_margin(fm, Tm)
-    assert pm == pytest.approx(pm_true, abs=1.5)
+    assert pm == pytest.approx(pm_true, abs=1.0)
     assert ugf == pytest.approx(ugf_true, rel=0.05)
     pm_v, _ = hm.phase_margin(f, T0(f) + a(f))
     assert pm_v > 70  # what a voltage-only bench would have printed
+
+
+def test_heavy_loading_below_the_current_tones_is_refused(tmp_path, capsys):
+    """A crossing near 4 MHz, below the lowest current tone, where the load
+    (driver pole at 5 MHz) corrects T by more than half: Ti would only be
+    extended there, so the bench gives no figure."""
+    T0 = lambda x: 6e6 / (1j * x) / (1 + 1j * x / 40e6)
+    a = lambda x: 1j * x / 5e6
+    synth_records(tmp_path, lambda x: T0(x) + a(x), lambda x: (1 + T0(x)) / a(x))
+    with pytest.raises(hm.MeasureError, match="not measured"):
+        meas.stab_loop(tmp_path)
+    assert meas.main(["stab", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1
+    assert "pm_deg" not in capsys.readouterr().out
+
+
+def test_stab_tones_interleave_on_the_window():
+    """Whole periods of every tone in the DFT window; the current tones are
+    multiples of the lowest one and no voltage tone is, so no product of
+    current tones (sums, differences, harmonics) lands on a voltage tone; and
+    current tones on both sides of the highest voltage tone."""
+    window = meas.STAB_TO - meas.STAB_FROM
+    for f in meas.STAB_TONES + meas.STAB_I_TONES:
+        assert f * window == pytest.approx(round(f * window))
+    base = meas.STAB_I_TONES[0]
+    assert all(round(f / base) * base == f for f in meas.STAB_I_TONES)
+    assert all(round(f / base) * base != f for f in meas.STAB_TONES)
+    assert min(meas.STAB_I_TONES) < max(meas.STAB_TONES) < max(meas.STAB_I_TONES)
+    assert meas.STAB_TONES[0] == 1e6
+
+
+def test_stab_script_refuses_a_short_or_old_record(tmp_path, capsys):
+    synth_records(tmp_path, lambda x: 3e6 / (1j * x), lambda x: 50.0 + 0j)
+    r = hm.load_wrdata(tmp_path / "stab.txt", ["vx", "vy", "ix", "iy"])
+    cut = r["time"] < meas.STAB_TO - 0.2 * US
+    write_rec(tmp_path / "stab.txt", {k: v[cut] for k, v in r.items()})
+    assert meas.main(["stab", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1
+    assert "shorter" in capsys.readouterr().err
+    (tmp_path / "stab.txt").unlink()
+    write_rec(tmp_path / "stab_v.txt", {k: r[k] for k in ("time", "vx", "vy")})
+    assert meas.main(["stab", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1
+
+
+def test_interpolate_log_power_law_and_smooth_response():
+    f = np.array([6e6, 8e6, 12e6, 17e6, 24e6])
+    q = np.array([1e6, 2e6, 5e6, 7e6, 10e6, 20e6, 30e6])
+    law = lambda x: 3e9 * (1j * x) ** -1.5 * np.exp(-0.4j)
+    assert hm.interpolate_log(f, law(f), q) == pytest.approx(law(q), rel=1e-9)
+    # a pole-zero response, like the ratio Ti of the tail gates' load to the
+    # amplifier's output: within 3 % between the samples
+    resp = lambda x: 400 * (1 + 1j * x / 15e6) / (1j * x / 1e6) / (1 + 1j * x / 3e6)
+    inside = (q >= f[0]) & (q <= f[-1])
+    got = hm.interpolate_log(f, resp(f), q[inside])
+    assert np.max(np.abs(got / resp(q[inside]) - 1)) < 0.03
+    # the phase is carried through a wrap at 180 deg
+    ph = np.array([170.0, 178.0, -174.0, -166.0]) * np.pi / 180
+    mid = hm.interpolate_log(np.array([1.0, 2.0, 4.0, 8.0]), np.exp(1j * ph), np.array([2 * 2 ** 0.5]))
+    assert np.degrees(np.angle(mid[0])) == pytest.approx(-178.0, abs=1e-9)
+    for bad in ([f[::-1], resp(f)], [f[:1], resp(f[:1])], [f, np.r_[resp(f[:-1]), 0]], [f, np.r_[resp(f[:-1]), np.nan]]):
+        with pytest.raises(hm.MeasureError):
+            hm.interpolate_log(bad[0], bad[1], q)
 
 
 def test_phase_margin_integrator_and_no_crossing():

@@ -302,6 +302,26 @@ def combine_tian(tv: np.ndarray, ti: np.ndarray) -> np.ndarray:
     return (tv * ti - 1) / (tv + ti + 2)
 
 
+def interpolate_log(f: np.ndarray, G: np.ndarray, f_at: np.ndarray) -> np.ndarray:
+    """A complex response G sampled at ascending f, carried to the
+    frequencies f_at: log|G| and the unwrapped phase each linear in log f
+    between neighbouring samples, and along the end pieces beyond the first
+    and last sample. A power law K*(j f)^n is carried exactly."""
+    f = np.asarray(f, float)
+    G = np.asarray(G, complex)
+    f_at = np.asarray(f_at, float)
+    if (len(f) < 2 or len(G) != len(f) or np.any(np.diff(f) <= 0) or np.any(f <= 0)
+            or np.any(f_at <= 0) or not np.all(np.isfinite(G)) or np.any(G == 0)):
+        raise MeasureError("response samples to interpolate are garbled")
+    lf, lq = np.log(f), np.log(f_at)
+
+    def line(y):
+        k = np.clip(np.searchsorted(lf, lq) - 1, 0, len(lf) - 2)
+        return y[k] + (lq - lf[k]) * (y[k + 1] - y[k]) / (lf[k + 1] - lf[k])
+
+    return np.exp(line(np.log(np.abs(G))) + 1j * line(np.unwrap(np.angle(G))))
+
+
 def phase_margin(f: np.ndarray, T: np.ndarray) -> tuple[float, float]:
     """Phase margin (deg) and unity-gain frequency (Hz) of a negative-feedback
     loop gain T sampled at ascending f (T > 0 at low frequency). Magnitude and

@@ -21,7 +21,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from habiq_meas import (MeasureError, crossing_time, cycle_peaks, first_above,  # noqa: E402
                         frequency, inl_pct_span, load_wrdata, ordered,
                         mos_stress, moving_mean_max, phase_margin, combine_tian,
-                        settled_amplitude, settling, tone, window_mean)
+                        settled_amplitude, settling, tone, window_mean,
+                        interpolate_log)
 
 US = 1e-6
 
@@ -52,11 +53,26 @@ START_LEVEL = 0.030  # 10% of the 300 mV target (limits file, startup_time)
 # the last 1 us of the run, as the settling rule's final value
 START_FINAL = 1.0 * US
 
-# stab: injected tones (Hz) and the DFT window (benches/stab.sp). All tones
-# are whole MHz so the 1 us window holds whole periods.
+# stab: one transient with both injections (benches/stab.sp): voltage tones
+# (Hz) at the loop's grid and current tones at whole MHz between them, DFT
+# window STAB_FROM to STAB_TO. All tones are whole MHz so the 1 us window
+# holds whole periods of each; the current tones are multiples of 6 MHz and
+# no voltage tone is, so no product of current tones lands on a voltage tone.
+# The run starts at the corner's settled state; STAB_FROM leaves the loop
+# 0.5 us to settle from it and from the tones' onset (at tt, 200 ohm, the
+# figures over windows from 0.2 to 1.5 us apart agreed within 0.1 deg).
 STAB_TONES = [1.0e6, 2.0e6, 3.0e6, 4.0e6, 5.0e6, 7.0e6, 10.0e6, 14.0e6, 20.0e6]
-STAB_FROM = 1.5 * US
-STAB_TO = 2.5 * US
+STAB_I_TONES = [6.0e6, 12.0e6, 18.0e6, 24.0e6]
+STAB_FROM = 0.5 * US
+STAB_TO = 1.5 * US
+# Below the lowest current tone Ti is extended along its lowest piece. In the
+# two-run bench's records (every tone both ways) Ti so extended from the 7 to
+# 20 MHz tones was off by 1 to 15 % at 2 to 5 MHz, and such an error moves T
+# by at most that share of Tian's correction |T - Tv|, which was 1 to 5 % of
+# T at the tones around the crossing. Where the crossing lies below the
+# current tones and the correction at either tone around it exceeds
+# STAB_EXTENDED_MAX of T, the figure would lean on the extension: refused.
+STAB_EXTENDED_MAX = 0.10
 
 # offset: amplitude judged over the last 0.5 us of a 1.0 us run (benches/offset.sp)
 OFFSET_FROM = 0.5 * US
@@ -177,18 +193,28 @@ def bench_step(d: Path, vdd: float) -> None:
 
 
 def stab_loop(d: Path) -> tuple[np.ndarray, np.ndarray]:
-    """Loop gain at the tones from the two injection runs."""
-    rv = load_wrdata(d / "stab_v.txt", ["vx", "vy"])
-    ri = load_wrdata(d / "stab_i.txt", ["ix", "iy"])
-    for r in (rv, ri):
-        if r["time"][-1] < STAB_TO * 0.999:
-            raise MeasureError("stab run shorter than its DFT window")
+    """Loop gain at the voltage tones from the one run with both injections:
+    Tv at the voltage tones, Ti at the current tones carried to them, and
+    Tian's combination."""
+    r = load_wrdata(d / "stab.txt", ["vx", "vy", "ix", "iy"])
+    t = r["time"]
+    if t[-1] < STAB_TO * 0.999:
+        raise MeasureError("stab run shorter than its DFT window")
     f = np.array(STAB_TONES)
-    tv = np.array([-tone(rv["time"], rv["vx"], fk, STAB_FROM, STAB_TO)
-                   / tone(rv["time"], rv["vy"], fk, STAB_FROM, STAB_TO) for fk in f])
-    ti = np.array([tone(ri["time"], ri["ix"], fk, STAB_FROM, STAB_TO)
-                   / tone(ri["time"], ri["iy"], fk, STAB_FROM, STAB_TO) for fk in f])
-    return f, combine_tian(tv, ti)
+    fi = np.array(STAB_I_TONES)
+    tv = np.array([-tone(t, r["vx"], fk, STAB_FROM, STAB_TO)
+                   / tone(t, r["vy"], fk, STAB_FROM, STAB_TO) for fk in f])
+    ti = np.array([tone(t, r["ix"], fk, STAB_FROM, STAB_TO)
+                   / tone(t, r["iy"], fk, STAB_FROM, STAB_TO) for fk in fi])
+    T = combine_tian(tv, interpolate_log(fi, ti, f))
+    mag = np.abs(T)
+    k = np.nonzero((mag[:-1] >= 1) & (mag[1:] < 1))[0]
+    for j in (k[0], k[0] + 1) if len(k) else ():
+        share = abs(T[j] - tv[j]) / abs(T[j])
+        if f[j] < fi[0] and share > STAB_EXTENDED_MAX:
+            raise MeasureError(f"the tail gates' loading corrects T by {100*share:.0f} % at "
+                               f"{f[j]/1e6:g} MHz, below the current tones: Ti there is not measured")
+    return f, T
 
 
 def bench_stab(d: Path, vdd: float) -> None:
