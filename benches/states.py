@@ -103,13 +103,11 @@ def segment_states(rec: Path) -> dict[int, dict[str, float]]:
     readout record; MeasureError where a segment has not settled."""
     r = load_wrdata(rec, ["vd"] + NODES)
     t = r["time"]
-    if t[-1] < len(meas.READOUT_SHUNTS) * meas.READOUT_SEGMENT * 0.999:
+    if t[-1] < meas.readout_ends()[-1] * 0.999:
         raise MeasureError(f"{rec}: run shorter than its four segments")
     tp, vp = cycle_peaks(t, r["vd"])
     out = {}
-    for k, rsh in enumerate(meas.READOUT_SHUNTS):
-        b = (k + 1) * meas.READOUT_SEGMENT
-        a = b - meas.READOUT_WINDOW
+    for rsh, (a, b) in zip(meas.READOUT_SHUNTS, meas.readout_windows()):
         settled_amplitude(tp, vp, a, b)
         out[rsh] = {}
         for n in NODES:

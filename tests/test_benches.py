@@ -77,8 +77,9 @@ def test_readout_deck_matches_post_script():
     changes = [shunts[0]] + [b for a, b in zip(shunts, shunts[1:]) if a != b]
     assert changes == meas.READOUT_SHUNTS
     steps = sorted({t for (t, v), (t2, v2) in zip(pts, pts[1:]) if v != v2})
-    assert steps == pytest.approx([k * meas.READOUT_SEGMENT for k in (1, 2, 3)])
-    assert tran_stop(text) == pytest.approx([len(meas.READOUT_SHUNTS) * meas.READOUT_SEGMENT])
+    assert steps == pytest.approx(meas.readout_ends()[:-1])
+    assert tran_stop(text) == pytest.approx([meas.readout_ends()[-1]])
+    assert re.search(r"^wrdata\s+readout\.txt\s+vd\s+vcm\s+iout\s+idd\s+vt\s+pkm\s+pkr\s*$", text, re.M)
 
 
 def test_step_deck_matches_post_script():

@@ -176,9 +176,9 @@ READ_IOUT = {"tt": [390e-6, 500e-6, 610e-6, 830e-6], "ss_hot": [380e-6, 490e-6, 
 
 
 def segments(t, per_segment):
-    """A value a segment, changing 0.3 us into each segment (well before
-    its judged window, the last 0.5 us)."""
-    k = np.clip(np.floor((t - 0.3 * US) / meas.READOUT_SEGMENT), 0, 3).astype(int)
+    """A value a segment, changing 0.2 us before each segment's judged
+    window (its last 0.5 us), after the window before it."""
+    k = np.clip(np.searchsorted(np.array(meas.readout_ends()) - meas.READOUT_WINDOW - 0.2 * US, t) - 1, 0, 3)
     return np.asarray(per_segment)[k]
 
 

@@ -408,9 +408,9 @@ def test_mos_stress_picks_the_worst_device_and_sign(order):
 def test_readout_script_picks_worst_amplitude_in_both_orders(tmp_path, capsys, amps_mv):
     # four settled segments of unequal amplitude; the lowest and the highest
     # must be the ones reported, whichever segment holds them
-    seg = meas.READOUT_SEGMENT
-    t = uneven_time(len(meas.READOUT_SHUNTS) * seg + 0.05 * US, step=60e-12)
-    k = np.minimum((t // seg).astype(int), len(amps_mv) - 1)
+    ends = np.array(meas.readout_ends())
+    t = uneven_time(ends[-1] + 0.05 * US, step=60e-12)
+    k = np.minimum(np.searchsorted(ends, t), len(amps_mv) - 1)
     env = np.array(amps_mv)[k] * 1e-3
     g = np.array([1.0 / r for r in meas.READOUT_SHUNTS])
     iout = 100e-6 + 0.1 * g[k]
@@ -422,6 +422,16 @@ def test_readout_script_picks_worst_amplitude_in_both_orders(tmp_path, capsys, a
     assert float(out["vamp_max_mv"]) == pytest.approx(max(amps_mv), rel=2e-3)
     assert float(out["ordered"]) == 1
     assert float(out["inl_pct_span"]) < 0.01  # a straight line, within the windows' edge sampling
+
+
+def test_readout_segments_start_settled_then_follow_steps():
+    """A shorter first segment (the run starts settled), the later ones
+    equal, each window the last READOUT_WINDOW of its segment."""
+    ends = meas.readout_ends()
+    assert ends[0] == pytest.approx(meas.READOUT_FIRST)
+    assert np.diff(ends) == pytest.approx([meas.READOUT_SEGMENT] * 3)
+    assert [b - a for a, b in meas.readout_windows()] == pytest.approx([meas.READOUT_WINDOW] * 4)
+    assert meas.READOUT_WINDOW < meas.READOUT_FIRST <= meas.READOUT_SEGMENT
 
 
 # ---------------------------------------------------------------- start-up

@@ -47,8 +47,9 @@ def fake_run(folder, corner, kit, settle=True, drift=0.0):
         f"* run at {corner}\n.lib {kit}/cornerMOSlv.lib {mos}\n.lib {kit}/cornerRES.lib {res}\n"
         f".lib {kit}/cornerCAP.lib {cap}\n.lib {kit}/cornerHBT.lib {hbt}\n.temp {temp}\n.param vdd={vdd}\n")
     n = len(meas.READOUT_SHUNTS)
-    t = uneven_time(n * meas.READOUT_SEGMENT + 0.01 * US, step=0.5e-9)
-    seg = np.minimum((t // meas.READOUT_SEGMENT).astype(int), n - 1)
+    ends = np.array(meas.readout_ends())
+    t = uneven_time(ends[-1] + 0.01 * US, step=0.5e-9)
+    seg = np.minimum(np.searchsorted(ends, t), n - 1)
     env = 0.3 * np.ones_like(t)
     if not settle:  # the last segment's amplitude still rising 2 % over its window
         env = env * np.where(seg == n - 1, 1 + 0.04 * (t - t[-1]) / US, 1.0)

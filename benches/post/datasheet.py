@@ -539,14 +539,11 @@ def readout_corner(folder: Path, corner: str) -> ReadoutCorner:
     def go():
         r = load_wrdata(folder / "readout.txt", ["vd", "vcm", "iout", "idd"])
         t = r["time"]
-        n = len(meas.READOUT_SHUNTS)
-        if t[-1] < n * meas.READOUT_SEGMENT * 0.999:
+        if t[-1] < meas.readout_ends()[-1] * 0.999:
             raise MeasureError("readout run shorter than its four segments")
         tp, vp = cycle_peaks(t, r["vd"])
         amps, iouts = [], []
-        for k in range(n):
-            b = (k + 1) * meas.READOUT_SEGMENT
-            a = b - meas.READOUT_WINDOW
+        for a, b in meas.readout_windows():
             amps.append(settled_amplitude(tp, vp, a, b) * 1e3)
             iouts.append(window_mean(t, r["iout"], a, b) * 1e6)
         return amps, iouts

@@ -26,10 +26,26 @@ from habiq_meas import (MeasureError, crossing_time, cycle_peaks, first_above,  
 
 US = 1e-6
 
-# readout: shunt sequence and segment length (benches/readout.sp)
+# readout: shunt sequence and segment lengths (benches/readout.sp). The run
+# starts at the corner's settled state at 600 ohm (benches/states.sp), so its
+# first segment is READOUT_FIRST long; each later one, after a shunt step,
+# READOUT_SEGMENT: after a step the amplitude and IOUT end on a slow tail
+# (at tt the gain read 0.14 % lower from 1.3 us segments, doc/failures.md).
+# Each segment is judged over its last READOUT_WINDOW.
 READOUT_SHUNTS = [600, 400, 300, 200]
+READOUT_FIRST = 1.0 * US
 READOUT_SEGMENT = 1.5 * US
 READOUT_WINDOW = 0.5 * US
+
+
+def readout_ends() -> list[float]:
+    """The end of each readout segment (s); the shunt steps at all but the last."""
+    return [READOUT_FIRST + k * READOUT_SEGMENT for k in range(len(READOUT_SHUNTS))]
+
+
+def readout_windows() -> list[tuple[float, float]]:
+    """Each segment's judged window (s): its last READOUT_WINDOW."""
+    return [(b - READOUT_WINDOW, b) for b in readout_ends()]
 
 # step: 600 -> 200 ohm at STEP_AT, back to 600 ohm at STEP_BACK (a target
 # leaving; figures, no row), run to STEP_END (benches/step.sp). The forward
@@ -122,13 +138,11 @@ def bench_startup_start(d: Path, vdd: float) -> None:
 def bench_readout(d: Path, vdd: float) -> None:
     r = load_wrdata(d / "readout.txt", ["vd", "vcm", "iout", "idd"])
     t = r["time"]
-    if t[-1] < len(READOUT_SHUNTS) * READOUT_SEGMENT * 0.999:
+    if t[-1] < readout_ends()[-1] * 0.999:
         raise MeasureError("readout run shorter than its four segments")
     tp, vp = cycle_peaks(t, r["vd"])
     amps, iouts = [], []
-    for k, rsh in enumerate(READOUT_SHUNTS):
-        b = (k + 1) * READOUT_SEGMENT
-        a = b - READOUT_WINDOW
+    for rsh, (a, b) in zip(READOUT_SHUNTS, readout_windows()):
         amp = settled_amplitude(tp, vp, a, b)
         i = window_mean(t, r["iout"], a, b)
         amps.append(amp)
@@ -148,9 +162,7 @@ def bench_readout(d: Path, vdd: float) -> None:
     emit("ordered", ordered(g, iouts))
     # common mode at twice the oscillation, largest over the segments
     vcm2 = []
-    for k in range(len(READOUT_SHUNTS)):
-        b = (k + 1) * READOUT_SEGMENT
-        a = b - READOUT_WINDOW
+    for a, b in readout_windows():
         f0 = frequency(t, r["vd"], a, b)
         # whole periods of 2 f0 in the window
         n = int((b - a) * 2 * f0)
