@@ -76,12 +76,14 @@ noise:
 
 # Each corner's settled state, where the whole-circuit benches start
 # (benches/states.sp, generated and committed beside its generator): the
-# readout bench at the four corners of signoff/habiq.toml (three runs at
-# once), then benches/states.py on their records. Rerun it whenever the
-# circuit changes.
+# readout bench at the four corners of signoff/habiq.toml (STATES_JOBS runs
+# at once), then benches/states.py on their records. Rerun it whenever the
+# circuit changes: each run starts from the states.sp it replaces, and each
+# segment must have settled for its values to be taken.
 STATES_CORNERS := tt,ss_hot,ss_cold,ff_cold
+STATES_JOBS ?= 4
 states: extract
-	signoff sim $(CONFIG) readout --corner $(STATES_CORNERS) -j 3 --out build/states
+	signoff sim $(CONFIG) readout --corner $(STATES_CORNERS) -j $(STATES_JOBS) --out build/states
 	$(PY) benches/states.py build/states
 
 # The one-point trim at typical (model/trim.toml, generated and committed):

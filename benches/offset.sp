@@ -1,6 +1,6 @@
-Habiq offset: readout at 400 ohm for 1.0 us, one mismatch sample a run
+Habiq offset: readout at 400 ohm for 0.8 us, one mismatch sample a run
 * Figures (benches/post/meas.py offset): vamp_mv, the settled amplitude over
-* the last 0.5 us, whose sigma over the samples is the offset row; iout_ua,
+* 0.5 to 0.8 us, whose sigma over the samples is the offset row; iout_ua,
 * the readout current over the same window (its sigma/mean over the samples
 * is the readout unit's random error, a figure that no row judges).
 * Run length: the 30 samples of 2026-12-25 (schematic) gave sigma 1.905 mV
@@ -9,7 +9,12 @@ Habiq offset: readout at 400 ohm for 1.0 us, one mismatch sample a run
 * samples of 2026-12-26 at tt (every block extracted, bond-wire fixture, 30 ps
 * maximum step, 1.2 us runs) gave 2.275 mV over 0.7 to 1.2 us and 2.303 mV
 * over 0.5 to 1.0 us, no sample moving by more than 0.15 mV: a tenth of the
-* margin is 0.07 mV of sigma, so the runs end at 1.0 us.
+* margin is 0.07 mV of sigma, so the runs ended at 1.0 us. Started at tt's
+* settled state (benches/states.sp), the 30 samples of 1.0 us runs gave
+* 2.3036 mV over 0.5 to 1.0 us, 2.3111 over 0.5 to 0.9, 2.3200 over 0.5 to
+* 0.8 (no sample moving by more than 0.05 mV) and 2.3305 over 0.5 to 0.7
+* (0.08 mV): the runs end at 0.8 us, judged over 0.5 to 0.8 us. The sample's
+* own mismatch, not the corner's state, sets what is left to settle.
 .include $ROOT/cells/habiq_bias.sp
 .include $ROOT/cells/habiq_core.sp
 .include $ROOT/cells/habiq_ea.sp
@@ -27,7 +32,7 @@ set num_threads=1
 alterparam st_temp = $temp
 reset
 save v(tp) v(tn) i(vload)
-tran 10p 1.0u 0 30p
+tran 10p 0.8u 0 30p
 let vd = v(tp) - v(tn)
 let iout = -i(vload)
 set wr_singlescale

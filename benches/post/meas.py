@@ -90,9 +90,9 @@ STAB_TO = 1.5 * US
 # STAB_EXTENDED_MAX of T, the figure would lean on the extension: refused.
 STAB_EXTENDED_MAX = 0.10
 
-# offset: amplitude judged over the last 0.5 us of a 1.0 us run (benches/offset.sp)
+# offset: amplitude judged over 0.5 to 0.8 us of a 0.8 us run (benches/offset.sp)
 OFFSET_FROM = 0.5 * US
-OFFSET_TO = 1.0 * US
+OFFSET_TO = 0.8 * US
 
 
 def emit(name: str, value: float) -> None:
