@@ -264,7 +264,12 @@ here, which leaves 20 minutes below CI's hard 120 on a machine of this speed,
 and none on a slower one (signoff/pending, ci_time). A run simulates about
 190 us of the whole circuit (startup 8 x 5.7 and 4 x 2.3, readout 5 x 6,
 step 4 x 5.5, stab 8 x 2 x 2.5, offset 30 x 1.0, model 8 x 4 x 0.45 with its
-fault). The two-core run that the cost target asks for was not made: at
+fault). Since, the benches start at each corner's own settled state
+(benches/states.sp, `make states`), and the stability bench is one 1.5 us run
+a case with both injections, the readout's first segment 1.0 us and the
+offset runs 0.8 us: stab 8 x 1.5, readout 5 x 5.5, offset 30 x 0.8, 46 us
+less a CI, each against the old bench at every corner and shunt in
+doc/failures.md (not yet run through a whole CI). The two-core run that the cost target asks for was not made: at
 43,674 s it would take about 6 hours (signoff/pending, ci_two_cores).
 
 ## Tank capacitance (differential, at 1.5 GHz)
