@@ -267,7 +267,7 @@ step 4 x 5.5, stab 8 x 2 x 2.5, offset 30 x 1.0, model 8 x 4 x 0.45 with its
 fault). Since, the benches start at each corner's own settled state
 (benches/states.sp, `make states`), and the stability bench is one 1.5 us run
 a case with both injections, the readout's first segment 1.0 us and the
-offset runs 0.8 us: stab 8 x 1.5, readout 5 x 5.5, offset 30 x 0.8, 46 us
+offset runs 0.8 us: stab 8 x 1.5, readout 5 x 5.5, offset 30 x 0.8, 36.5 us
 less a CI, each against the old bench at every corner and shunt in
 doc/failures.md (not yet run through a whole CI). The two-core run that the cost target asks for was not made: at
 43,674 s it would take about 6 hours (signoff/pending, ci_two_cores).
