@@ -70,13 +70,13 @@ START_LEVEL = 0.030  # 10% of the 300 mV target (limits file, startup_time)
 START_FINAL = 1.0 * US
 
 # stab: one transient with both injections (benches/stab.sp): voltage tones
-# (Hz) at the loop's grid and current tones at whole MHz between them, DFT
-# window STAB_FROM to STAB_TO. All tones are whole MHz so the 1 us window
+# (Hz) at the loop's grid and current tones at 6 to 24 MHz, DFT window
+# STAB_FROM to STAB_TO. All tones are whole MHz so the 1 us window
 # holds whole periods of each; the current tones are multiples of 6 MHz and
 # no voltage tone is, so no product of current tones lands on a voltage tone.
 # The run starts at the corner's settled state; STAB_FROM leaves the loop
-# 0.5 us to settle from it and from the tones' onset (at tt, 200 ohm, the
-# figures over windows from 0.2 to 1.5 us apart agreed within 0.1 deg).
+# 0.5 us to settle from it and from the tones' onset (at every corner and
+# shunt the windows 0.3 to 1.3 and 0.5 to 1.5 us read within 0.5 deg).
 STAB_TONES = [1.0e6, 2.0e6, 3.0e6, 4.0e6, 5.0e6, 7.0e6, 10.0e6, 14.0e6, 20.0e6]
 STAB_I_TONES = [6.0e6, 12.0e6, 18.0e6, 24.0e6]
 STAB_FROM = 0.5 * US
