@@ -8,7 +8,7 @@ SHELL := /bin/bash
 PY ?= python3
 CONFIG := signoff/habiq.toml
 
-.PHONY: sim test pytest signoff pending coil bench clean gds extract lef layout-png rules crossings trim reverse noise cost
+.PHONY: sim test pytest signoff pending coil bench clean gds extract lef layout-png rules crossings trim reverse noise cost states
 
 # signoff builds nothing: the blocks' layouts are built and extracted first
 # (their extracted netlists are what every bench simulates).
@@ -73,6 +73,18 @@ coil:
 # generated and committed beside its generator)
 noise:
 	$(PY) benches/noise_pwl.py
+
+# Each corner's settled state, where the whole-circuit benches start
+# (benches/states.sp, generated and committed beside its generator): the
+# readout bench at the four corners of signoff/habiq.toml (STATES_JOBS runs
+# at once), then benches/states.py on their records. Rerun it whenever the
+# circuit changes: each run starts from the states.sp it replaces, and each
+# segment must have settled for its values to be taken.
+STATES_CORNERS := tt,ss_hot,ss_cold,ff_cold
+STATES_JOBS ?= 4
+states: extract
+	signoff sim $(CONFIG) readout --corner $(STATES_CORNERS) -j $(STATES_JOBS) --out build/states
+	$(PY) benches/states.py build/states
 
 # The one-point trim at typical (model/trim.toml, generated and committed):
 # the model bench at tt, then model/trim.py on what it printed. The model

@@ -39,7 +39,7 @@ def deck(name):
 @pytest.mark.parametrize("path", DECKS, ids=lambda p: p.name)
 def test_deck_rules(path):
     text = read_in(path)
-    if path.name in ("fixture.sp", "stress_vectors.sp", "startup_noise.sp", "whole_us.sp") \
+    if path.name in ("fixture.sp", "stress_vectors.sp", "startup_noise.sp", "whole_us.sp", "states.sp") \
             or path.name.startswith("settle"):  # read-in fragments
         return
     assert re.search(r"^set num_threads=1", text, re.M), "one thread per ngspice run"
@@ -78,8 +78,9 @@ def test_readout_deck_matches_post_script():
     changes = [shunts[0]] + [b for a, b in zip(shunts, shunts[1:]) if a != b]
     assert changes == meas.READOUT_SHUNTS
     steps = sorted({t for (t, v), (t2, v2) in zip(pts, pts[1:]) if v != v2})
-    assert steps == pytest.approx([k * meas.READOUT_SEGMENT for k in (1, 2, 3)])
-    assert tran_stop(text) == pytest.approx([len(meas.READOUT_SHUNTS) * meas.READOUT_SEGMENT])
+    assert steps == pytest.approx(meas.readout_ends()[:-1])
+    assert tran_stop(text) == pytest.approx([meas.readout_ends()[-1]])
+    assert re.search(r"^wrdata\s+readout\.txt\s+vd\s+vcm\s+iout\s+idd\s+vt\s+pkm\s+pkr\s*$", text, re.M)
 
 
 def test_step_deck_matches_post_script():
@@ -110,11 +111,12 @@ def test_stab_deck_matches_post_script():
           re.findall(r"^Vinj\d+\s+\S+\s+\S+\s+SIN\(0\s+\S+\s+(\S+)", text, re.M)]
     fi = [spice_value(f.replace("Meg", "meg")) for f in
           re.findall(r"^Iinj\d+\s+\S+\s+\S+\s+SIN\(0\s+\S+\s+(\S+)", text, re.M)]
-    assert fv == pytest.approx(meas.STAB_TONES) and fi == pytest.approx(meas.STAB_TONES)
+    assert fv == pytest.approx(meas.STAB_TONES) and fi == pytest.approx(meas.STAB_I_TONES)
     window = meas.STAB_TO - meas.STAB_FROM
-    for f in meas.STAB_TONES:
+    for f in meas.STAB_TONES + meas.STAB_I_TONES:
         assert f * window == pytest.approx(round(f * window)), "whole periods in the DFT window"
-    assert tran_stop(text) == pytest.approx([meas.STAB_TO] * 2)
+    assert tran_stop(text) == pytest.approx([meas.STAB_TO])
+    assert re.search(r"^wrdata\s+stab\.txt\s+vx\s+vy\s+ix\s+iy\s*$", text, re.M)
 
 
 def test_offset_deck_matches_post_script():
