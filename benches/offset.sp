@@ -33,6 +33,7 @@ alterparam st_temp = $temp
 reset
 save v(tp) v(tn) i(vload)
 tran 10p 0.8u 0 30p
+.include $ROOT/benches/whole_us.sp
 let vd = v(tp) - v(tn)
 let iout = -i(vload)
 set wr_singlescale

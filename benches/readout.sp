@@ -25,6 +25,7 @@ alterparam st_temp = $temp
 reset
 save v(tp) v(tn) i(vsup) i(vload) v(xdut.vt) v(xdut.pkm) v(xdut.pkr)
 tran 10p 5.5u 0 30p
+.include $ROOT/benches/whole_us.sp
 let vd = v(tp) - v(tn)
 let vcm = (v(tp) + v(tn))/2
 let iout = -i(vload)

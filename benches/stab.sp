@@ -61,6 +61,7 @@ alterparam st_temp = $temp
 reset
 save v(j) v(vt) i(vx) i(vinj1)
 tran 10p 1.5u 0 30p
+.include $ROOT/benches/whole_us.sp
 let vx = v(j)
 let vy = v(vt)
 let ix = -i(vx)
