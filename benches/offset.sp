@@ -1,6 +1,6 @@
-Habiq offset: readout at 400 ohm for 0.8 us, one mismatch sample a run
+Habiq offset: readout at 400 ohm for 0.6 us, one mismatch sample a run
 * Figures (benches/post/meas.py offset): vamp_mv, the settled amplitude over
-* 0.5 to 0.8 us, whose sigma over the samples is the offset row; iout_ua,
+* 0.35 to 0.6 us, whose sigma over the samples is the offset row; iout_ua,
 * the readout current over the same window (its sigma/mean over the samples
 * is the readout unit's random error, a figure that no row judges).
 * Run length: the 30 samples of 2026-12-25 (schematic) gave sigma 1.905 mV
@@ -13,8 +13,15 @@ Habiq offset: readout at 400 ohm for 0.8 us, one mismatch sample a run
 * settled state (benches/states.sp), the 30 samples of 1.0 us runs gave
 * 2.3036 mV over 0.5 to 1.0 us, 2.3111 over 0.5 to 0.9, 2.3200 over 0.5 to
 * 0.8 (no sample moving by more than 0.05 mV) and 2.3305 over 0.5 to 0.7
-* (0.08 mV): the runs end at 0.8 us, judged over 0.5 to 0.8 us. The sample's
-* own mismatch, not the corner's state, sets what is left to settle.
+* (0.08 mV): the runs ended at 0.8 us, judged over 0.5 to 0.8 us. On the
+* lean bias block and the 10 pF amplifier (30 samples at tt of 1.0 us runs,
+* every block extracted): 1.9178 mV over 0.5 to 1.0 us, 1.9329 over 0.5 to
+* 0.8, 1.9641 over 0.4 to 0.7, 1.9967 over 0.35 to 0.6 (no sample moving by
+* more than 0.22 mV), 2.0139 over 0.3 to 0.6 and 2.0655 over 0.25 to 0.5: a
+* tenth of the margin is now 0.108 mV of sigma, so the runs end at 0.6 us,
+* judged over 0.35 to 0.6 us (sigma 0.079 mV above the 1.0 us runs'). The
+* sample's own mismatch, not the corner's state, sets what is left to
+* settle: sigma reads high as the window moves earlier, never low.
 .include $ROOT/cells/habiq_bias.sp
 .include $ROOT/cells/habiq_core.sp
 .include $ROOT/cells/habiq_ea.sp
@@ -32,7 +39,7 @@ set num_threads=1
 alterparam st_temp = $temp
 reset
 save v(tp) v(tn) i(vload)
-tran 10p 0.8u 0 30p
+tran 10p 0.6u 0 30p
 .include $ROOT/benches/whole_us.sp
 let vd = v(tp) - v(tn)
 let iout = -i(vload)

@@ -19,11 +19,12 @@ Habiq start-up: EN step at 0.1 us from the state EN low holds; run to t_check, o
 * gives no figure and fails the settle row, whose limit is 5 us, so the run
 * can fail a start that the limit allows but never pass one it should fail.
 * settle_allow: the check's window starts settle_allow after enable
-* (t_check 4.1 us). On the full 5.7 us runs the slowest settles are 1.57 us
-* (ss_hot and ss_cold, 200 ohm); the check passes at ss_cold, 200 ohm, from
-* t_check = 3.95 us and reads 0.83 % at 4.1 us (band 1.5 %), at ss_hot from
-* 3.90 us (0.56 % at 4.1 us); every other corner and shunt from 3.80 us or
-* sooner.
+* (t_check 4.1 us). On the full 5.7 us runs of the previous bias block the
+* slowest settles were 1.57 us (ss_hot and ss_cold, 200 ohm). On the lean
+* bias block and the 10 pF amplifier the slowest is 1.558 us (ss_cold, 200
+* ohm), whose check reads 0.85 % at 4.1 us (band 1.5 %) and passes from
+* 3.95 us; ss_hot, 200 ohm, 1.485 us, 0.36 %, from 3.80 us; every other
+* corner and shunt passes from 3.80 us or sooner.
 .param rsh=200
 .param tstop=5.7u
 .param settle_allow=1.8u

@@ -17,15 +17,19 @@ Habiq step: settled at 600 ohm, step to 200 ohm at t_step (10 ns ramp), run to t
 * gets by its own rule. 3.5 us: a settle time of up to 1.5 us keeps its 2 us
 * of band hold; a later one gives no figure and fails the row, whose limit
 * is 3 us, so the run never passes a step it should fail. step_allow: the
-* check's window starts step_allow after the step (t_check 4.1 us). On the
-* full 4.5 us runs the slowest tail is ss_hot's (settle 0.607 us, the
-* amplitude 1.18 % below its final value 0.8 us after the step and 0.82 %
-* 0.9 us after it): the check passes there from t_check = 4.0 us and reads
-* 0.83 % at 4.1 us (band 1.5 %), as the start-up deck's worst run (ss_cold,
-* 200 ohm: passes from 3.95 us, 0.83 % at 4.1 us). t_step is
-* benches/post/meas.py's STEP_AT (tests check it).
-.param t_step=1u
-.param tstop=4.5u
+* check's window starts step_allow after the step (t_check 3.6 us). On the
+* lean bias block and the 10 pF amplifier (runs of 4.1 us with the step at
+* 1 us) the slowest tail is ss_hot's (settle 0.537 us); the check there read
+* 0.51 % at 4.1 us and passes from 4.0 us (band 1.5 %), so step_allow stays
+* 0.9 us. t_step: the run starts at the corner's own settled state at 600
+* ohm (benches/states.sp), within 0.2 % of it 0.1 us in (0.5 us at ss_cold),
+* so the step comes at 0.5 us: against the step at 1 us, settle moved by at
+* most 1.8 ns (0.5212 against 0.5230 us at ss_cold; ss_hot 0.5359 against
+* 0.5370, tt 0.4155 against 0.4157, ff_cold 0.3030 against 0.3041) and the
+* overshoot by at most 0.02 points. t_step is benches/post/meas.py's STEP_AT
+* (tests check it).
+.param t_step=0.5u
+.param tstop=4.0u
 .param step_allow=0.9u
 .param t_check={t_step + step_allow + settle_hold + check_margin}
 .include $ROOT/cells/habiq_bias.sp

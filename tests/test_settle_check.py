@@ -15,7 +15,7 @@ from test_meas import F0, START_EN, US, osc, stress_columns, uneven_time, write_
 
 RULE = hm.read_params(ROOT / "benches" / "settle_rule.sp")
 STARTUP_CAP = 5.7 * US   # benches/startup.sp's tstop, the run before the check
-STEP_CAP = 4.5 * US      # benches/step.sp's tstop
+STEP_CAP = meas.STEP_AT + 3.5 * US  # 3.5 us past the step, the run every corner had before the check
 
 
 def deck_params(name):

@@ -54,7 +54,7 @@ def readout_windows() -> list[tuple[float, float]]:
 # t_check once its settle check passes, else runs to its cap 3.5 us past the
 # step: a settle time of up to 1.5 us keeps its SETTLE_HOLD; a later one
 # gives no figure). The step back (a target leaving) is benches/reverse.sp's.
-STEP_AT = 1.0 * US
+STEP_AT = 0.5 * US
 
 # device voltages of the pair and the rectifiers against the kit's rating:
 # the node voltages each start-up and step record holds, and the devices as
@@ -98,9 +98,9 @@ STAB_TO = 1.5 * US
 # STAB_EXTENDED_MAX of T, the figure would lean on the extension: refused.
 STAB_EXTENDED_MAX = 0.10
 
-# offset: amplitude judged over 0.5 to 0.8 us of a 0.8 us run (benches/offset.sp)
-OFFSET_FROM = 0.5 * US
-OFFSET_TO = 0.8 * US
+# offset: amplitude judged over 0.35 to 0.6 us of a 0.6 us run (benches/offset.sp)
+OFFSET_FROM = 0.35 * US
+OFFSET_TO = 0.6 * US
 
 
 def emit(name: str, value: float) -> None:
