@@ -78,12 +78,22 @@ noise:
 # (benches/states.sp, generated and committed beside its generator): the
 # readout bench at the four corners of signoff/habiq.toml (STATES_JOBS runs
 # at once), then benches/states.py on their records. Rerun it whenever the
-# circuit changes: each run starts from the states.sp it replaces, and each
-# segment must have settled for its values to be taken.
+# circuit changes. Each of the bench's runs starts from the states.sp it
+# replaces, so they run here STATES_RUN long, not the bench's 0.8 us: a
+# variant of the deck (and of the configuration that names it) under
+# build/states_deck/, as the cost target's; the records are judged over
+# their last 0.5 us either way, from 1.5 us after the start, so the new states
+# do not hang on the old ones. Each record must have settled there for its
+# values to be taken.
 STATES_CORNERS := tt,ss_hot,ss_cold,ff_cold
 STATES_JOBS ?= 4
+STATES_RUN := 2u
 states: extract
-	signoff sim $(CONFIG) readout --corner $(STATES_CORNERS) -j $(STATES_JOBS) --out build/states
+	mkdir -p build/states_deck
+	sed -e 's/^\.param t_run=.*/.param t_run=$(STATES_RUN)/' benches/readout.sp > build/states_deck/readout_states.sp
+	grep -q '^\.param t_run=$(STATES_RUN)$$' build/states_deck/readout_states.sp
+	sed -e 's#benches/readout.sp#build/states_deck/readout_states.sp#' -e '/^name = "readout"/,/^minutes/s/^minutes = .*/minutes = 60/' $(CONFIG) > build/states_deck/habiq_states.toml
+	signoff sim build/states_deck/habiq_states.toml readout --corner $(STATES_CORNERS) -j $(STATES_JOBS) --out build/states
 	$(PY) benches/states.py build/states
 
 # The one-point trim at typical (model/trim.toml, generated and committed):
@@ -99,13 +109,15 @@ C ?= tt
 bench: extract
 	signoff sim $(CONFIG) $(B) --corner $(C)
 
-# The cost of one whole-circuit microsecond: the readout deck's first 0.2 us
-# at tt (about 7000 accepted time points), with ngspice's resource figures
-# (rusage all): its analysis time over its accepted time points, so that
-# two netlists can be compared per time point (build/cost/, not committed).
+# The cost of one whole-circuit microsecond: the readout deck's run at 600 ohm
+# alone, 0.2 us, at tt (about 7000 accepted time points), with ngspice's
+# resource figures (rusage all): its analysis time over its accepted time
+# points, so that two netlists can be compared per time point (build/cost/,
+# not committed).
 cost: extract
 	mkdir -p build/cost
-	sed -e 's/^tran .*/tran 10p 0.2u 0 30p\nrusage all/' -e '/^wrdata/d' -e '/whole_us.sp/d' benches/readout.sp > build/cost/readout02.sp
+	sed -e 's/^\.param t_run=.*/.param t_run=0.2u/' -e 's/^foreach rsh .*/foreach rsh 600/' \
+	  -e 's/^\( *\)tran .*/&\n\1rusage all/' -e '/^ *wrdata/d' -e '/whole_us.sp/d' benches/readout.sp > build/cost/readout02.sp
 	sed -e 's#benches/readout.sp#build/cost/readout02.sp#' -e '/^post = "python3 benches\/post\/meas.py readout"/d' $(CONFIG) > build/cost/habiq_cost.toml
 	signoff sim build/cost/habiq_cost.toml readout --corner tt --out build/cost/run > build/cost/sim.log 2>&1 || true
 	@grep -E "Accepted timepoints|Transient iterations =|Total analysis time" build/cost/run/spec/readout/tt/run.log || \

@@ -116,7 +116,8 @@ core, every block extracted, or the model.
      - every bench from noise: trrandom breakpoints hold the step near 5 ps
      - high
      - trrandom only in startup; other benches from an .ic near the settled
-       state; readout as one stepped transient; see V5
+       state; readout as one stepped transient (since: four 0.8 us runs,
+       one a shunt from its own settled state, doc/failures.md); see V5
      - run A's wall time and each bench's (README.md)
    * - R11 rectifiers simulated quasi-statically
      - every row: a PMOS at L = 0.5 to 1 um cannot follow a 150 ps

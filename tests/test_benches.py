@@ -5,7 +5,7 @@ import re
 import pytest
 
 import meas
-from conftest import ROOT
+from conftest import ROOT, run_ngspice
 
 DECKS = sorted((ROOT / "benches").glob("*.sp"))
 CELLS = sorted((ROOT / "cells").glob("habiq*.sp"))
@@ -71,16 +71,84 @@ def test_cell_rules(path):
 
 
 def test_readout_deck_matches_post_script():
+    """One transient a shunt, in the post script's order, each t_run long
+    (READOUT_RUN: the lead-in and the judged window), each from its shunt's
+    own state (alterparam rsh_ic, the temperature, reset) with the shunt's
+    conductance constant, each writing its own record; no transient paused
+    and resumed; whole_us once, after the last."""
     text = deck("readout")
-    pwl = re.search(r"^Vgsh\s+gsh\s+0\s+PWL\((.*)\)", text, re.M).group(1).split()
-    pts = [(spice_value(t), v) for t, v in zip(pwl[0::2], pwl[1::2])]
-    shunts = [int(re.fullmatch(r"\{1/(\d+)\}", v).group(1)) for _, v in pts]
-    changes = [shunts[0]] + [b for a, b in zip(shunts, shunts[1:]) if a != b]
-    assert changes == meas.READOUT_SHUNTS
-    steps = sorted({t for (t, v), (t2, v2) in zip(pts, pts[1:]) if v != v2})
-    assert steps == pytest.approx(meas.readout_ends()[:-1])
-    assert tran_stop(text) == pytest.approx([meas.readout_ends()[-1]])
-    assert re.search(r"^wrdata\s+readout\.txt\s+vd\s+vcm\s+iout\s+idd\s+vt\s+pkm\s+pkr\s*$", text, re.M)
+    t_run = re.search(r"^\.param\s+t_run=(\S+)\s*$", text, re.M).group(1)
+    assert spice_value(t_run) == pytest.approx(meas.READOUT_RUN)
+    assert re.search(r"^\.csparam\s+t_runc=\{t_run\}\s*$", text, re.M)
+    assert re.search(r"^Vgsh\s+gsh\s+0\s+\{1/rsh_ic\}\s*$", text, re.M), "a constant shunt a run"
+    ctl = text.split(".control", 1)[1].split(".endc", 1)[0]
+    loop = re.search(r"^foreach\s+rsh\s+(.*?)\n(.*?)^end\s*$", ctl, re.M | re.S)
+    assert [int(x) for x in loop.group(1).split()] == meas.READOUT_SHUNTS
+    body = [ln.strip() for ln in loop.group(2).splitlines() if ln.strip() and not ln.strip().startswith("*")]
+    order = [next(i for i, ln in enumerate(body) if ln.startswith(w)) for w in
+             ("alterparam rsh_ic = $rsh", "alterparam st_temp = $temp", "reset", "save ", "tran ", "wrdata ")]
+    assert order == sorted(order)
+    assert [ln for ln in body if ln.startswith("tran ")] == ["tran 10p $&t_runc 0 30p"]
+    assert "wrdata readout_{$rsh}.txt vd vcm iout idd vt pkm pkr" in body
+    assert [meas.readout_record(r) for r in meas.READOUT_SHUNTS] == \
+        [f"readout_{r}.txt" for r in meas.READOUT_SHUNTS]
+    assert not re.search(r"^\s*(stop|resume)\b", ctl, re.M), "no transient paused and resumed"
+    assert ctl.count(".include $ROOT/benches/whole_us.sp") == 1
+    assert ctl.index(".include $ROOT/benches/whole_us.sp") > loop.end()
+
+
+STANDIN = """* a stand-in for the whole circuit: the nodes and sources the readout
+* deck saves; v(tp) follows the shunt's conductance, VT starts at its .ic
+.param vdd=1.2
+.param st_temp=27
+.temp 27
+.subckt standin
+Rvt vt 0 1meg
+Cvt vt 0 1p
+Rpkm pkm 0 1k
+Rpkr pkr 0 1k
+.ends standin
+xdut standin
+.ic v(xdut.vt)={0.3 + 1e-4*rsh_ic}
+Vsup vsup 0 1.2
+Rsup vsup 0 1k
+Vload vl 0 0.6
+Rload vl 0 100
+Btp tp 0 v = 100*v(gsh)
+Rtn tn 0 1k
+"""
+
+
+def test_readout_deck_loop_in_ngspice(tmp_path):
+    """The deck's own .control on a stand-in circuit, its runs 20 ns: four
+    records, each starting at its shunt's .ic and conductance, and whole_us
+    the four runs' sum (the three earlier runs' ends through whole_prior_s)."""
+    text = deck("readout")
+    keep = []
+    for ln in text.splitlines():
+        if re.match(r"^\.include\s+\$ROOT/(cells|coil|benches/fixture|benches/settled)", ln) or \
+                re.match(r"^(xdut|Ven)\s", ln):
+            continue
+        keep.append(ln)
+    body = "\n".join(keep).replace("$ROOT", str(ROOT))
+    body = re.sub(r"^\.param t_run=\S+", ".param t_run=20n", body, flags=re.M)
+    body = body.replace("\n.control", "\n" + STANDIN + ".control", 1)
+    d = tmp_path / "readout_standin.sp"
+    d.write_text(body)
+    log = run_ngspice(d, timeout=120)
+    whole = float(re.search(r"^whole_us = (\S+)", log, re.M).group(1))
+    assert whole == pytest.approx(4 * 0.02, rel=1e-6)
+    assert log.count("whole_us = ") == 1
+    for rsh in meas.READOUT_SHUNTS:
+        lines = (tmp_path / meas.readout_record(rsh)).read_text().splitlines()
+        head = lines[0].split()
+        assert head == ["time", "vd", "vcm", "iout", "idd", "vt", "pkm", "pkr"]
+        first = dict(zip(head, map(float, lines[1].split())))
+        last = dict(zip(head, map(float, lines[-1].split())))
+        assert first["time"] == 0 and last["time"] == pytest.approx(20e-9)
+        assert first["vt"] == pytest.approx(0.3 + 1e-4 * rsh, rel=1e-6)
+        assert first["vd"] == pytest.approx(100 / rsh, rel=1e-6)
+        assert last["vd"] == pytest.approx(100 / rsh, rel=1e-6)
 
 
 def test_step_deck_matches_post_script():

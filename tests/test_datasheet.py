@@ -170,26 +170,31 @@ def run_folder(tree, bench, name):
     return d
 
 
-# readout: per segment (600, 400, 300, 200 ohm) amplitude (V) and iout (A)
+# readout: per shunt's run (600, 400, 300, 200 ohm) amplitude (V) and iout (A)
 READ_AMP = {"tt": [0.295, 0.296, 0.297, 0.294], "ss_hot": [0.290, 0.291, 0.292, 0.288]}
 READ_IOUT = {"tt": [390e-6, 500e-6, 610e-6, 830e-6], "ss_hot": [380e-6, 490e-6, 600e-6, 810e-6]}
 
 
-def segments(t, per_segment):
-    """A value a segment, changing 0.2 us before each segment's judged
-    window (its last 0.5 us), after the window before it."""
-    k = np.clip(np.searchsorted(np.array(meas.readout_ends()) - meas.READOUT_WINDOW - 0.2 * US, t) - 1, 0, 3)
-    return np.asarray(per_segment)[k]
+def lead_in(t, value, run):
+    """A run's value: 10 % higher up to 0.2 us before its judged window (the
+    record's last 0.5 us), then `value` (the lead-in is not read)."""
+    return np.where(t < run - meas.READOUT_WINDOW - 0.2 * US, 1.1 * value, value)
 
 
-def write_readout(tree, corner, vdd, amp=None, iout=None):
+def write_readout(tree, corner, vdd, amp=None, iout=None, run=None):
+    """The four records of a readout run, one a shunt, each `run` long
+    (default READOUT_RUN)."""
     d = run_folder(tree, "readout", corner)
-    t = time_axis(6.0 * US)
-    a = segments(t, amp or READ_AMP[corner])
-    write_rec(d / "readout.txt", {
-        "time": t, "vd": a * np.sin(2 * np.pi * F0 * t),
-        "vcm": 0.6 + 1e-3 * np.cos(4 * np.pi * F0 * t),
-        "iout": segments(t, iout or READ_IOUT[corner]), "idd": 3.5e-3 + 0 * t})
+    run = meas.READOUT_RUN if run is None else run
+    amps, iouts = amp or READ_AMP[corner], iout or READ_IOUT[corner]
+    for k, rsh in enumerate(meas.READOUT_SHUNTS):
+        t = time_axis(run)
+        a = lead_in(t, amps[k], run)
+        write_rec(d / meas.readout_record(rsh), {
+            "time": t, "vd": a * np.sin(2 * np.pi * F0 * t),
+            "vcm": 0.6 + 1e-3 * np.cos(4 * np.pi * F0 * t),
+            "iout": lead_in(t, iouts[k], run), "idd": 3.5e-3 + 0 * t,
+            "vt": 0.4 + 0 * t, "pkm": 0.67 + 0 * t, "pkr": 0.67 + 0 * t})
     post(d, "readout", vdd)
     return d
 
@@ -310,14 +315,16 @@ def stub_q(srf=2.0e9):
 
 # ---------------------------------------------------------------- figures of known answer
 
-def test_readout_segment_means_known(tmp_path):
-    d = write_readout(tmp_path, "tt", 1.2)
+@pytest.mark.parametrize("run_us", [0.8, 2.0])
+def test_readout_window_means_known(tmp_path, run_us):
+    """Each shunt's record read over its own last 0.5 us, whatever its length."""
+    d = write_readout(tmp_path, "tt", 1.2, run=run_us * US)
     r = ds.readout_corner(d, "tt")
     assert r.g_ms == pytest.approx([1e3 / 600, 1e3 / 400, 1e3 / 300, 1e3 / 200])
     assert r.iout_ua == pytest.approx([x * 1e6 for x in READ_IOUT["tt"]], rel=1e-9)
     assert r.vamp_mv == pytest.approx([x * 1e3 for x in READ_AMP["tt"]], rel=1e-3)
     # unequal amplitudes in the other order are read in place, not sorted
-    d2 = write_readout(tmp_path / "b", "tt", 1.2, amp=READ_AMP["tt"][::-1])
+    d2 = write_readout(tmp_path / "b", "tt", 1.2, amp=READ_AMP["tt"][::-1], run=run_us * US)
     assert ds.readout_corner(d2, "tt").vamp_mv == pytest.approx(r.vamp_mv[::-1], rel=1e-3)
 
 
@@ -334,10 +341,13 @@ def test_record_that_is_not_the_judged_one_fails(tmp_path):
     (lambda p: p.write_text(p.read_text().replace("e-", "x-", 7)), "unparsed line"),
     (lambda p: p.write_text(p.read_text().splitlines()[0] + "\n"), "empty"),
     (lambda p: p.unlink(), "no such record"),
+    (lambda p: p.write_text("\n".join(p.read_text().splitlines()[:len(p.read_text().splitlines()) // 2]) + "\n"),
+     "shorter than"),
 ])
-def test_garbled_or_missing_record_fails(tmp_path, damage, words):
+@pytest.mark.parametrize("rsh", [600, 200])
+def test_garbled_or_missing_record_fails(tmp_path, damage, words, rsh):
     d = write_readout(tmp_path, "tt", 1.2)
-    damage(d / "readout.txt")
+    damage(d / meas.readout_record(rsh))
     with pytest.raises(ds.DatasheetError, match=words):
         ds.readout_corner(d, "tt")
 

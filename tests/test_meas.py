@@ -499,34 +499,122 @@ def test_mos_stress_picks_the_worst_device_and_sign(order):
         hm.mos_stress({**v, "a": np.full_like(t, np.nan)}, devs)
 
 
+def write_readout_records(d, amps_mv, run=None, vcm_mv=None, before_mv=None, step=60e-12):
+    """The readout bench's four records, one a shunt (READOUT_SHUNTS order),
+    each `run` long (default READOUT_RUN): a settled amplitude amps_mv[k], a
+    readout current on the line 100 uA + 0.1 S * g (a gain of 100 uA/mS), a
+    supply current of 3 mA + 0.1 S * g * 1 V, and a common-mode tone at twice
+    the oscillation of vcm_mv[k] (its amplitude read within 0.5 % on 20 ps
+    steps). before_mv[k], where given, is the amplitude
+    and IOUT twice its value up to the judged window's start (a record still
+    settling there)."""
+    run = meas.READOUT_RUN if run is None else run
+    for k, rsh in enumerate(meas.READOUT_SHUNTS):
+        t = uneven_time(run, step=step, seed=k + 1)
+        t[-1] = run
+        g = 1.0 / rsh
+        env = np.full_like(t, amps_mv[k] * 1e-3)
+        iout = np.full_like(t, 100e-6 + 0.1 * g)
+        if before_mv is not None:
+            early = t < run - meas.READOUT_WINDOW
+            env[early] = before_mv[k] * 1e-3
+            iout[early] *= 2
+        vcm = (0.0 if vcm_mv is None else vcm_mv[k] * 1e-3) * np.cos(2 * np.pi * 2 * F0 * t)
+        write_rec(d / meas.readout_record(rsh), {"time": t, "vd": osc(t, env), "vcm": vcm, "iout": iout,
+                                                 "idd": 3e-3 + 0.1 * g + 0.0 * t,
+                                                 "vt": 0.4 + 0.0 * t, "pkm": 0.67 + 0.0 * t,
+                                                 "pkr": 0.67 + 0.0 * t})
+
+
+def readout_figures(d, capsys):
+    assert meas.main(["readout", "--dir", str(d), "--vdd", "1.2"]) == 0
+    return {k: float(v) for k, v in (l.split(" = ") for l in capsys.readouterr().out.splitlines() if " = " in l)}
+
+
 @pytest.mark.parametrize("amps_mv", [[300.0, 296.0, 304.0, 290.0], [290.0, 304.0, 296.0, 300.0]])
 def test_readout_script_picks_worst_amplitude_in_both_orders(tmp_path, capsys, amps_mv):
-    # four settled segments of unequal amplitude; the lowest and the highest
-    # must be the ones reported, whichever segment holds them
-    ends = np.array(meas.readout_ends())
-    t = uneven_time(ends[-1] + 0.05 * US, step=60e-12)
-    k = np.minimum(np.searchsorted(ends, t), len(amps_mv) - 1)
-    env = np.array(amps_mv)[k] * 1e-3
-    g = np.array([1.0 / r for r in meas.READOUT_SHUNTS])
-    iout = 100e-6 + 0.1 * g[k]
-    write_rec(tmp_path / "readout.txt", {"time": t, "vd": osc(t, env), "vcm": 0.0 * t,
-                                         "iout": iout, "idd": 3e-3 + 0.0 * t})
-    assert meas.main(["readout", "--dir", str(tmp_path), "--vdd", "1.2"]) == 0
-    out = dict(l.split(" = ") for l in capsys.readouterr().out.splitlines() if " = " in l)
-    assert float(out["vamp_min_mv"]) == pytest.approx(min(amps_mv), rel=2e-3)
-    assert float(out["vamp_max_mv"]) == pytest.approx(max(amps_mv), rel=2e-3)
-    assert float(out["ordered"]) == 1
-    assert float(out["inl_pct_span"]) < 0.01  # a straight line, within the windows' edge sampling
+    # four settled runs of unequal amplitude; the lowest and the highest
+    # must be the ones reported, whichever shunt's run holds them
+    write_readout_records(tmp_path, amps_mv, vcm_mv=[2.0, 5.0, 1.0, 3.0], step=20e-12)
+    out = readout_figures(tmp_path, capsys)
+    assert out["vamp_min_mv"] == pytest.approx(min(amps_mv), rel=2e-3)
+    assert out["vamp_max_mv"] == pytest.approx(max(amps_mv), rel=2e-3)
+    for rsh, a in zip(meas.READOUT_SHUNTS, amps_mv):
+        assert out[f"vamp_{rsh}_mv"] == pytest.approx(a, rel=2e-3)
+        assert out[f"iout_{rsh}_ua"] == pytest.approx(100 + 1e5 / rsh, rel=1e-5)
+    assert out["gain_ua_per_ms"] == pytest.approx(100.0, rel=1e-5)
+    assert out["idd_200_ma"] == pytest.approx(3.5, rel=1e-5)
+    assert out["f_osc_ghz"] == pytest.approx(F0 / 1e9, rel=1e-4)
+    assert out["vcm_2f_mv"] == pytest.approx(5.0, rel=5e-3)
+    assert out["ordered"] == 1
+    assert out["inl_pct_span"] < 0.01  # a straight line
+    # the same figures printed in the same order as the one-run bench's
+    assert list(out) == ["vamp_600_mv", "iout_600_ua", "vamp_400_mv", "iout_400_ua", "vamp_300_mv",
+                         "iout_300_ua", "vamp_200_mv", "iout_200_ua", "idd_200_ma", "f_osc_ghz",
+                         "vamp_min_mv", "vamp_max_mv", "gain_ua_per_ms", "inl_pct_span", "ordered",
+                         "vcm_2f_mv"]
 
 
-def test_readout_segments_start_settled_then_follow_steps():
-    """A shorter first segment (the run starts settled), the later ones
-    equal, each window the last READOUT_WINDOW of its segment."""
-    ends = meas.readout_ends()
-    assert ends[0] == pytest.approx(meas.READOUT_FIRST)
-    assert np.diff(ends) == pytest.approx([meas.READOUT_SEGMENT] * 3)
-    assert [b - a for a, b in meas.readout_windows()] == pytest.approx([meas.READOUT_WINDOW] * 4)
-    assert meas.READOUT_WINDOW < meas.READOUT_FIRST <= meas.READOUT_SEGMENT
+@pytest.mark.parametrize("run_us", [0.8, 2.0])
+def test_readout_judges_each_record_over_its_last_window(tmp_path, capsys, run_us):
+    """Each record is judged over its own last READOUT_WINDOW, whatever its
+    length (`make states` runs the deck longer): a lead-in at another
+    amplitude and twice the current does not count."""
+    amps = [301.0, 302.0, 303.0, 304.0]
+    write_readout_records(tmp_path, amps, run=run_us * US, before_mv=[280.0, 320.0, 250.0, 350.0])
+    out = readout_figures(tmp_path, capsys)
+    assert [out[f"vamp_{r}_mv"] for r in meas.READOUT_SHUNTS] == pytest.approx(amps, rel=2e-3)
+    assert [out[f"iout_{r}_ua"] for r in meas.READOUT_SHUNTS] == pytest.approx(
+        [100 + 1e5 / r for r in meas.READOUT_SHUNTS], rel=1e-3)
+    assert out["gain_ua_per_ms"] == pytest.approx(100.0, rel=2e-3)
+
+
+def test_readout_refuses_missing_short_garbled_or_unsettled_records(tmp_path, capsys):
+    amps = [300.0, 300.0, 300.0, 300.0]
+    write_readout_records(tmp_path, amps)
+    readout_figures(tmp_path, capsys)
+    rec = tmp_path / meas.readout_record(300)
+    good = rec.read_text()
+    # a missing record
+    rec.unlink()
+    assert meas.main(["readout", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1
+    assert "readout_300.txt" in capsys.readouterr().err
+    # the one-run bench's record alone is no longer read
+    write_rec(tmp_path / "readout.txt", {"time": np.array([0.0, 1e-9, 2e-9]), "vd": np.zeros(3),
+                                         "vcm": np.zeros(3), "iout": np.zeros(3), "idd": np.zeros(3)})
+    assert meas.main(["readout", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1
+    capsys.readouterr()
+    # a record shorter than READOUT_RUN (cut before its end)
+    lines = good.splitlines()
+    t = np.array([float(l.split()[0]) for l in lines[1:]])
+    keep = int(np.count_nonzero(t < meas.READOUT_RUN - 0.05 * US))
+    rec.write_text("\n".join(lines[:1 + keep]) + "\n")
+    assert meas.main(["readout", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1
+    assert "shorter" in capsys.readouterr().err
+    # a garbled record: a field that is no number, and a ragged row
+    rec.write_text(good.replace(lines[40], lines[40].replace("e", "x", 1)))
+    assert meas.main(["readout", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1
+    assert "readout_300.txt" in capsys.readouterr().err
+    rec.write_text(good.replace(lines[40], " ".join(lines[40].split()[:-1])))
+    assert meas.main(["readout", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1
+    capsys.readouterr()
+    # a record whose window is not settled (peaks spread 1 %)
+    write_readout_records(tmp_path, amps)
+    r = hm.load_wrdata(rec, ["vd", "vcm", "iout", "idd", "vt", "pkm", "pkr"])
+    r["vd"] = r["vd"] * (1 + 0.01 * np.sin(2 * np.pi * 5e6 * r["time"]))
+    write_rec(rec, r)
+    assert meas.main(["readout", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1
+    assert "not settled" in capsys.readouterr().err
+    assert "vamp_min_mv" not in capsys.readouterr().out
+
+
+def test_readout_timing():
+    """One run a shunt: a lead-in, then the judged window, the record's end."""
+    assert meas.READOUT_RUN == pytest.approx(meas.READOUT_LEAD + meas.READOUT_WINDOW)
+    assert meas.READOUT_LEAD == pytest.approx(0.3 * US)
+    assert meas.READOUT_WINDOW == pytest.approx(0.5 * US)
+    assert meas.READOUT_SHUNTS == [600, 400, 300, 200]
+    assert [meas.readout_record(r) for r in (600, 200)] == ["readout_600.txt", "readout_200.txt"]
 
 
 # ---------------------------------------------------------------- start-up

@@ -39,25 +39,27 @@ def fake_kit(folder):
         (folder / lib).write_text(text)
 
 
-def fake_run(folder, corner, kit, settle=True, drift=0.0):
+def fake_run(folder, corner, kit, settle=True, drift=0.0, run=2.0 * US):
     mos, res, cap, hbt, temp, vdd = CORNERS[corner]
     d = folder / "spec" / "readout" / corner
     d.mkdir(parents=True)
     (d / "run.sp").write_text(
         f"* run at {corner}\n.lib {kit}/cornerMOSlv.lib {mos}\n.lib {kit}/cornerRES.lib {res}\n"
         f".lib {kit}/cornerCAP.lib {cap}\n.lib {kit}/cornerHBT.lib {hbt}\n.temp {temp}\n.param vdd={vdd}\n")
-    n = len(meas.READOUT_SHUNTS)
-    ends = np.array(meas.readout_ends())
-    t = uneven_time(ends[-1] + 0.01 * US, step=0.5e-9)
-    seg = np.minimum(np.searchsorted(ends, t), n - 1)
-    env = 0.3 * np.ones_like(t)
-    if not settle:  # the last segment's amplitude still rising 2 % over its window
-        env = env * np.where(seg == n - 1, 1 + 0.04 * (t - t[-1]) / US, 1.0)
-    vd = env * np.sin(2 * np.pi * 100e6 * t)
-    vt = np.array(VT[corner])[seg] + drift * (t / US)
-    pkm = PK[corner][0] * np.ones_like(t)
-    pkr = PK[corner][1] * np.ones_like(t)
-    write_rec(d / "readout.txt", {"time": t, "vd": vd, "vt": vt, "pkm": pkm, "pkr": pkr})
+    # one record a shunt, each run longer than the bench's (as `make states`
+    # runs it) and judged over its own last 0.5 us: a lead-in from
+    # another state, then the shunt's own
+    for k, rsh in enumerate(meas.READOUT_SHUNTS):
+        t = uneven_time(run, step=0.5e-9, seed=k + 1)
+        lead = t < t[-1] - meas.READOUT_WINDOW - 0.1 * US
+        env = 0.3 * np.where(lead, 0.9, 1.0)
+        if not settle and rsh == 200:  # the 200 ohm run's amplitude still rising 2 % over its window
+            env = env * (1 + 0.04 * (t - t[-1]) / US)
+        vd = env * np.sin(2 * np.pi * 100e6 * t)
+        vt = np.where(lead, VT[corner][0] - 0.02, VT[corner][k]) + drift * (t / US)
+        pkm = np.where(lead, 0.65, PK[corner][0])
+        pkr = PK[corner][1] * np.ones_like(t)
+        write_rec(d / meas.readout_record(rsh), {"time": t, "vd": vd, "vt": vt, "pkm": pkm, "pkr": pkr})
 
 
 @pytest.fixture()
@@ -74,8 +76,9 @@ def test_generator_reads_each_corner_and_its_key(made_up):
     fake_run(tmp / "b", "ss_hot", kit)
     c = states.read_runs([tmp / "a", tmp / "b"])
     assert set(c) == {"tt", "ss_hot"}
-    # (the made-up VT steps within the sample interval at each segment's end)
-    assert [c["ss_hot"]["states"][r]["vt"] for r in meas.READOUT_SHUNTS] == pytest.approx(VT["ss_hot"], abs=1e-4)
+    # each shunt's own record, its lead-in not read
+    assert [c["ss_hot"]["states"][r]["vt"] for r in meas.READOUT_SHUNTS] == pytest.approx(VT["ss_hot"], abs=1e-9)
+    assert c["ss_hot"]["states"][400]["pkm"] == pytest.approx(PK["ss_hot"][0], abs=1e-9)
     assert c["ss_hot"]["states"][400]["pkr"] == pytest.approx(PK["ss_hot"][1], abs=1e-9)
     assert dict(c["ss_hot"]["key"]) == pytest.approx({"vdd": 1.08, "st_temp": 85, "sg13g2_lv_nmos_ctl": 0.4939,
                                                       "sg13g2_lv_pmos_ctl": 1.352, "rsh_rppd": 286.0,
@@ -95,6 +98,19 @@ def test_generator_refuses_unsettled_drifting_or_missing_runs(made_up):
         states.read_runs([tmp / "c"])
     with pytest.raises(MeasureError):
         states.read_runs([tmp / "none"])
+    # a missing, short or garbled record
+    fake_run(tmp / "d", "tt", kit)
+    rec = tmp / "d" / "spec" / "readout" / "tt" / meas.readout_record(300)
+    good = rec.read_text()
+    rec.unlink()
+    with pytest.raises(MeasureError, match="readout_300.txt"):
+        states.read_runs([tmp / "d"])
+    fake_run(tmp / "e", "tt", kit, run=0.7 * US)
+    with pytest.raises(MeasureError, match="shorter"):
+        states.read_runs([tmp / "e"])
+    rec.write_text(good.replace("e-", "x-", 3))
+    with pytest.raises(MeasureError, match="unparsed"):
+        states.read_runs([tmp / "d"])
 
 
 # ---------------------------------------------------------------- the deck's choice, in ngspice
@@ -174,11 +190,13 @@ def test_committed_file_picks_each_of_its_corners(tmp_path):
 
 def test_decks_that_start_settled_pass_the_temperature_first():
     """Every deck that reads in the starting state runs the alterparam and
-    the reset before its first transient."""
+    the reset before its first transient (the readout deck in its loop,
+    before each shunt's transient)."""
     users = [p for p in sorted((ROOT / "benches").glob("*.sp"))
              if re.search(r"^\.include \$ROOT/benches/settled(_top)?\.sp", p.read_text(), re.M)]
     assert {p.name for p in users} >= {"readout.sp", "step.sp", "offset.sp", "stab.sp", "reverse.sp"}
     for p in users:
         ctl = p.read_text().split(".control", 1)[1]
-        a = ctl.find("alterparam st_temp = $temp\nreset\n")
-        assert 0 <= a < ctl.find("\ntran "), p.name
+        a = re.search(r"^\s*alterparam st_temp = \$temp\s*\n\s*reset\s*$", ctl, re.M)
+        t = re.search(r"^\s*tran ", ctl, re.M)
+        assert a and t and a.start() < t.start(), p.name

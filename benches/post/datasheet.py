@@ -13,7 +13,8 @@ record, the post script's printed figures (post.log) and the cells the run
 simulated (cells.spice). It writes, into doc/ (--only names some of them):
 
   readout     readout.png: readout current against shunt conductance, a line
-              a corner, the time average over each segment's judged window;
+              a corner, the time average over each shunt's judged window
+              (the last 0.5 us of its own record, readout_RSH.txt);
               amplitude.png: the settled amplitude (cycle peaks of vd) over
               the same windows
   startup     startup.png: vd and the supply current of the start-up run
@@ -534,16 +535,13 @@ class ReadoutCorner:
 
 
 def readout_corner(folder: Path, corner: str) -> ReadoutCorner:
-    """The four segment means of iout and the settled amplitudes of one
-    readout run, over each segment's judged window (meas.py's timing)."""
+    """The iout means and the settled amplitudes of one readout run, one
+    record a shunt, each over its record's judged window (meas.py's timing)."""
     def go():
-        r = load_wrdata(folder / "readout.txt", ["vd", "vcm", "iout", "idd"])
-        t = r["time"]
-        if t[-1] < meas.readout_ends()[-1] * 0.999:
-            raise MeasureError("readout run shorter than its four segments")
-        tp, vp = cycle_peaks(t, r["vd"])
         amps, iouts = [], []
-        for a, b in meas.readout_windows():
+        for _, r, (a, b) in meas.load_readout(folder, ["vd", "vcm", "iout", "idd"]):
+            t = r["time"]
+            tp, vp = cycle_peaks(t, r["vd"])
             amps.append(settled_amplitude(tp, vp, a, b) * 1e3)
             iouts.append(window_mean(t, r["iout"], a, b) * 1e6)
         return amps, iouts
@@ -806,7 +804,7 @@ def plot_readout(data: list[ReadoutCorner], run: str, source: str):
     ax.tick_params(labelsize=7)
     ax.grid(alpha=0.3)
     ax.legend(fontsize=7)
-    _title(ax, "Readout current against shunt conductance, mean over each segment's last 0.5 us",
+    _title(ax, "Readout current against shunt conductance, mean over each run's last 0.5 us",
            run, source)
     fig.tight_layout()
     return fig
@@ -825,7 +823,7 @@ def plot_amplitude(data: list[ReadoutCorner], limits: list[tuple[str, float]], r
     ax.tick_params(labelsize=7)
     ax.grid(alpha=0.3)
     ax.legend(fontsize=7)
-    _title(ax, "Settled amplitude against shunt conductance, each segment's last 0.5 us", run, source)
+    _title(ax, "Settled amplitude against shunt conductance, each run's last 0.5 us", run, source)
     fig.tight_layout()
     return fig
 

@@ -28,26 +28,40 @@ from habiq_meas import (SETTLE_BAND, SETTLE_FINAL, SETTLE_HOLD,  # noqa: E402,F4
 
 US = 1e-6
 
-# readout: shunt sequence and segment lengths (benches/readout.sp). The run
-# starts at the corner's settled state at 600 ohm (benches/states.sp), so its
-# first segment is READOUT_FIRST long; each later one, after a shunt step,
-# READOUT_SEGMENT: after a step the amplitude and IOUT end on a slow tail
-# (at tt the gain read 0.14 % lower from 1.3 us segments, doc/failures.md).
-# Each segment is judged over its last READOUT_WINDOW.
+# readout: one transient a shunt (benches/readout.sp), each from that shunt's
+# own settled state (benches/states.sp) with the shunt held constant, each
+# record READOUT_RUN long: a READOUT_LEAD lead-in, then the judged window,
+# the record's last READOUT_WINDOW. A longer record (`make states` runs the
+# deck longer) is judged over its own end. A single run with the shunt stepped
+# needed 1.5 us after each step (the loop ends a step on a slow tail); a run
+# started at its shunt's state is within 0.1 % of IOUT in about 0.1 us, 0.5 us
+# at ss_cold, and reads the 2 us runs within 0.01 % (doc/failures.md).
 READOUT_SHUNTS = [600, 400, 300, 200]
-READOUT_FIRST = 1.0 * US
-READOUT_SEGMENT = 1.5 * US
+READOUT_LEAD = 0.3 * US
 READOUT_WINDOW = 0.5 * US
+READOUT_RUN = READOUT_LEAD + READOUT_WINDOW
 
 
-def readout_ends() -> list[float]:
-    """The end of each readout segment (s); the shunt steps at all but the last."""
-    return [READOUT_FIRST + k * READOUT_SEGMENT for k in range(len(READOUT_SHUNTS))]
+def readout_record(rsh: int) -> str:
+    """The name of the record of the run at shunt rsh (ohm)."""
+    return f"readout_{rsh}.txt"
 
 
-def readout_windows() -> list[tuple[float, float]]:
-    """Each segment's judged window (s): its last READOUT_WINDOW."""
-    return [(b - READOUT_WINDOW, b) for b in readout_ends()]
+def load_readout(d: Path, names: list[str]) -> list[tuple[int, dict[str, np.ndarray], tuple[float, float]]]:
+    """The four readout records in folder d, in READOUT_SHUNTS order: (shunt,
+    its named columns, its judged window (s), the record's last
+    READOUT_WINDOW). MeasureError on a missing, garbled or short record, or
+    one shorter than READOUT_RUN."""
+    out = []
+    for rsh in READOUT_SHUNTS:
+        r = load_wrdata(d / readout_record(rsh), names)
+        t = r["time"]
+        if t[-1] < READOUT_RUN * 0.999:
+            raise MeasureError(f"{readout_record(rsh)}: run ends at {t[-1]/US:.3f} us, "
+                               f"shorter than {READOUT_RUN/US:.3f} us")
+        out.append((rsh, r, (float(t[-1]) - READOUT_WINDOW, float(t[-1]))))
+    return out
+
 
 # step: 600 -> 200 ohm at STEP_AT (benches/step.sp's .param t_step), judged
 # by the settling rule on the record as it ends (benches/step.sp ends at its
@@ -154,23 +168,24 @@ def bench_startup_start(d: Path, vdd: float) -> None:
 
 
 def bench_readout(d: Path, vdd: float) -> None:
-    r = load_wrdata(d / "readout.txt", ["vd", "vcm", "iout", "idd"])
-    t = r["time"]
-    if t[-1] < readout_ends()[-1] * 0.999:
-        raise MeasureError("readout run shorter than its four segments")
-    tp, vp = cycle_peaks(t, r["vd"])
-    amps, iouts = [], []
-    for rsh, (a, b) in zip(READOUT_SHUNTS, readout_windows()):
+    runs = load_readout(d, ["vd", "vcm", "iout", "idd"])
+    amps, iouts, vcm2 = [], [], []
+    for rsh, r, (a, b) in runs:
+        t = r["time"]
+        tp, vp = cycle_peaks(t, r["vd"])
         amp = settled_amplitude(tp, vp, a, b)
         i = window_mean(t, r["iout"], a, b)
         amps.append(amp)
         iouts.append(i)
         emit(f"vamp_{rsh}_mv", amp * 1e3)
         emit(f"iout_{rsh}_ua", i * 1e6)
+        f0 = frequency(t, r["vd"], a, b)
         if rsh == 200:
             emit("idd_200_ma", window_mean(t, r["idd"], a, b) * 1e3)
-            f0 = frequency(t, r["vd"], a, b)
             emit("f_osc_ghz", f0 / 1e9)
+        # common mode at twice the oscillation: whole periods of 2 f0 in the window
+        n = int((b - a) * 2 * f0)
+        vcm2.append(abs(tone(t, r["vcm"], 2 * f0, b - n / (2 * f0), b)))
     g = [1.0 / x for x in READOUT_SHUNTS]
     emit("vamp_min_mv", min(amps) * 1e3)
     emit("vamp_max_mv", max(amps) * 1e3)
@@ -178,13 +193,7 @@ def bench_readout(d: Path, vdd: float) -> None:
     emit("gain_ua_per_ms", (i200 - i600) / (1 / 200 - 1 / 600) * 1e6 / 1e3)
     emit("inl_pct_span", inl_pct_span(g, iouts))
     emit("ordered", ordered(g, iouts))
-    # common mode at twice the oscillation, largest over the segments
-    vcm2 = []
-    for a, b in readout_windows():
-        f0 = frequency(t, r["vd"], a, b)
-        # whole periods of 2 f0 in the window
-        n = int((b - a) * 2 * f0)
-        vcm2.append(abs(tone(t, r["vcm"], 2 * f0, b - n / (2 * f0), b)))
+    # common mode at twice the oscillation, largest over the shunts
     emit("vcm_2f_mv", max(vcm2) * 1e3)
 
 

@@ -80,7 +80,10 @@ caught.
 
 *Readout current against shunt conductance at the four sign-off corners:
 run J, readout bench, every block extracted. Each point is the mean over the
-last 0.5 us of a 1.5 us segment at that shunt.*
+last 0.5 us of a 1.5 us segment at that shunt (run J's bench: one transient
+with the shunt stepped; the bench now runs each shunt alone, 0.8 us from its
+own settled state, and takes the last 0.5 us: doc/failures.md, "Sign-off
+cost (CI)").*
 
 | shunt (run J, tt) | 600 ohm | 400 ohm | 300 ohm | 200 ohm |
 |---|---|---|---|---|

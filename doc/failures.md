@@ -196,6 +196,65 @@ and on the extraction.
 | CI over its aim: 43,674 s of summed run time and 7351 s of wall time on 8 cores (run J), against 12,000 s and 30 minutes, and over CI's hard 120 minutes | this machine simulates the whole circuit at about 150 s of one core a microsecond, 2.2 times the cost on the machine of run H; after the cuts above (maximum step, start-up noise, run lengths, the detector's step, one-net dummies) the specification's own runs still need about that; and the two circuit faults, rerun last with 3 runs at once each, left a 1771 s tail in which the mirror-units fault's four model runs took two waves | all cores to signoff/habiq.toml (its faults then rerun with 4 runs each, one wave) and the model bench's pair runs at 10 ps, after run J and not run through a whole CI (expected about 100 minutes); the cost target stays open in signoff/pending (ci_time): out of reach on this machine without dropping a row, corner, shunt, sample or fault |
 | run J printed a summed run time of 45,669 s | benches/post/walltimes.py counted each fault's own log of its whole rerun (faults/NAME/run.log) as a simulation | it reads only the reruns' run folders (faults/NAME/run/spec/BENCH/RUN), test added: 43,674 s |
 | a start-up run ended once settled (a check every 0.1 us from 3.2 us: `stop when time > T`, measure, `delete all`, a new stop, `resume`) aborted in ngspice ("malloc_consolidate(): unaligned fastbin chunk", ss_cold 200 ohm, at the fifth resume); the core's start-up run so ended crashed (signal 11) at its second; a step run so ended needed no resume (settled at its first check, 4.1 us: settle 0.635 us against 0.640 us in 5.5 us, ss_hot) | every `resume` of a paused transient runs ngspice 45's per-analysis re-evaluation of model parameters that depend on `temper`, and the kit's HBT model (sg13g2_hbt_mod.lib, tf) is one: valgrind, on the whole circuit paused once at 0.105 us, finds 8 reads and writes in freed memory (0 with the model's tf at a constant temperature, 0 without the pause, 0 when a paused run is dropped and a fresh `tran` starts); the `delete all` and the noise's breakpoints are not the cause (a run paused with `stop when time = T` set before the transient, no `delete`, no noise, still aborted) | no run is paused and resumed: the core's start-up run ends by ngspice's autostop once a measure from the first rise of v(tp) - v(tn) through 30 mV to the 151st is complete (benches/startup_core.sp; the added behavioural node leaves every time point and value of the run as it was: 50,501 points identical); the step bench, with the step back gone, runs 3.5 us past the step, where its step was judged before; the start-up settle run keeps its 5.7 us |
+| the readout bench simulated 5.5 us a corner: one transient from the corner's settled state at 600 ohm, the shunt stepped to 400, 300 and 200 ohm, segments of 1.0, 1.5, 1.5 and 1.5 us, each judged over its last 0.5 us | after each step the amplitude loop ends on a slow tail (IOUT within 0.1 % only 0.7 to 1.0 us after the step), while a run started at the shunt's own settled state (benches/states.sp) is within 0.1 % in about 0.1 us (0.5 us at ss_cold); the step's tail also left the gain 0.02 to 0.18 % short of the settled line (2 us runs a shunt, table below) | four transients in the one deck, one a shunt (600, 400, 300, 200 ohm), each after `alterparam rsh_ic`, `alterparam st_temp` and `reset` from that shunt's own state with the shunt's conductance constant, each 0.8 us (a 0.3 us lead-in, then the judged 0.5 us) and writing its own record readout_RSH.txt; no transient paused and resumed; whole_us 3.2 (was 5.5). Every figure within a tenth of its margin of today's, the gain +0.017 to +0.152 % (over the 0.1 % aimed at, at ss_hot and ss_cold: today's is the one off, the new bench reads the 2 us runs within 0.008 %, so a longer lead-in changes nothing); wall time 175 to 250 s a corner against 257 to 373 s for today's deck on the same tree, 178 s against 318 s for the whole IP (signoff/habiq_top.toml). `make states` runs a copy of the deck with 2 us runs (build/states_deck/), so the states it writes do not hang on the ones its runs start from: on this tree they land within 0.11 mV of the committed ones. Runs a shunt were tried before and refused for a gain 0.23 and 0.34 % above the stepped bench's (next section: four 1.0 us runs, against the stepped bench of then); the 2 us runs show that such a move is the stepped bench's tail |
+
+Readout, today's bench (one 5.5 us transient, the shunt stepped; its figures
+as `make states` on the current circuit printed them, and today's deck rerun
+on this tree) against four 0.8 us runs, one a shunt from its own settled
+state, and against the same deck with 2 us runs (`make states`' length, the
+settled reference); every block extracted, four runs at once:
+
+| corner | figure | today (5.5 us) | today's deck rerun | new (4 x 0.8 us) | new - today | 2 us runs |
+|---|---|---|---|---|---|---|
+| tt | vamp min / max, mV | 301.430 / 301.988 | 301.425 / 301.986 | 301.436 / 302.113 | +0.006 / +0.125 | 301.419 / 302.092 |
+| tt | IOUT 600 / 400 / 300 / 200, uA | 396.522 / 507.194 / 618.918 / 844.719 | 396.516 / 507.193 / 618.918 / 844.721 | 396.530 / 507.285 / 619.030 / 845.012 | +0.002 / +0.018 / +0.018 / +0.035 % | 396.507 / 507.250 / 618.992 / 844.959 |
+| tt | gain, uA/mS | 134.459 | 134.462 | 134.545 | +0.064 % | 134.535 |
+| tt | INL, % of span | 0.3799 | 0.3795 | 0.3881 | +0.008 | 0.3883 |
+| tt | idd_200, mA; f_osc, GHz; vcm_2f, mV | 3.64833; 1.48089; 5.739 | 3.64833; 1.48090; 5.734 | 3.64951; 1.48089; 5.731 | +0.0012; 0.00000; -0.008 | 3.64930; 1.48090; 5.746 |
+| ss_hot | vamp min / max, mV | 296.580 / 297.191 | 296.580 / 297.191 | 296.760 / 297.338 | +0.180 / +0.147 | 296.736 / 297.311 |
+| ss_hot | IOUT 600 / 400 / 300 / 200, uA | 400.338 / 511.063 / 623.127 / 849.966 | 400.343 / 511.063 / 623.127 / 849.966 | 400.359 / 511.261 / 623.384 / 850.669 | +0.005 / +0.039 / +0.041 / +0.083 % | 400.331 / 511.220 / 623.338 / 850.603 |
+| ss_hot | gain, uA/mS | 134.888 | 134.887 | 135.093 | +0.152 % | 135.082 |
+| ss_hot | INL, % of span | 0.4504 | 0.4509 | 0.4730 | +0.023 | 0.4727 |
+| ss_hot | idd_200, mA; f_osc, GHz; vcm_2f, mV | 3.65490; 1.46440; 6.476 | 3.65490; 1.46440; 6.477 | 3.65773; 1.46439; 6.478 | +0.0028; -0.00001; +0.001 | 3.65745; 1.46439; 6.474 |
+| ss_cold | vamp min / max, mV | 292.871 / 294.807 | 292.884 / 294.826 | 293.215 / 294.966 | +0.344 / +0.159 | 293.194 / 294.945 |
+| ss_cold | IOUT 600 / 400 / 300 / 200, uA | 383.318 / 489.246 / 595.195 / 805.314 | 383.613 / 489.235 / 595.204 / 805.340 | 383.620 / 489.484 / 595.507 / 806.116 | +0.079 / +0.049 / +0.052 / +0.100 % | 383.602 / 489.456 / 595.469 / 806.098 |
+| ss_cold | gain, uA/mS | 126.599 | 126.518 | 126.749 | +0.118 % | 126.749 |
+| ss_cold | INL, % of span | 0.2084 | 0.1724 | 0.1513 | -0.057 | 0.1466 |
+| ss_cold | idd_200, mA; f_osc, GHz; vcm_2f, mV | 3.37341; 1.45456; 8.139 | 3.37349; 1.45456; 8.238 | 3.37661; 1.45453; 8.166 | +0.0032; -0.00003; +0.027 | 3.37653; 1.45453; 8.153 |
+| ff_cold | vamp min / max, mV | 305.367 / 305.987 | 305.377 / 305.982 | 305.387 / 306.028 | +0.020 / +0.041 | 305.375 / 306.016 |
+| ff_cold | IOUT 600 / 400 / 300 / 200, uA | 390.886 / 500.814 / 611.531 / 834.265 | 390.899 / 500.817 / 611.536 / 834.269 | 390.915 / 500.854 / 611.563 / 834.372 | +0.007 / +0.008 / +0.005 / +0.013 % | 390.897 / 500.829 / 611.552 / 834.339 |
+| ff_cold | gain, uA/mS | 133.014 | 133.011 | 133.037 | +0.017 % | 133.033 |
+| ff_cold | INL, % of span | 0.2356 | 0.2364 | 0.2435 | +0.008 | 0.2404 |
+| ff_cold | idd_200, mA; f_osc, GHz; vcm_2f, mV | 3.60411; 1.49356; 9.157 | 3.60413; 1.49356; 9.102 | 3.60452; 1.49355; 8.998 | +0.0004; -0.00001; -0.160 | 3.60441; 1.49357; 9.117 |
+| whole IP (habiq_top.toml), tt | vamp min / max, mV | | 301.477 / 302.143 | 301.475 / 302.249 | -0.002 / +0.106 (against the rerun) | |
+| whole IP, tt | IOUT 600 / 200, uA; gain, uA/mS | | 399.513 / 848.157; 134.593 | 399.510 / 848.389; 134.664 | -0.001 / +0.027 %; +0.053 % | |
+| whole IP, tt | INL, %; idd_200, mA; f_osc, GHz | | 0.3813; 3.66216; 1.47031 | 0.3911; 3.66310; 1.47030 | +0.010; +0.0009; -0.00001 | |
+
+ordered = 1 in every run. Margins (a tenth of each): the amplitude 270 to
+330 mV (2.3 to 3.5 mV a tenth), the largest move +0.344 mV; INL at most 3 %
+(0.26 points), the largest -0.057; the supply at most 9 mA (0.54 mA), the
+largest +0.0032 mA. The gain moved +0.017 to +0.152 %, above the 0.1 % aimed
+at at ss_hot and ss_cold: the new runs read the 2 us runs within 0.008 % at
+every corner (every figure within 0.01 % but INL, within 0.005 points, and
+vcm_2f), while today's deck reads 0.017 to 0.182 % below them: its segments
+after a step end on the slow tail, rising; the 600 ohm segment, which starts
+settled, reads the same both ways. Within each new run's judged window
+IOUT's two halves differ by at most 0.008 %, and the amplitude's by at most
+0.01 %, so the 0.3 us lead-in is enough at every corner and t_run stays 0.8
+us. Today's figures come from the `make states` run that wrote the committed
+states, itself started from the states before them: at ss_cold, where those
+moved most, its 600 ohm segment (and so INL and vcm_2f) read IOUT 0.3 uA
+below today's deck rerun on this tree.
+
+Wall time (run.log.cmd to run.log), four runs at once on a machine shared
+with other work: tt 198 s, ss_hot 175 s, ss_cold 250 s, ff_cold 235 s (858 s
+summed), against today's deck on the same tree 294, 257, 373 and 343 s (1267
+s) and `make states`' own runs of today's bench 286, 299, 348 and 341 s; the
+whole IP 178 s against 318 s. whole_us 3.2 a corner (was 5.5): 16 us of the
+whole circuit a CI for the readout bench and the whole IP's readout (was
+27.5). The time falls less than the simulated time (by about a third, not 42
+%): each run solves its own operating point at the start and steps its own
+start-up of the time grid. The 2 us runs (`make states`) took 389 to 572 s.
 
 ## Starting states, stability in one run, shorter readout and offset runs, 2026-12-26
 
