@@ -284,7 +284,7 @@ start of its own: the operating point gives them.
 | at 1 uA those still moved Tv by about 1 deg at 2, 4, 10 and 14 MHz | products of a current tone with one voltage tone landing on another (6-4, 6-2, 12-2, 12+2) | 0.5 uA a current tone: Ti read at 1 and 2 uA agreed within 2 %, and an error in Ti moves T only by that share of Tian's correction |
 | Ti carried below the lowest current tone read a synthetic heavily loaded loop (driver pole 5 MHz, crossing 4 MHz) at 39.8 deg against 42.0 | Ti extended 6 MHz down is off where the load corrects T by more than half | the bench refuses a crossing below the current tones where the correction exceeds 10 % of T (about 1 to 5 % in this circuit); carrying the load ratio Zd/Zl instead read 59 deg and was dropped |
 | shorter readout segments after the shunt steps (emulated on today's records): gain -0.14 % at 1.3 us at tt, -0.16 % at ss_hot, segments unsettled at 0.8 to 1.0 us | after each step the amplitude and IOUT end on a slow tail (the bias block's VB) | only the first segment, which starts settled, is shortened (1.0 us); the three after steps stay 1.5 us |
-| each shunt run from its own settled state (four 1.0 us transients), at tt and ss_hot: settled (IOUT's half-window means within 0.006 %) but the gain 0.23 % and 0.34 % above today's | today's 1.5 us segments end on that tail (IOUT at 200 ohm still rising 0.4 uA per 0.1 us at 1.5 us at ss_hot, heading for the 848 uA the per-shunt runs read) | not adopted: it moves the gain by more than 0.1 %, and the crossings' corners (typical's start) would not settle in 1.0 us; worth taking up once the bias block settles faster and `make states` covers the crossings |
+| each shunt run from its own settled state (four 1.0 us transients), at tt and ss_hot: settled (IOUT's half-window means within 0.006 %) but the gain 0.23 % and 0.34 % above today's | today's 1.5 us segments end on that tail (IOUT at 200 ohm still rising 0.4 uA per 0.1 us at 1.5 us at ss_hot, heading for the 848 uA the per-shunt runs read) | not adopted: it moves the gain by more than 0.1 %, and the crossings' corners (typical's start) would not settle in 1.0 us; worth taking up once the bias block settles faster and `make states` covers the crossings (taken up on the lean bias block: the readout bench is now four 0.8 us runs, one a shunt, read against 2 us runs, see the section "Sign-off cost (CI)"; the readout runs only at the four corners that `make states` covers) |
 | today's stability bench at ss_hot, 200 ohm read 87.17 deg over 1.5 to 2.5 us but 80.65 over 1.0 to 2.0 (T at 1 MHz -81.7 deg against about -88 at its neighbours) | still settling from typical's state | the one-run bench from the corner's state reads 89.72 over 0.5 to 1.5 us and 89.30 over 0.3 to 1.3 |
 
 Stability, today's bench (two 2.5 us runs a case from typical's state, DFT
