@@ -5,7 +5,9 @@ The findings of the design reviews and how each is answered: R1 to R15 from
 the two readings of the plan, S1 from the review of the stability bench, V1
 to V5 from the review of the first whole circuit, and W1 to W7 from the
 review of the drawn core, the model and the datasheet (W1, W2 and W4 are the
-next stage's, and stand open here). Each line gives the
+next stage's, and stand open here), and X6 and X7 from the review of the
+hard IP's cost (X1 to X5, its boundary, are a later stage's and stand open
+here). Each line gives the
 failing case, its severity, the fix (or the reason for none) and the test or
 run that covers it, with its result. Severity: *high* where a row of the
 specification fails or could fail unseen, *medium* where a margin, a cost or
@@ -20,7 +22,10 @@ runs C, D and E are `signoff sim` runs of single benches made while
 designing. Run J is .ci/run on a clean clone of the hard IP (every block
 drawn and extracted, the whole IP drawn, the bond-wire fixture); runs K, L
 and M are `signoff sim` runs of single benches on that circuit (README.md
-lists them). Figures say whether they come from the schematic, the extracted
+lists them). Run S is .ci/run on a clean clone of the lean circuit (the
+21-MOS bias block, the core's tail on one drain node, the 10 pF amplifier),
+run T the same under two cores, and runs U, V, Y and Z single benches and
+the cost deck on it. Figures say whether they come from the schematic, the extracted
 core, every block extracted, or the model.
 
 .. list-table::
@@ -236,7 +241,7 @@ core, every block extracted, or the model.
        start-up runs to 5 us after enable and the model's whole-circuit
        runs to 0.45 us (doc/failures.md); about 119 to 123 minutes on a
        machine 2.5 times slower, against the hard 120: open in signoff/pending
-       (ci_time). `make sim` took 6.4 minutes, more than the few minutes
+       (ci_time; closed by run S, see X6). `make sim` took 6.4 minutes, more than the few minutes
        aimed at: the readout's segments need their 1.5 us
        (the 200 ohm segment leaves the 0.5 % band only 0.83 us after its
        step)
@@ -326,7 +331,12 @@ core, every block extracted, or the model.
        step bench's reverse figures at every corner (run J): 654 to 667 mV
        (115 to 125 % over the regulated amplitude), the pair's gate over
        the substrate at most 1.63 V (ff_cold), its drain-source voltage at
-       most 0.75 V, the rectifiers' terminals at most 0.88 V apart
+       most 0.75 V, the rectifiers' terminals at most 0.88 V apart; run W
+       (`make reverse` on run S's faster loop): 11 mS/us overshoots 16.7 %
+       at tt and 11.2 % at ff_cold, 33 mS/us 41 and 28 %, the pair's gate
+       over the substrate at most 1.64 V (10 ns fall, ff_cold); a release
+       from 100 ohm to open in 10 ns reaches 2.05 V at tt and stopped the
+       ff_cold run (timestep too small): a bound is a later stage's (X1)
    * - W7 CI over its 30-minute aim and over 12,000 s of runs
      - CI 3370 s on 8 cores, about 23,000 core-seconds: on 2 cores it would
        not land
@@ -345,5 +355,47 @@ core, every block extracted, or the model.
        simulates about 2.2 times slower than the one that recorded run H.
        After run J, not run through a whole CI: all cores to habiq.toml so
        that its faults rerun in one wave, the model bench's pair runs at
-       10 ps (expected about 100 minutes). Open in signoff/pending (ci_time,
-       ci_two_cores); each bench's time in README.md
+       10 ps (expected about 100 minutes). Since (X6), run S: 1612 s on 8
+       cores and 9987 s of summed run time, within the 30 minutes and the
+       12,000 s; the cost in machine-independent units stays open
+       (signoff/pending, whole_us and cost_per_us); each bench's time in
+       README.md
+   * - X6 the sign-off's cost: the bias block 44 % of every whole-circuit
+       run, about 190 us of the whole circuit a CI
+     - 0.2 us of the readout deck at tt: 10.96 s with every block
+       extracted, 6.16 s with the bias block ideal, 4.61 s with the
+       amplifier ideal too; a CI on 2 cores needs about 7,400 s on the
+       review's machine, over CI's 7,200
+     - high
+     - the lean bias block (21 MOS and one HBT, was 43 MOS); the core's
+       tail units on one drain node (21 to 15 simulated MOS); start-up and
+       step runs that end at a settle check in the deck (no paused
+       transient: ngspice 45 corrupts its memory at a resume on this
+       circuit); the core's start-up ended by autostop once t_start is
+       measured; the step back out of CI (`make reverse`); starting states
+       at each corner's own settled state (benches/states.sp, generated);
+       stability in one 1.5 us run with both injections; the readout as
+       four 0.8 us runs from each shunt's own state; offset runs 0.6 us;
+       the step at 0.5 us; a faster loop (10 pF, 65.4 deg worst). Refused:
+       the amplifier without its kick, 7.5 pF, a 1 us settle hold (each in
+       doc/failures.md)
+     - run S: CI 1612 s on 8 cores, 9987 s of summed run time, every
+       configuration SIGNOFF PASS; **110.27 us** of the whole circuit
+       (**unmet**, 80; signoff/pending, whole_us); run Z: one whole-circuit
+       microsecond 0.726 of the review's per time point (median of ten
+       pairs, series medians 0.650 and 0.769: not shown with a margin,
+       signoff/pending, cost_per_us); run T: 5420 s under `taskset -c 0,1`,
+       every configuration SIGNOFF PASS, within CI's 120 minutes here
+       (about 16,000 s on a machine 3 times slower)
+   * - X7 the start-up's last microsecond is the bias block's tail
+     - ss_cold, 200 ohm: the amplitude follows the string's common mode,
+       VRN within 0.5 % only 2.6 us after EN; start-up settle 2.34 us
+     - medium
+     - the lean bias block: every line within 0.5 % of its final value
+       within 0.5 us of enable at every corner; bias_start prints
+       t_lines_us (a figure, no row)
+     - run S: t_lines_us 0.359 to 0.412 us (extracted bias block, four
+       corners); startup_settle 1.558 us worst (ss_cold, 200 ohm; 2.342 in
+       run J); the amplitude's remaining tail after a change of state
+       (about 0.26 us) follows the string's lines under the core's load
+       (run V, doc/failures.md), the next lever on the runs' length

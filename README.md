@@ -66,7 +66,7 @@ model_agreement); the one-point trim it gives is judged at every corner
 ![the whole IP](doc/habiq_layout.png)
 
 The whole IP (doc/habiq_layout.png, drawn by layout/png.py from the GDS that
-`make gds` builds): **304.2 x 329.2 um** (100,142 um²). The core sits at
+`make gds` builds): **304.2 x 316.8 um** (96,379 um²). The core sits at
 the bottom with its decoupling array along the bottom edge, the error
 amplifier above it and the bias block, turned a quarter, to the right, with
 the supply trunks (TopMetal1) between them. PKM and PKR leave the core's top
@@ -74,7 +74,7 @@ edge as mirror images with a VSS shield line on each side and a Metal4 strip
 below; VRP, VRN and VB run shielded from the bias block to the core's right
 edge (their first 8 to 12.5 um out of the bias block's 1.1 um track pitch
 are not shielded). The blocks alone: habiq_core 163.6 x 150.4 um (24,599
-um²), habiq_ea 158.9 x 132.8 um (21,094 um²), habiq_bias 247.5 x 89.8 um
+um²), habiq_ea 158.9 x 120.4 um (19,128 um²), habiq_bias 247.5 x 89.8 um
 (22,224 um²); the core's own picture is doc/habiq_core_layout.png.
 
 Pin map for an integrator (every pin on the bottom edge; x from the IP's
@@ -104,191 +104,247 @@ merged) and the bond-wire fixture (VDD through 1 nH and 0.2 ohm), unless a
 line says otherwise. Each row's figure is the worst over its corners and
 shunts. The runs, of 2026-12-26:
 
-- **run J**: `bash .ci/run` on a clean clone of commit 906200d with an empty
-  HOME, 8 cores: exit 0 in 7351 s (over CI's hard 120 minutes; see the cost
-  below); 239 tests pass, the rules pass for the four layouts, the LEF is
-  written, and every configuration ends SIGNOFF PASS: signoff/habiq.toml (16
-  of 16 rows met with every block extracted, the project's
-  replica_calibration counted, the stretch row trim met too; the replica-leg
-  and mirror-units faults caught), signoff/habiq_core.toml (DRC zero, LVS
-  matched, the core's start-up at every corner, the pair-finger fault
-  caught), signoff/habiq_ea.toml (DRC, LVS, ea_loop_pm at every corner),
-  signoff/habiq_bias.toml (DRC, LVS, bias_startup_extracted at every corner)
-  and signoff/habiq_top.toml (DRC, LVS and the LEF of the whole IP, the
-  readout at tt on its extraction). After the block configurations were
-  done (3075 s), the reverse sweep of run P used the eighth core, which
-  lane A left idle.
-- **run K**: `signoff sim signoff/habiq.toml readout --corner tt` at a 20,
-  30 and 40 ps maximum step, on the circuit of run H (extracted core, the
-  other blocks as schematics): the cycle-peak measure and the step (doc/failures.md).
-- **run L**: `signoff sim ... stab --corner ss_hot,ff_cold` (both shunts) with
-  tones at multiples of 2 MHz over 2.5 us, the circuit of run H: the
-  stability window (refused, doc/failures.md).
-- **run M**: `signoff sim signoff/habiq.toml offset --samples 30` at tt, 1.2 us
-  runs, every block extracted: sigma 2.275 mV over 0.7 to 1.2 us and 2.303 mV
-  over 0.5 to 1.0 us (the offset runs' length since).
-- **run N**: the start-up at tt, 200 ohm, with trrandom noise and with the
-  seeded PWL noise (every block extracted).
-- **run O**: the readout at tt with the bond-wire fixture, every block
-  extracted, without and with the IP's decoupling (W3).
-- **run P**: `make reverse` at tt, every block extracted (a target leaving).
-- **run Q**: the detector at tt with a 5 and a 10 ps maximum step, the
-  extracted core.
-- **run R**: `signoff sim signoff/habiq.toml model --corner tt,ss_cold` with
-  the pair runs at a 10 ps maximum step, every block extracted, after run J.
-- Runs A to I are the previous stages' (the core alone extracted, the other
-  blocks schematics with estimated wire loads); doc/design_review.rst and
-  doc/failures.md still cite them where a finding was answered then.
+- **run S**: `bash .ci/run` on a clean clone of commit 72ef20e with an empty
+  HOME, 8 cores: exit 0 in **1612 s**; 291 tests pass, the rules pass for
+  the four layouts, the LEF is written, and every configuration ends
+  SIGNOFF PASS: signoff/habiq.toml (16 of 16 rows met, the project's
+  replica_calibration counted, the stretch row trim met too; the
+  replica-leg and mirror-units faults caught), signoff/habiq_core.toml (DRC
+  zero, LVS matched, the core's start-up at every corner, the pair-finger
+  fault caught), signoff/habiq_ea.toml (DRC, LVS, ea_loop_pm at every
+  corner), signoff/habiq_bias.toml (DRC, LVS, bias_startup_extracted at
+  every corner) and signoff/habiq_top.toml (DRC, LVS and the LEF of the
+  whole IP, the readout at tt on its extraction). The circuit: the lean
+  bias block (21 MOS and one npn13G2), the core's tail units on one drain
+  node, the amplifier with a 10 pF Miller capacitance; the benches start at
+  each corner's own settled state (benches/states.sp).
+- **run T**: `taskset -c 0,1 bash .ci/run` on a clean clone of the same
+  commit, empty HOME: exit 0 in 5420 s on two cores, every configuration
+  SIGNOFF PASS, every row's figure equal to run S's (the cost section
+  below).
+- **run U**: `signoff sim signoff/habiq.toml startup step` at every corner
+  and shunt on run S's circuit (the step still at 1 us), and
+  benches/post/settle_cut.py on its records: the start-up and step runs
+  ended at a 1 us band hold instead of 2 us (refused, doc/failures.md).
+- **run V**: the readout deck at ss_hot, 400 to 300 ohm, saving the bias
+  lines: the slow tail after a shunt step (doc/failures.md).
+- **run Y**: `signoff sim ... offset` at tt, 30 samples of 1.0 us runs on
+  run S's circuit: sigma over shorter windows (the offset runs' length).
+- **run Z**: the readout deck's first 0.2 us at tt (`make cost`), run S's
+  netlists against those of commit 2abe0b3 (the hard IP as the cost review
+  found it), five pairs in turn on one machine (the cost section).
+- **run W**: `make reverse` at tt and ff_cold on run S's circuit (a target
+  leaving: falls of 3.33 mS in 10 ns to 1 us, and releases from 100 ohm to
+  open).
+- **run J**: `bash .ci/run` on a clean clone of commit 906200d, 8 cores: the
+  previous circuit (43-MOS bias block, 14.9 pF amplifier, each tail unit on
+  its own drain); every configuration SIGNOFF PASS in 7351 s. Its figures
+  stand below only where run S did not re-make them, and say so.
+- **run K** to **run R**: single benches on run J's or run H's circuit
+  (run K: the maximum step; run L: the stability window; run M: the offset
+  runs' length; run N: the start-up noise; run O: the readout with and
+  without the IP's decoupling (W3); run P: `make reverse` at tt and
+  ff_cold, a target leaving; run Q: the detector's maximum step; run R: the
+  model bench's pair runs at 10 ps). Runs A to I are the previous stages'
+  (the core alone extracted, the other blocks schematics with estimated
+  wire loads); doc/design_review.rst and doc/failures.md still cite them
+  where a finding was answered then.
 
 | row | figure | limit | margin | where | netlist | run |
 |---|---|---|---|---|---|---|
-| startup_time | 1.090 us | at most 2 us | 45 % | ss_hot, 200 ohm | every block extracted | J |
-| startup_time_extracted (habiq_core.toml) | 1.030 us | at most 2 us | 48 % | ss_hot, 200 ohm | extracted core, the amplifier and bias block as schematics (no wire loads) | J (2.2 us runs) |
-| startup_settle | 2.342 us | at most 5 us | 53 % | ss_cold, 200 ohm | every block extracted | J (settle times up to 3.6 us measured) |
-| amplitude_low | 295.2 mV | at least 270 mV | 25.2 mV | ss_hot, 200 ohm | every block extracted | J |
-| amplitude_high | 306.8 mV | at most 330 mV | 23.2 mV | ff_cold, 200 ohm | every block extracted | J |
-| readout_ordered | 1 (ordered) | 1 | | every corner | every block extracted | J |
-| linearity | 0.32 % of span | at most 3 % | 2.68 points | tt | every block extracted | J |
-| supply | 3.64 mA | at most 9 mA | 5.36 mA | tt, 200 ohm | every block extracted | J |
-| step_overshoot | 0.20 % | at most 25 % | 24.8 points | ss_cold | every block extracted | J |
-| step_settle | 0.64 us | at most 3 us | 79 % | ss_hot | every block extracted | J (settle times up to 1.5 us measured) |
-| stability | 78.2 deg (unit loop gain at 7.9 MHz) | at least 50 deg | 28.2 deg | ff_cold, 600 ohm | every block extracted | J |
-| bias_startup | 0.840 us | at most 1 us | 16 % | ss_cold | extracted bias block | J |
-| bias_startup_extracted (habiq_bias.toml) | 0.840 us | at most 1 us | 16 % | ss_cold | extracted bias block | J |
-| bias_ramp | 1.000 | 0.95 to 1.05 | 0.05 | every corner | extracted bias block | J |
-| bias_dc | 1.000 | 0.95 to 1.05 | 0.05 | every corner | extracted bias block | J |
-| ea_loop_pm (habiq_ea.toml) | 88.2 deg (unit gain at 3.1 MHz) | at least 50 deg | 38.2 deg | ff_cold | extracted amplifier | J |
-| offset | 2.30 mV (sigma of 30 fixed-seed samples) | at most 3 mV | 0.70 mV | tt | every block extracted | J |
+| startup_time | 0.686 us | at most 2 us | 66 % | ss_hot, 200 ohm | every block extracted | S |
+| startup_time_extracted (habiq_core.toml) | 0.671 us | at most 2 us | 66 % | ss_hot, 200 ohm | extracted core, the amplifier and bias block as schematics (no wire loads) | S (runs end 150 cycles after the start) |
+| startup_settle | 1.558 us | at most 5 us | 69 % | ss_cold, 200 ohm | every block extracted | S (runs of 4.1 us, settle checked in the deck) |
+| amplitude_low | 293.2 mV | at least 270 mV | 23.2 mV | ss_cold, 200 ohm | every block extracted | S |
+| amplitude_high | 306.0 mV | at most 330 mV | 24.0 mV | ff_cold, 200 ohm | every block extracted | S |
+| readout_ordered | 1 (ordered) | 1 | | every corner | every block extracted | S |
+| linearity | 0.39 % of span | at most 3 % | 2.61 points | tt | every block extracted | S |
+| supply | 3.65 mA | at most 9 mA | 5.35 mA | tt, 200 ohm | every block extracted | S |
+| step_overshoot | 0.18 % | at most 25 % | 24.8 points | ss_cold | every block extracted | S |
+| step_settle | 0.54 us | at most 3 us | 82 % | ss_hot | every block extracted | S (runs of 3.6 us, settle checked in the deck) |
+| stability | 65.4 deg (unit loop gain at 9.48 MHz) | at least 50 deg | 15.4 deg | ff_cold, 600 ohm | every block extracted | S |
+| bias_startup | 0.245 us | at most 1 us | 75 % | ff_cold | extracted bias block | S |
+| bias_startup_extracted (habiq_bias.toml) | 0.245 us | at most 1 us | 75 % | ff_cold | extracted bias block | S |
+| bias_ramp | 1.000 | 0.95 to 1.05 | 0.05 | every corner | extracted bias block | S |
+| bias_dc | 1.000 | 0.95 to 1.05 | 0.05 | every corner | extracted bias block | S |
+| ea_loop_pm (habiq_ea.toml) | 81.6 deg | at least 50 deg | 31.6 deg | ff_cold | extracted amplifier | S |
+| offset | 2.00 mV (sigma of 30 fixed-seed samples) | at most 3 mV | 1.00 mV | tt | every block extracted | S |
 | offset at the lowest-gain corner (no row) | 2.57 mV (sigma of 30 samples) | (3 mV at tt) | | ss_hot | extracted core, other blocks schematics | D (not rerun) |
-| replica_calibration (the project's row) | 225.6 mV | 189 to 233 mV | 7.4 mV | ss_cold | extracted core alone | J |
-| model_agreement | 0.45 % | at most 3 % | 2.55 points | ss_cold | every block extracted, model on block runs of them | J |
-| trim (stretch) | 2.41 % | at most 5 % | 2.59 points | ss_cold | every block extracted, trim from the model at tt | J |
-| amplitude_low_ip, amplitude_high_ip (habiq_top.toml) | 300.9 to 301.3 mV | 270 to 330 mV | 28.7 mV | tt | the whole IP extracted, wiring between the blocks included | J |
-| readout_ordered_ip (habiq_top.toml) | 1 (ordered) | 1 | | tt | the whole IP extracted | J |
+| replica_calibration (the project's row) | 225.6 mV | 189 to 233 mV | 7.4 mV | ss_cold | extracted core alone | S |
+| model_agreement | 1.75 % | at most 3 % | 1.25 points | ss_cold | every block extracted, model on block runs of them | S |
+| trim (stretch) | 4.32 % | at most 5 % | 0.68 points | ss_cold | every block extracted, trim from the model at tt | S |
+| amplitude_low_ip, amplitude_high_ip (habiq_top.toml) | 301.5 to 302.2 mV | 270 to 330 mV | 27.8 mV | tt | the whole IP extracted, wiring between the blocks included | S |
+| readout_ordered_ip (habiq_top.toml) | 1 (ordered) | 1 | | tt | the whole IP extracted | S |
 
-At typical (what `make sim` prints; the readout at tt, run J):
+Bias lines (bias_start, a figure, no row): every output line (NB, PB, VC,
+VB, VRP, VRN) within 0.5 % of its final value 0.359 to 0.412 us after
+enable (ss_cold 0.359, ss_hot 0.369, ff_cold 0.374, tt 0.412; run S,
+extracted bias block), against about 2.6 us for VRN in the whole circuit on
+run J's bias block. Three figures moved by more than a tenth of their
+margin since run J, each explained in doc/failures.md ("Sign-off cost"):
+stability (78.2 to 65.4 deg, the faster loop), model_agreement (0.45 to
+1.75 %) and trim (2.41 to 4.32 %), both at ss_cold.
+
+At typical (what `make sim` prints; the readout at tt, run S):
 
 | shunt | 600 ohm | 400 ohm | 300 ohm | 200 ohm |
 |---|---|---|---|---|
-| amplitude, mV | 300.9 | 301.1 | 301.2 | 301.1 |
-| IOUT, uA | 395.9 | 506.3 | 617.9 | 842.7 |
-| IOUT on the whole IP's extraction (habiq_top.toml), uA | 398.9 | 509.4 | 621.0 | 846.0 |
+| amplitude, mV | 301.4 | 301.9 | 302.0 | 302.1 |
+| IOUT, uA | 396.5 | 507.3 | 619.0 | 845.0 |
+| IOUT on the whole IP's extraction (habiq_top.toml), uA | 399.5 | 510.4 | 622.2 | 848.4 |
 
-Readout at every corner (readout bench, run J; a trim at tt on these
-readings, for comparison with the model's trim below):
+Readout at every corner (readout bench, start-up and step benches, run S;
+a trim at tt on these readings, for comparison with the model's trim below):
 
 | corner | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| gain, uA/mS | 134.0 | 134.3 | 129.3 | 133.4 |
-| against a trim at tt | 0 | +0.2 % | -3.5 % | -0.5 % |
-| f_osc at 200 ohm, GHz | 1.481 | 1.465 | 1.455 | 1.494 |
-| 2f0 common mode, mV (largest over the shunts) | 5.9 | 6.6 | 8.2 | 9.3 |
-| start-up at 200 ohm, us | 0.64 | 1.09 | 0.78 | 0.35 |
-| peak amplitude after enable, mV (200 ohm) | 301.7 | 296.1 | 299.2 | 307.6 |
-| peak supply current after enable, mA (200 ohm) | 3.65 | 3.64 | 3.52 | 3.65 |
-| step back to 600 ohm in 10 ns: peak, mV | 666.8 | 665.6 | 654.4 | 661.7 |
-| largest gate-bulk voltage of the pair (step run), V | 1.51 | 1.39 | 1.39 | 1.63 |
+| gain, uA/mS | 134.5 | 135.1 | 126.7 | 133.0 |
+| against a trim at tt | 0 | +0.4 % | -5.8 % | -1.1 % |
+| f_osc at 200 ohm, GHz | 1.481 | 1.464 | 1.455 | 1.494 |
+| 2f0 common mode, mV (largest over the shunts) | 5.7 | 6.5 | 8.2 | 9.0 |
+| start-up at 200 ohm, us | 0.42 | 0.69 | 0.56 | 0.23 |
+| settle at 200 ohm, us | 1.13 | 1.49 | 1.56 | 0.82 |
+| peak amplitude after enable, mV (200 ohm) | 302.6 | 297.4 | 293.7 | 306.6 |
+| peak supply current after enable, mA (200 ohm) | 3.65 | 3.66 | 3.38 | 3.61 |
+| largest gate-bulk voltage of the pair (step run), V | 1.34 | 1.22 | 1.22 | 1.46 |
 
-The readout's 2f0 common mode at the tank is 5.9 to 9.3 mV (run J; 7.0 to
-8.1 mV in run H with VDD from an ideal source through 0.5 ohm), the
-detector's Vr for 300 mV 217.0 to 225.6 mV against the bias block's 211.6 to
-223.1 (extracted), det_gain 0.385 to 0.411. The readout unit's random error
-over the 30 offset samples at tt: sigma/mean of IOUT 0.87 % (run J). The
-settled tank nodes reach the supply plus half the amplitude: the pair's
-gate over the substrate at most 1.46 V in settled operation at 1.32 V (the
-start-up runs, ff_cold), 1.63 V in the 10 ns step back to 600 ohm
-(ff_cold), against the kit's 1.65 V (datasheet, "A target leaving").
+The readout's 2f0 common mode at the tank is 5.7 to 9.0 mV (run S), the
+detector's Vr for 300 mV 217.0 to 225.6 mV (core alone, extracted) against
+the lean bias block's 211.9 to 222.9 mV (extracted; tt 217.0, ss_cold
+220.7), det_gain 0.385 to 0.411. ss_cold reads the lowest amplitude and
+gain: its Vr lies 5.0 mV under what the detector needs there. The readout
+unit's random error over the 30 offset samples at tt: sigma/mean of IOUT
+0.88 % (run S). The settled tank nodes reach the supply plus half the
+amplitude: the pair's gate over the substrate at most 1.46 V (the step run
+at ff_cold, 1.32 V), against the kit's 1.65 V; a fall from 200 to 600 ohm in
+10 ns (a target leaving, `make reverse`, outside CI) reaches 1.64 V at
+ff_cold (run W; datasheet, "A target leaving").
 
-The model against the transistors at every corner (run J, model bench;
+The model against the transistors at every corner (run S, model bench;
 doc/datasheet.md has the whole table, with the noise estimate):
 
 | corner | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| model's amplitude (detector's law), mV | 298.2 | 293.2 | 295.2 | 303.6 |
-| model's DF (pair run) | 1.124 | 1.104 | 1.161 | 1.150 |
-| model's f at 200 ohm, GHz | 1.491 | 1.475 | 1.461 | 1.501 |
-| readout gain, uA/mS: model / transistors | 134.47 / 134.36 | 134.86 / 134.56 | 130.57 / 129.98 | 134.14 / 133.73 |
-| gain_err_pct (row model_agreement) | 0.08 | 0.22 | 0.45 | 0.31 |
-| trim_err_pct (stretch row trim) | 0.35 | 0.74 | 2.41 | 0.91 |
+| model's amplitude (detector's law), mV | 298.7 | 293.6 | 294.1 | 303.2 |
+| model's DF (pair run) | 1.124 | 1.104 | 1.168 | 1.151 |
+| model's f at 200 ohm, GHz | 1.490 | 1.474 | 1.462 | 1.501 |
+| readout gain, uA/mS: model / transistors | 134.78 / 134.59 | 135.10 / 135.03 | 129.26 / 127.04 | 133.88 / 133.14 |
+| gain_err_pct (row model_agreement) | 0.14 | 0.06 | 1.75 | 0.56 |
+| trim_err_pct (stretch row trim) | 0.38 | 0.96 | 4.32 | 1.34 |
 
 The trim (model/trim.toml, `make trim`: the model's line at tt scaled
-through the transistors' 300 ohm reading at tt) is k = 133.54 uA/mS, G0 =
-1.297 mS, generated from a model bench run at tt on this circuit (every
-block extracted, bond-wire fixture), before the pair runs went from a 5 to a
-10 ps maximum step (the model's gain at tt moved 0.05 %: not regenerated
-since). The model bench's own whole-circuit
-readings lie 0.0 to 0.5 % above the readout bench's (doc/datasheet.md: both
-end on a slow tail of the amplitude loop; the next stage starts them from a
-state the model does not set, W4).
+through the transistors' 300 ohm reading at tt) is k = 133.70 uA/mS, G0 =
+1.297 mS, generated from a model bench run at tt on run S's circuit. At
+ss_cold the model's IOUT reads 1.7 % above the transistors' at both 200 and
+600 ohm while its amplitude agrees (294.1 mV against 293.6 to 294.8): a
+scale error of the model at that corner that run J did not show (0.45 %),
+not yet traced (doc/failures.md). The model bench's own whole-circuit
+gains lie within -0.05 to +0.23 % of the readout bench's (its runs start at
+the model's own predicted state and end 0.45 us later; the next stage starts
+them from a state the model does not set, W4).
 
-Cost (run J, this machine, 8 cores; `signoff run` takes one thread an
-ngspice run; lane A, signoff/habiq.toml, ran 7 runs at once and lane B, the
-block configurations one after the other, 1; after lane B finished at
-3075 s, the reverse sweep of run P ran on the eighth core until about
-6500 s):
+### Cost of the sign-off
 
-| bench | runs | summed wall time | longest run |
-|---|---|---|---|
-| startup (habiq.toml, 5.6 us after enable) | 8 | 8309 s | 1279 s |
-| stab | 8 | 8017 s | 1183 s |
-| offset (1.0 us) | 30 | 5362 s | 196 s |
-| readout | 4 | 4608 s | 1444 s |
-| step (5.5 us) | 4 | 4373 s | 1363 s |
-| model | 4 | 3534 s | 930 s |
-| startup (habiq_core.toml, 2.2 us after enable) | 4 | 3414 s | 953 s |
-| fault mirror_units (model, 4 corners) | 4 | 3373 s | 951 s |
-| readout (habiq_top.toml, the whole IP extracted) | 1 | 1159 s | 1159 s |
-| detector (10 ps) | 4 | 614 s | 159 s |
-| fault replica_leg (detector, 4 corners) | 4 | 519 s | 137 s |
-| bias_start (habiq.toml, habiq_bias.toml) | 8 | 302 s | 64 s |
-| ea_loop (habiq_ea.toml) | 4 | 92 s | 26 s |
-| **summed run time of every simulation** | 87 | **43,674 s** | |
+CI runs on the machine that submits, which may have 2 cores and may be 3
+times slower than this one, within CI's hard 120 minutes; so the cost is
+counted in two figures that do not depend on the machine (architecture.md,
+section 4): the **whole-circuit microseconds** a CI simulates, summed over
+every run that simulates the whole circuit (faults' reruns and the whole
+IP's readout included, each run counted to its own last time point; every
+such deck prints `whole_us`, and benches/post/walltimes.py sums them), and
+the **cost of one whole-circuit microsecond**, the readout deck's first
+0.2 us at tt (`make cost`), today's netlists against those the cost review
+measured (commit 2abe0b3), side by side on one machine.
 
-CI took **7351 s (122.5 minutes)**: pytest 195 s, the four layouts, their
-extraction, rules and LEF about 60 s, then signoff/habiq.toml 7112 s (its
-rows 5339 s, its two faults 1771 s: each fault reran its bench with 3 runs
-at once, so the mirror-units fault's four model runs took two waves at the
-end) and the four block configurations beside it (done 3075 s after the
-start; the KLayout DRC of the whole IP took 1161 s of it). That is **over
-CI's hard 120 minutes**, over the 30-minute aim and 3.6 times the 12,000 s of
-summed run time: this machine simulates the whole circuit at about 150 s of
-one core a microsecond, 2.2 times the cost on the machine of run H (a
-readout run at tt: 927 s here, 413 s in run H). The summed time that CI
-printed, 45,669 s, also counted each fault's own log of its whole rerun as a
-run (1995 s); benches/post/walltimes.py was mended after run J and the runs
-themselves sum to 43,674 s. Mended after run J and **not run through a whole
-CI since**: lane A takes all 8 cores (the faults' reruns then take 4 each, so
-the mirror-units fault runs in one wave) and the model bench's pair runs use
-a 10 ps maximum step (at tt, DF 1.1237 against 1.1242 at 5 ps and gain_err_pct 0.12 against 0.08, the pair runs in 184 s against 366 s; run R); the expected CI is about 100 minutes
-here, which leaves 20 minutes below CI's hard 120 on a machine of this speed,
-and none on a slower one (signoff/pending, ci_time). A run simulates about
-190 us of the whole circuit (startup 8 x 5.7 and 4 x 2.3, readout 5 x 6,
-step 4 x 5.5, stab 8 x 2 x 2.5, offset 30 x 1.0, model 8 x 4 x 0.45 with its
-fault). Since, the benches start at each corner's own settled state
-(benches/states.sp, `make states`), and the stability bench is one 1.5 us run
-a case with both injections, the readout four 0.8 us runs, one a shunt from
-its own settled state (was one 5.5 us transient with the shunt stepped), and
-the offset runs 0.8 us: stab 8 x 1.5, readout 5 x 3.2, offset 30 x 0.8, 48 us
-less a CI, each against the old bench at every corner and shunt in
-doc/failures.md (not yet run through a whole CI). The two-core run that the cost target asks for was not made: at
-43,674 s it would take about 6 hours (signoff/pending, ci_two_cores).
+| figure | target | run S's commit | the review's (2abe0b3 / run J) | run |
+|---|---|---|---|---|
+| whole-circuit microseconds a CI | at most 80 | **110.27 us** (unmet) | about 190 us | S |
+| cost of one whole-circuit microsecond, per accepted time point | at most 0.75 of the review's | **0.726** (median of ten pairs in two series of five: series medians 0.650 and 0.769; not shown with a margin, signoff/pending) | 1 | Z |
+| the 0.2 us deck: accepted time points, ngspice's analysis time (mean of the ten) | | 7062 points, 11.8 s (59 s of one core a whole-circuit us) | 7005 points, 16.1 s (81 s a us) | Z |
+| CI on a clean clone, 8 cores | at most 30 minutes | **1612 s** (26.9 minutes) | 1924 s on the review's machine, 7351 s on run J's | S |
+| summed run time of every simulation | | 9987 s over 87 runs | 14,885 s on the review's machine, 43,674 s (run J) | S |
+| CI under `taskset -c 0,1` on a clean clone | within CI's 120 minutes | **5420 s** (90.3 minutes), every configuration SIGNOFF PASS; 11,611 s of summed run time | about 7,400 s on the review's machine (its estimate) | T |
 
-Since run J, and not run through a whole CI: the step bench judges the 600
-to 200 ohm step alone and runs 4.5 us (its step back to 600 ohm is
-`make reverse`'s), and the core's start-up run ends by ngspice's autostop 150
-cycles after the amplitude first passes 30 mV (at ss_cold, 200 ohm: 0.94 us
-instead of 2.3, t_start_us 0.73307 us both, 71 s against 221 s of wall
-time). With the start-up times above that is about 4 + 5.6 us less of the
-whole circuit a CI run. The start-up settle runs keep their 5.7 us: ending
-them once settled needs a paused transient resumed, and ngspice 45 corrupts
-its memory at every resume of this circuit (doc/failures.md, "Sign-off
-cost").
+Run Z was made on a machine shared with other work: each series ran the two
+decks in turn (new, old, new, old ...) after a warm-up of each, and each
+pair's ratio is taken on ngspice's own analysis time; the first series ran
+unpinned on an otherwise idle machine (pairs 0.58 to 0.85), the second
+pinned to one CPU while a two-core CI ran on two others (pairs 0.73 to
+0.87). Over the ten pairs the median is 0.731 in time, 0.726 per accepted
+time point, and the summed times give 0.730: at its target, but the
+machine's noise is as large as the margin, so the row stays open until a
+quiet machine confirms it. Three pairs made earlier while four other
+simulations ran gave 0.763 per time point. The simulated MOS devices fell from 80 to 52 (core 21
+to 15, bias block 43 to 21 and one HBT, amplifier 16).
+
+Run S, bench by bench (8 cores; lane A, signoff/habiq.toml, 8 runs at once,
+1413 s; lane B, the block configurations one after the other on one core,
+done 609 s after the start; pytest 174 s before them):
+
+| bench | runs | whole-circuit us | summed wall time | longest run |
+|---|---|---|---|---|
+| startup (4.1 us a run: settle checked in the deck at t_check) | 8 | 32.80 | 2863 s | 412 s |
+| offset (0.6 us) | 30 | 18.00 | 1074 s | 46 s |
+| step (3.6 us: the step at 0.5 us, settle checked) | 4 | 14.40 | 1040 s | 292 s |
+| readout (four 0.8 us runs, one a shunt) | 4 | 12.80 | 1008 s | 291 s |
+| stab (one 1.5 us run a case, both injections) | 8 | 12.00 | 772 s | 127 s |
+| model (its four whole-circuit runs of 0.45 us a corner) | 4 | 7.20 | 921 s | 257 s |
+| fault mirror_units (the model bench at every corner) | 4 | 7.20 | 1017 s | 284 s |
+| readout (habiq_top.toml, the whole IP extracted) | 1 | 3.20 | 268 s | 268 s |
+| startup (habiq_core.toml, ended 150 cycles after the start) | 4 | 2.67 | 393 s | 111 s |
+| detector | 4 | | 238 s | 76 s |
+| fault replica_leg (detector) | 4 | | 252 s | 67 s |
+| bias_start (habiq.toml, habiq_bias.toml) | 8 | | 94 s | 31 s |
+| ea_loop (habiq_ea.toml) | 4 | | 48 s | 15 s |
+| **every simulation** | 87 | **110.27** | **9987 s** | |
+
+What changed since the review (each lever measured on one bench first;
+doc/failures.md, "Sign-off cost" and "The lean bias block", has the runs and
+the figures side by side): the lean bias block (every line within 0.5 % in
+0.36 to 0.41 us); the core's tail units on one drain node (21 to 15
+simulated MOS); start-up and step runs that end at a settle check in the
+deck (a paused and resumed transient corrupts ngspice 45's memory on this
+circuit, so the check decides between the first transient's record and a
+fresh one to the cap); the core's start-up run ended by ngspice's autostop
+once t_start is measured; the step back out of CI (`make reverse`); starting
+states at each corner's own settled state (benches/states.sp, `make
+states`); stability in one 1.5 us run with both injections; the readout as
+four 0.8 us runs from each shunt's own state; the offset runs 0.6 us and the
+step at 0.5 us; a faster amplitude loop (10 pF Miller capacitance: the
+stability row at 65.4 deg, above its 60-degree design floor). Refused: the
+amplifier without its start-up kick (start-up at ss_hot, 200 ohm 1.47 us
+against 0.82); a 7.5 pF Miller capacitance (53.7 deg); a 1 us settle hold
+(run U: figures moved, R4 keeps 2 us).
+
+Run T on two cores took 5420 s, 1780 s within CI's 7,200 s on this
+machine: signoff/habiq.toml 5220 s (its two runs at once share the two
+cores with lane B's one, which is why its summed run time, 11,611 s, exceeds
+run S's), pytest 175 s. Part of the time other simulations ran on the
+machine's other cores (`make reverse` on four for about 15 minutes, run Z's
+second series on one). On a machine of this kind 3 times slower the same
+work would take about 16,000 s, over CI's 120 minutes: the two targets below
+are what would bring it within.
+
+**The 80 us is not met**: run S simulates 110.27 us, 38 % over. Three
+attempts are recorded (doc/failures.md): the levers above as built (190 to
+110 us), the faster loop (the worst start-up settle, ss_cold at 200 ohm,
+stayed 1.56 us, ss_hot's fell from 1.57 to 1.49 us: the start-up's tail is
+not the loop's), and the 1 us hold (refused: 12 us
+less, figures moved). Why it stays out of reach with every row, corner,
+shunt, sample and fault judged as now: the start-up's 8 runs need their
+settle (up to 1.56 us at ss_cold) plus the 2 us hold plus the deck's
+margin, 32.8 us; after any change of state the amplitude ends on a tail of
+about 0.26 us (run V: the bias string's lines VB, VRP and VRN dip with the
+change and recover with that time constant), which sets the offset's,
+step's and start-up's lengths. The next lever is the string: lines that
+hold against the core's load would shorten every whole-circuit run
+(signoff/pending, whole_us).
 
 ## Tank capacitance (differential, at 1.5 GHz)
 
 Run A's breakdown (the core alone extracted), kept for its parts; with every
-block extracted and the decoupling in (run J) the tank oscillates at
-1.481 GHz at tt, 1.471 GHz on the whole IP's extraction.
+block extracted and the decoupling in (run S) the tank oscillates at
+1.481 GHz at tt, 1.470 GHz on the whole IP's extraction.
 
 | part | pF | from |
 |---|---|---|
@@ -310,7 +366,9 @@ of the specification, DRC, LVS and the LEF. Only a last line of `SIGNOFF
 PASS` is signed off; `SIGNOFF OPEN` means that every item that failed stands
 in signoff/pending. While designing, `make bench B=stab C=ss_cold` runs one
 bench at one corner; `make trim` remakes model/trim.toml (the model bench at
-tt, about 13 minutes here); `make reverse` runs the reverse-rate sweep;
+tt, about 5 minutes here); `make states` remakes benches/states.sp (the
+readout bench at four corners with 2 us runs); `make cost` runs the 0.2 us
+cost deck; `make reverse` runs the reverse-rate sweep;
 `make datasheet RUN="..."` remakes the datasheet's plots and rows table from
 the folders a whole sign-off leaves in build/signoff.
 

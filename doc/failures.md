@@ -193,10 +193,22 @@ and on the extraction.
 | the readout at tt with a 30 ps maximum step failed its 0.5 % settledness check (peaks spread 0.63 %, 0.82 % at 40 ps; run K, extracted core, the old circuit) | each cycle's peak came from five samples around the highest one, fitted with the fundamental alone: the tank's harmonics read differently with every step's phase | each cycle fitted over every sample through its fifth harmonic (benches/post/habiq_meas.py): spread 0.17 % at 30 ps (0.48 % at 40 ps); at 30 ps the amplitude read 0.3 to 0.5 mV and the gain 0.08 % off the 20 ps run, f_osc 0.17 % low; 878 s against 994 s. Kept at 30 ps (40 ps: 867 s, too near the 0.5 %) |
 | a stability window of 1.0 to 1.5 us with tones at whole multiples of 2 MHz (runs of 1.5 us, 40 % shorter): refused | at ss_hot the loop crosses unity near 2 MHz, at the lowest tone, and is still settling from typical's state at 1.0 us (loop gain at 2 MHz 1.15 over 1.0 to 1.5 us, 0.99 over 2.0 to 2.5 us; run L) | the window stays at 1.5 to 2.5 us with tones from 1 MHz |
 | a start-up run took 21 % longer per microsecond than the other benches (1343 s at tt, 200 ohm; run N) | the trrandom noise source stops the transient at a breakpoint every 167 ps to the run's end | a seeded PWL (benches/noise_pwl.py) that ends 2.25 us after enable, past the start-up row's reach: 1103 s, t_start 0.643 against 0.645 us, t_settle 1.694 against 1.700 us (run N) |
-| CI over its aim: 43,674 s of summed run time and 7351 s of wall time on 8 cores (run J), against 12,000 s and 30 minutes, and over CI's hard 120 minutes | this machine simulates the whole circuit at about 150 s of one core a microsecond, 2.2 times the cost on the machine of run H; after the cuts above (maximum step, start-up noise, run lengths, the detector's step, one-net dummies) the specification's own runs still need about that; and the two circuit faults, rerun last with 3 runs at once each, left a 1771 s tail in which the mirror-units fault's four model runs took two waves | all cores to signoff/habiq.toml (its faults then rerun with 4 runs each, one wave) and the model bench's pair runs at 10 ps, after run J and not run through a whole CI (expected about 100 minutes); the cost target stays open in signoff/pending (ci_time): out of reach on this machine without dropping a row, corner, shunt, sample or fault |
+| CI over its aim: 43,674 s of summed run time and 7351 s of wall time on 8 cores (run J), against 12,000 s and 30 minutes, and over CI's hard 120 minutes | this machine simulates the whole circuit at about 150 s of one core a microsecond, 2.2 times the cost on the machine of run H; after the cuts above (maximum step, start-up noise, run lengths, the detector's step, one-net dummies) the specification's own runs still need about that; and the two circuit faults, rerun last with 3 runs at once each, left a 1771 s tail in which the mirror-units fault's four model runs took two waves | all cores to signoff/habiq.toml (its faults then rerun with 4 runs each, one wave) and the model bench's pair runs at 10 ps, after run J and not run through a whole CI (expected about 100 minutes); the cost target stayed open in signoff/pending (ci_time): out of reach on this machine without dropping a row, corner, shunt, sample or fault. Run S (the lean circuit and benches of the section below): 1612 s of wall time and 9987 s of summed run time, within the 30 minutes and the 12,000 s; ci_time closed, the cost now counted in whole-circuit microseconds (whole_us) and a microsecond's cost (cost_per_us) |
 | run J printed a summed run time of 45,669 s | benches/post/walltimes.py counted each fault's own log of its whole rerun (faults/NAME/run.log) as a simulation | it reads only the reruns' run folders (faults/NAME/run/spec/BENCH/RUN), test added: 43,674 s |
 | a start-up run ended once settled (a check every 0.1 us from 3.2 us: `stop when time > T`, measure, `delete all`, a new stop, `resume`) aborted in ngspice ("malloc_consolidate(): unaligned fastbin chunk", ss_cold 200 ohm, at the fifth resume); the core's start-up run so ended crashed (signal 11) at its second; a step run so ended needed no resume (settled at its first check, 4.1 us: settle 0.635 us against 0.640 us in 5.5 us, ss_hot) | every `resume` of a paused transient runs ngspice 45's per-analysis re-evaluation of model parameters that depend on `temper`, and the kit's HBT model (sg13g2_hbt_mod.lib, tf) is one: valgrind, on the whole circuit paused once at 0.105 us, finds 8 reads and writes in freed memory (0 with the model's tf at a constant temperature, 0 without the pause, 0 when a paused run is dropped and a fresh `tran` starts); the `delete all` and the noise's breakpoints are not the cause (a run paused with `stop when time = T` set before the transient, no `delete`, no noise, still aborted) | no run is paused and resumed: the core's start-up run ends by ngspice's autostop once a measure from the first rise of v(tp) - v(tn) through 30 mV to the 151st is complete (benches/startup_core.sp; the added behavioural node leaves every time point and value of the run as it was: 50,501 points identical); the step bench, with the step back gone, runs 3.5 us past the step, where its step was judged before; the start-up settle run keeps its 5.7 us |
 | the readout bench simulated 5.5 us a corner: one transient from the corner's settled state at 600 ohm, the shunt stepped to 400, 300 and 200 ohm, segments of 1.0, 1.5, 1.5 and 1.5 us, each judged over its last 0.5 us | after each step the amplitude loop ends on a slow tail (IOUT within 0.1 % only 0.7 to 1.0 us after the step), while a run started at the shunt's own settled state (benches/states.sp) is within 0.1 % in about 0.1 us (0.5 us at ss_cold); the step's tail also left the gain 0.02 to 0.18 % short of the settled line (2 us runs a shunt, table below) | four transients in the one deck, one a shunt (600, 400, 300, 200 ohm), each after `alterparam rsh_ic`, `alterparam st_temp` and `reset` from that shunt's own state with the shunt's conductance constant, each 0.8 us (a 0.3 us lead-in, then the judged 0.5 us) and writing its own record readout_RSH.txt; no transient paused and resumed; whole_us 3.2 (was 5.5). Every figure within a tenth of its margin of today's, the gain +0.017 to +0.152 % (over the 0.1 % aimed at, at ss_hot and ss_cold: today's is the one off, the new bench reads the 2 us runs within 0.008 %, so a longer lead-in changes nothing); wall time 175 to 250 s a corner against 257 to 373 s for today's deck on the same tree, 178 s against 318 s for the whole IP (signoff/habiq_top.toml). `make states` runs a copy of the deck with 2 us runs (build/states_deck/), so the states it writes do not hang on the ones its runs start from: on this tree they land within 0.11 mV of the committed ones. Runs a shunt were tried before and refused for a gain 0.23 and 0.34 % above the stepped bench's (next section: four 1.0 us runs, against the stepped bench of then); the 2 us runs show that such a move is the stepped bench's tail |
+| the start-up and step runs ended at a 1 us band hold (t_check 3.1 us, the records of run U cut and judged as the decks would): refused | the amplitude still creeps at the 0.1 % level 2 us after enable: the final value over 2.1 to 3.1 us reads 0.4 mV below the one over 3.1 to 4.1 us at ss_cold, 200 ohm, so t_settle moved from 1.558 to 1.534 us there, the step's overshoot from 0.186 to 0.222 % (ss_cold) and its settle from 0.537 to 0.525 us (ss_hot); each move within 0.071 of a tenth of its margin, but the figures are not unchanged | the hold stays 2 us (R4): 8 us of start-up and 4 us of step a CI that the shorter hold would have saved |
+| after a shunt step the amplitude settles on a tail of about 0.26 us (ss_hot, 400 to 300 ohm: -1.08 % 0.3 us after the step, -0.16 % at 0.8 us, -0.02 % at 1.2 us; run V) that sets the readout segments', the offset runs' and the start-up's length | the bias string's lines dip with the step and recover with that time constant: VB by 1.40 mV, VRP and VRN by 1.08 and 1.04 mV 0.1 us after it (Vr = VRP - VRN moves by 0.04 mV), VC by +0.48 mV; PKR follows the string's common mode (-1.04 mV), the main rectifier's gates sit at VB, and the amplifier sets the amplitude where the two hold nodes meet: the amplitude's tail has the string's time constant (read from the lines alone; how much of it each line carries was not separated) | none in this stage (the readout's runs start at each shunt's own settled state instead); a string that holds VB and the replica's common mode together against the core's load (a lower string impedance, or VB taken from the string's midpoint with its own decoupling) is the next lever on every whole-circuit run's length |
+| the offset runs at 0.8 us on the lean circuit: sigma 1.9329 mV over 0.5 to 0.8 us against 1.9178 over 0.5 to 1.0 us (30 samples at tt, 1.0 us runs; run Y) | (no failure: the lean circuit's sigma is 0.39 mV lower than the previous circuit's 2.30 mV, so a tenth of the margin is now 0.108 mV) | runs of 0.6 us judged over 0.35 to 0.6 us: 1.9967 mV (+0.079 mV; 0.4 to 0.7 us: +0.046, 0.3 to 0.6 us: +0.096, 0.25 to 0.5 us: +0.148, refused); the windows read high as they move earlier, never low: 6 us less a CI |
+| the step run, started at the corner's own settled state at 600 ohm, waited 1 us before the step | the wait was the settling from typical's state, which the starting states removed | the step at 0.5 us (run 3.6 us when settled): settle within 1.8 ns and overshoot within 0.02 points of the step at 1 us at every corner (ss_cold 0.5212 against 0.5230 us, ss_hot 0.5359 against 0.5370 us): 2 us less a CI |
+| the four tail units' drains joined into one node (so that the extraction merges them: core 21 to 15 simulated MOS), first drawing: DRC failed M2.c1 and V1.c1 | the Metal2 line joining the units' drains ended in Via1s at the strips' ends, closer to the neighbouring Metal2 and Via1 than the rules allow | the Metal2 line runs along the link bars with its Via1s at the middle of each strip (layout/core.py): DRC zero, LVS matched; the three fault patches rebased |
+| the amplifier without its start-up kick (XMKP, XMKE, XMKV, XMKD: 16 to 12 simulated MOS): refused | without the kick VT climbs from zero at the first stage's slew alone: start-up at ss_hot, 200 ohm 1.466 us and settle 2.153 us (lean bias block, every block extracted), against 0.824 and 1.573 us with it | the kick stays: a start-up run 0.6 us longer costs more than four devices save |
+| a faster amplitude loop: a 7.5 pF Miller capacitance read 53.7 deg at ff_cold, 600 ohm (unit loop gain at 12.8 MHz): refused | the crossing moves up toward the loop's higher poles, which the smaller capacitance does not move | 10 pF (two 57.7 um MIMs, was 14.9 pF) with the nulling resistor at 2.0 kOhm (rppd 7.4 um) to keep its zero near 13 MHz: 65.1 deg at 9.48 MHz at ff_cold, 600 ohm (65.4 in run S's one-run bench), 83.9 to 84.0 deg at 2.9 MHz at ss_hot, 200 ohm (was about 2 MHz), at least 60 deg at every corner and shunt; the stability row's figure moved from 78.2 to 65.4 deg by design (a tenth of its old margin is 2.8 deg) |
+| ea_loop's single voltage injection could not judge the faster amplifier: it read 3.9 to 5.1 deg higher than Tian's method where the loading ratio Zs/Zl came to 0.06 to 0.08 | one voltage injection measures T only where the driving impedance is far below the load's | Tian's two injections (a voltage and a current, T = (Tv·Ti - 1)/(Tv + Ti + 2)) in benches/ea_loop.sp: on the 10 pF amplifier 83.8 deg at tt, 85.5 at ss_hot, 90.0 at ss_cold, 81.6 at ff_cold (the single injection read 88.2, 89.3, 94.6 and 86.7) |
+| model_agreement at ss_cold moved from 0.45 % (run J) to 1.75 % (run S), more than a tenth of its margin | the model's IOUT per volt of amplitude at ss_cold reads 1.6 to 2.0 % above the transistors' on both circuits: on commit 2abe0b3 (run J's circuit, the model bench rerun at ss_cold) the model read IOUT 0.7 % high at 200 ohm while the whole circuit held its amplitude 1.3 % above the model's law, which takes Vr from the bias block run alone (299.2 against 295.2 mV), and the two errors cancelled in the gain (0.49 %); the lean bias block's lines hold their block-run values in the whole circuit (amplitude 293.6 to 294.8 against the model's 294.1), so the model's own error shows (IOUT 1.7 % high at 200 and 600 ohm) | not traced in this stage (DF from the pair run and the mirror's ratio at ss_cold's lower drain voltages are the candidates); the row's figure stands at 1.75 % against its 3 %, and the model's comparison on runs it does not seed is the next stage's (W4) |
+| the stretch row trim at ss_cold moved from 2.41 % (run J) to 4.32 % (run S), more than a tenth of its margin | ss_cold's readout gain fell 2.4 % against tt's: its amplitude now sits where the detector's law puts it (293.2 to 295.0 mV: the lean bias block gives Vr = 220.7 mV there against the 225.6 mV the detector needs for 300 mV), where run J's circuit held it near 298 mV, above the detector's law | none in this stage: the row is met (5 % limit) with 0.68 points to spare; Vr's tracking of the detector over the corners (the string's temperature coefficient at ss_cold) is the lever, with the per-part trim of the next stage (W1) |
+| CI simulated 110.27 us of the whole circuit (run S), over the 80 us that architecture.md sets (38 % over), after three recorded attempts: the levers as built (the lean bias block, runs that end at a settle check, the step back out of CI, starting states, stability in one run, per-shunt readout runs, shorter offset and step runs: about 190 us at the review), the faster loop (the worst start-up settle stayed 1.56 us at ss_cold, 200 ohm), the 1 us band hold (refused above) | the start-up's eight runs need their settle (up to 1.56 us) plus the settling rule's 2 us hold plus the deck's margin (32.8 us), and every run that starts from another state ends on the bias string's tail of about 0.26 us (run V), which sets the offset's, the step's and the start-up's lengths; the model bench and its fault's rerun hold 14.4 us | open in signoff/pending (whole_us); the next lever is the string (lines that hold against the core's load), which shortens every whole-circuit run |
+| `make reverse`'s release from 100 ohm to open in 10 ns at ff_cold stopped with ngspice's "timestep too small" (node vbw, the bond wire's, 11 ns after the release; run W, so `make reverse` exits non-zero); at tt the same release reached 1745 mV differential, the pair's gate over the substrate 2.05 V and its drain-source 1.77 V | out of the specification's range the tail current, set for 100 ohm, drives the released tank unbounded: nothing limits the tail when regulation is lost | none in this stage: a bound on the tail or the amplitude when regulation is lost is a later stage's (review X1); the run stays in `make reverse` as the record of the case |
 
 Readout, today's bench (one 5.5 us transient, the shunt stepped; its figures
 as `make states` on the current circuit printed them, and today's deck rerun
