@@ -6,7 +6,7 @@ Every [[spec]] row of each configuration with its worst figure in the run's spec
 
 ## habiq: signoff/habiq.toml
 
-Limits and rows from signoff/habiq.limits.toml, signoff/habiq.toml; figures from /work/ci_s/build/signoff/habiq/spec/values.csv.
+Limits and rows from signoff/habiq.limits.toml, signoff/habiq.toml; figures from build/signoff/habiq/spec/values.csv.
 
 Verdict in report.json: **PASS**. Checks: lock pass, logic n/a, liberty n/a, arcs n/a, reference n/a, spec pass, rebuilt n/a, goals n/a, faults pass.
 
@@ -32,7 +32,7 @@ Verdict in report.json: **PASS**. Checks: lock pass, logic n/a, liberty n/a, arc
 
 ## habiq_core: signoff/habiq_core.toml
 
-Limits and rows from signoff/habiq_core.limits.toml, signoff/habiq_core.toml; figures from /work/ci_s/build/signoff/habiq_core/spec/values.csv.
+Limits and rows from signoff/habiq_core.limits.toml, signoff/habiq_core.toml; figures from build/signoff/habiq_core/spec/values.csv.
 
 Verdict in report.json: **PASS**. Checks: lock pass, drc pass, lvs pass, pex pass, lef n/a, spec pass, rebuilt n/a, goals n/a, faults pass.
 
@@ -42,7 +42,7 @@ Verdict in report.json: **PASS**. Checks: lock pass, drc pass, lvs pass, pex pas
 
 ## habiq_ea: signoff/habiq_ea.toml
 
-Limits and rows from signoff/habiq_ea.limits.toml, signoff/habiq_ea.toml; figures from /work/ci_s/build/signoff/habiq_ea/spec/values.csv.
+Limits and rows from signoff/habiq_ea.limits.toml, signoff/habiq_ea.toml; figures from build/signoff/habiq_ea/spec/values.csv.
 
 Verdict in report.json: **PASS**. Checks: lock pass, drc pass, lvs pass, pex pass, lef n/a, spec pass, rebuilt n/a, goals n/a, faults n/a.
 
@@ -52,7 +52,7 @@ Verdict in report.json: **PASS**. Checks: lock pass, drc pass, lvs pass, pex pas
 
 ## habiq_bias: signoff/habiq_bias.toml
 
-Limits and rows from signoff/habiq_bias.limits.toml, signoff/habiq_bias.toml; figures from /work/ci_s/build/signoff/habiq_bias/spec/values.csv.
+Limits and rows from signoff/habiq_bias.limits.toml, signoff/habiq_bias.toml; figures from build/signoff/habiq_bias/spec/values.csv.
 
 Verdict in report.json: **PASS**. Checks: lock pass, drc pass, lvs pass, pex pass, lef n/a, spec pass, rebuilt n/a, goals n/a, faults n/a.
 
@@ -62,7 +62,7 @@ Verdict in report.json: **PASS**. Checks: lock pass, drc pass, lvs pass, pex pas
 
 ## habiq_top: signoff/habiq_top.toml
 
-Limits and rows from signoff/habiq_top.limits.toml, signoff/habiq_top.toml; figures from /work/ci_s/build/signoff/habiq_top/spec/values.csv.
+Limits and rows from signoff/habiq_top.limits.toml, signoff/habiq_top.toml; figures from build/signoff/habiq_top/spec/values.csv.
 
 Verdict in report.json: **PASS**. Checks: lock pass, drc pass, lvs pass, pex pass, lef pass, spec pass, rebuilt n/a, goals n/a, faults n/a.
 
