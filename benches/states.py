@@ -35,7 +35,6 @@ tests/test_states.py checks the selection in ngspice.
 
 from __future__ import annotations
 
-import os
 import re
 import sys
 from pathlib import Path
