@@ -360,6 +360,45 @@ core, every block extracted, or the model.
        12,000 s; the cost in machine-independent units stays open
        (signoff/pending, whole_us and cost_per_us); each bench's time in
        README.md
+   * - X1 nothing bounds the tail when the amplitude cannot be reached
+     - a 20 ohm TP-TN short at tt: VT 1.187 V, 14.8 mA of supply; EN tied
+       to VDD through a 1 us ramp: 1.32 V differential at ff_cold
+     - high
+     - open: a later stage (a bound on the tail or the amplifier's output,
+       the amplifier held low until the bias block runs, a REG pin)
+     - none yet; run W (`make reverse` on run S's circuit) shows the case
+       out of range: a release from 100 ohm to open in 10 ns reaches
+       1745 mV differential and 2.05 V gate-bulk at tt and stops the
+       ff_cold run (timestep too small)
+   * - X2 the accuracy over temperature holds the coil at 27 C
+     - the coil ladder has no temperature coefficient, so G0 (about 80 %
+       coil) does not move at -40 and 85 C
+     - high (a statement)
+     - open: a later stage (the datasheet's statement, G0's sensitivity,
+       a readout with the ladder's metal coefficient)
+     - none yet
+   * - X3 IOUT's compliance is neither stated nor swept
+     - every bench holds IOUT at an ideal 0.6 V; a PMOS diode receiver at
+       1.08 V, ss, -40 C puts the pin at 0.38 to 0.53 V
+     - medium-high
+     - open: a later stage (the mirror bench swept over IOUT's voltage,
+       the compliance window in the pin table)
+     - none yet
+   * - X4 the centre-tap lead is simulated with zero impedance
+     - a 0.3 to 0.5 nH lead is 5.6 to 9.3 ohm at 2f0 against the
+       decoupling's 2.2 ohm
+     - medium
+     - open: a later stage (a recorded readout with the lead and other
+       couplings of the coil halves)
+     - none yet
+   * - X5 what the LEF and datasheet owe an integrator
+     - EN drives only gates (about 0.65 um²) and the LEF gives no
+       ANTENNAGATEAREA; OBS leaves TopMetal2 open over the amplifier and
+       bias block; the datasheet omits the current with EN low, IOUT's
+       state while disabled and when IOUT is valid after EN
+     - low-medium
+     - open: a later stage
+     - none yet; the LEF is judged by signoff's lef check as now (run S)
    * - X6 the sign-off's cost: the bias block 44 % of every whole-circuit
        run, about 190 us of the whole circuit a CI
      - 0.2 us of the readout deck at tt: 10.96 s with every block
