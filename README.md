@@ -118,6 +118,11 @@ shunts. The runs, of 2026-12-26:
   bias block (21 MOS and one npn13G2), the core's tail units on one drain
   node, the amplifier with a 10 pF Miller capacitance; the benches start at
   each corner's own settled state (benches/states.sp).
+  The same `bash .ci/run` on a clean clone of 895d096 (documentation and an
+  unused import changed since) in a fresh temporary folder, empty HOME, 8
+  cores: exit 0 in 1575 s, every configuration SIGNOFF PASS with every
+  figure equal to run S's; there no lock file lies beside the clone, so
+  signoff's lock item read not applicable (in run S it passed).
 - **run T**: `taskset -c 0,1 bash .ci/run` on a clean clone of the same
   commit, empty HOME: exit 0 in 5420 s on two cores, every configuration
   SIGNOFF PASS, every row's figure equal to run S's (the cost section
