@@ -7,7 +7,8 @@ to V5 from the review of the first whole circuit, and W1 to W7 from the
 review of the drawn core, the model and the datasheet (W1, W2 and W4 are the
 next stage's, and stand open here), and X6 and X7 from the review of the
 hard IP's cost (X1 to X5, its boundary, are a later stage's and stand open
-here). Each line gives the
+here), and X8 from the review of the datasheet's device voltages. Each line
+gives the
 failing case, its severity, the fix (or the reason for none) and the test or
 run that covers it, with its result. Severity: *high* where a row of the
 specification fails or could fail unseen, *medium* where a margin, a cost or
@@ -325,8 +326,9 @@ core, every block extracted, or the model.
        (process specification, sections 2.1 and 2.2: V_GS at most 1.65 V at
        125 C; BV_DSS at least 2.0 V); a target moving mechanically changes
        the conductance far slower (about 0.3 mS/us for 3.3 mS in 10 us), so
-       no device is overstressed at a realistic rate and no amplitude limit
-       was added
+       no device is overstressed at a realistic rate of shunt change (the
+       supply settled before EN, as in every bench; power-up: X8) and no
+       amplitude limit was added
      - run P (reverse sweep at tt and ff_cold, every block extracted); the
        step bench's reverse figures at every corner (run J): 654 to 667 mV
        (115 to 125 % over the regulated amplitude), the pair's gate over
@@ -438,3 +440,8 @@ core, every block extracted, or the model.
        run J); the amplitude's remaining tail after a change of state
        (about 0.26 us) follows the string's lines under the core's load
        (run V, doc/failures.md), the next lever on the runs' length
+   * - X8 power-up with EN tied high unstated
+     - EN tied to VDD, fast supply ramp: the pair past 1.65 V
+     - high
+     - pin table: EN raised once VDD is in range; bound open (X1)
+     - none: no bench powers up with EN high

@@ -88,7 +88,7 @@ which signoff's lef check judges):
 | TN | TopMetal2 | 102.0 to 122.0 | 20 x 20 um pad on a 10 um line | the coil's other end, mirrored about x = 86.1 |
 | VSS | TopMetal1 | 170.9 to 182.9 | 12 um trunk | ground |
 | VDD | TopMetal1 | 185.9 to 197.9 | 12 um trunk | 1.08 to 1.32 V; the coil's centre tap returns to this node |
-| EN | Metal4 | 266.1 to 266.7 | 0.6 um wide | static CMOS level, high runs the oscillator |
+| EN | Metal4 | 266.1 to 266.7 | 0.6 um wide | static CMOS level, high runs the oscillator; raise it only once VDD is within 1.08 to 1.32 V (EN tied to VDD through a fast supply ramp takes the pair past its 1.65 V rating) |
 
 Outside the IP: the coil from TP to TN with its centre tap on VDD as close
 to the VDD pin as the coil allows, and VDD brought in through at most a
@@ -177,7 +177,7 @@ shunts. The runs, of 2026-12-26:
 | offset at the lowest-gain corner (no row) | 2.57 mV (sigma of 30 samples) | (3 mV at tt) | | ss_hot | extracted core, other blocks schematics | D (not rerun) |
 | replica_calibration (the project's row) | 225.6 mV | 189 to 233 mV | 7.4 mV | ss_cold | extracted core alone | S |
 | model_agreement | 1.75 % | at most 3 % | 1.25 points | ss_cold | every block extracted, model on block runs of them | S |
-| trim (stretch) | 4.32 % | at most 5 % | 0.68 points | ss_cold | every block extracted, trim from the model at tt | S |
+| trim (stretch) | 4.32 % | at most 5 % | 0.68 points | ss_cold | every block extracted, trim from the model at tt (the whole IP's extraction: 0.81 % at tt) | S |
 | amplitude_low_ip, amplitude_high_ip (habiq_top.toml) | 301.5 to 302.2 mV | 270 to 330 mV | 27.8 mV | tt | the whole IP extracted, wiring between the blocks included | S |
 | readout_ordered_ip (habiq_top.toml) | 1 (ordered) | 1 | | tt | the whole IP extracted | S |
 
@@ -223,7 +223,11 @@ unit's random error over the 30 offset samples at tt: sigma/mean of IOUT
 amplitude: the pair's gate over the substrate at most 1.46 V (the step run
 at ff_cold, 1.32 V), against the kit's 1.65 V; a fall from 200 to 600 ohm in
 10 ns (a target leaving, `make reverse`, outside CI) reaches 1.64 V at
-ff_cold (run W; datasheet, "A target leaving").
+ff_cold (run W; datasheet, "A target leaving"). These runs all hold the
+supply at its DC value from the start; a power-up with EN tied to VDD
+through a fast supply ramp takes the pair past its 1.65 V rating, so EN is
+raised only once VDD is within 1.08 to 1.32 V (datasheet, pin table; design
+review X8; no bench of this stage powers up with EN high).
 
 The model against the transistors at every corner (run S, model bench;
 doc/datasheet.md has the whole table, with the noise estimate):
@@ -239,10 +243,14 @@ doc/datasheet.md has the whole table, with the noise estimate):
 
 The trim (model/trim.toml, `make trim`: the model's line at tt scaled
 through the transistors' 300 ohm reading at tt) is k = 133.70 uA/mS, G0 =
-1.297 mS, generated from a model bench run at tt on run S's circuit. At
-ss_cold the model's IOUT reads 1.7 % above the transistors' at both 200 and
-600 ohm while its amplitude agrees (294.1 mV against 293.6 to 294.8): a
-scale error of the model at that corner that run J did not show (0.45 %),
+1.297 mS, generated from a model bench run at tt on run S's circuit, each
+block extracted on its own; k, G0 and trim_err_pct above are that circuit's.
+The whole IP's own extraction (habiq_top.toml, run S, at tt only) reads
+0.50 to 0.81 % above the line over the four shunts (0.81 % at 600 ohm:
+399.5 uA against the line's 396.3 uA), where the blocks extracted one by
+one read 0.38 % at tt (datasheet, "Readout"). At ss_cold the model's IOUT
+reads 1.7 % above the transistors' at both 200 and 600 ohm while its
+amplitude agrees (294.1 mV against 293.6 to 294.8): a scale error of the model at that corner that run J did not show (0.45 %),
 not yet traced (doc/failures.md). The model bench's own whole-circuit
 gains lie within -0.05 to +0.23 % of the readout bench's (its runs start at
 the model's own predicted state and end 0.45 us later; the next stage starts

@@ -362,3 +362,10 @@ to 1.0 us (run M, from typical's state: 2.303), 2.3111 over 0.5 to 0.9,
 0.5 to 0.7 (0.081), 2.3659 over 0.3 to 0.8; a tenth of the row's margin is
 0.07 mV of sigma, so the runs end at 0.8 us (30 us a CI, 24 now). The
 samples' own mismatch sets what is left to settle, not the corner's state.
+
+## The datasheet's device voltages and trim errors, 2026-12-27
+
+| what failed | cause | fix |
+|---|---|---|
+| the datasheet held that no device was overstressed within the specification's range and let EN be tied high (pin table), yet a power-up with EN tied to VDD through a fast supply ramp takes the pair's gate-source voltage past the kit's 1.65 V in the first cycles (design review X8; no run of this stage) | every bench holds the supply at its DC value from the start, so none powers the IP up with EN high; read from the netlists: with EN high from the start ENB stays low through the ramp, so the amplifier's pull-down (XMEN) never holds VT at VSS while its first stage and output sink have no bias yet, and VT can rise with the supply before the tank swings | the pin table states that EN is raised only once VDD is within 1.08 to 1.32 V, and "A target leaving" confines its largest device voltage to runs with the supply settled; the circuit is unchanged: a bound that makes EN tied to VDD safe stays open (X1) |
+| the datasheet gave the trim's per-corner errors (0.38 % at tt) as the IP's, where k, G0 and trim_err_pct come from the circuit with each block extracted on its own, and the whole IP's own extraction reads 3.0 to 3.4 uA more IOUT (run S) | the model bench, which makes the trim and judges it, runs the blocks extracted one by one; only habiq_top.toml's readout runs the whole IP's extraction, at tt alone | the datasheet and README say where k, G0 and the errors come from, and give the whole IP's own figure at tt from habiq_top.toml's run S readings against the line: 0.81 % (600 ohm; 0.50 to 0.81 % over the shunts) |
