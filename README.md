@@ -224,10 +224,8 @@ amplitude: the pair's gate over the substrate at most 1.46 V (the step run
 at ff_cold, 1.32 V), against the kit's 1.65 V; a fall from 200 to 600 ohm in
 10 ns (a target leaving, `make reverse`, outside CI) reaches 1.64 V at
 ff_cold (run W; datasheet, "A target leaving"). These runs all hold the
-supply at its DC value from the start; a power-up with EN tied to VDD
-through a fast supply ramp takes the pair past its 1.65 V rating, so EN is
-raised only once VDD is within 1.08 to 1.32 V (datasheet, pin table; design
-review X8; no bench of this stage powers up with EN high).
+supply at its DC value from the start; a power-up with EN tied to VDD is
+not among them (the pin map above, design review X8).
 
 The model against the transistors at every corner (run S, model bench;
 doc/datasheet.md has the whole table, with the noise estimate):
@@ -244,14 +242,13 @@ doc/datasheet.md has the whole table, with the noise estimate):
 The trim (model/trim.toml, `make trim`: the model's line at tt scaled
 through the transistors' 300 ohm reading at tt) is k = 133.70 uA/mS, G0 =
 1.297 mS, generated from a model bench run at tt on run S's circuit, each
-block extracted on its own; k, G0 and trim_err_pct above are that circuit's.
-The whole IP's own extraction (habiq_top.toml, run S, at tt only) reads
-0.50 to 0.81 % above the line over the four shunts (0.81 % at 600 ohm:
-399.5 uA against the line's 396.3 uA), where the blocks extracted one by
-one read 0.38 % at tt (datasheet, "Readout"). At ss_cold the model's IOUT
-reads 1.7 % above the transistors' at both 200 and 600 ohm while its
-amplitude agrees (294.1 mV against 293.6 to 294.8): a scale error of the model at that corner that run J did not show (0.45 %),
-not yet traced (doc/failures.md). The model bench's own whole-circuit
+block extracted on its own; k, G0 and trim_err_pct above are that
+circuit's. The whole IP's own extraction reads 0.81 % off the line at tt
+(habiq_top.toml's readout, run S; datasheet, "Readout"). At ss_cold the
+model's IOUT reads 1.7 % above the transistors' at both 200 and 600 ohm
+while its amplitude agrees (294.1 mV against 293.6 to 294.8): a scale
+error of the model at that corner that run J did not show (0.45 %), not
+yet traced (doc/failures.md). The model bench's own whole-circuit
 gains lie within -0.05 to +0.23 % of the readout bench's (its runs start at
 the model's own predicted state and end 0.45 us later; the next stage starts
 them from a state the model does not set, W4).
